@@ -4,18 +4,25 @@
 
 * slice 1, always on
 * Its switches are tied on so that every slice sees the same drain drop.
+* NMOS pair, gm/ID 7 at 0.47 uA (0.40 uA/um at L 8 um), long L for flicker and offset
 xmna1 fa inp sn1 vss sg13_hv_nmos w=1.2u l=8u ng=1
 xmnb1 fb inn sn1 vss sg13_hv_nmos w=1.2u l=8u ng=1
+* PMOS pair, gm/ID 6.2 at 0.47 uA, three times the NMOS width for equal gm
 xmpa1 ma inp sp1 vdd sg13_hv_pmos w=3u l=8u ng=1
 xmpb1 mb inn sp1 vdd sg13_hv_pmos w=3u l=8u ng=1
+* NMOS tail unit, gm/ID 8.5 for a 0.2 V Vdsat, keeping the NMOS pair on at 1.35 V common mode
 xmtn1 tn1 ntail vss vss sg13_hv_nmos w=2u l=4u ng=1
+* drain-path switch, 1 mV drop at 0.94 uA
 xmsn1 sn1 vdd tn1 vss sg13_hv_nmos w=2u l=0.45u ng=1
+* PMOS tail unit, gm/ID 8.4 for a 0.18 V Vdsat
 xmtp1 tp1 ptail vdd vdd sg13_hv_pmos w=6u l=4u ng=1
 xmsp1 sp1 vss tp1 vdd sg13_hv_pmos w=4u l=0.4u ng=1
+* folding units, 1.33 I_tail each at gm/ID 3.2 for low noise; the summer branch idles at 0.8 I_tail
 xmfa1 qa1 pfold vdd vdd sg13_hv_pmos w=2u l=8u ng=1
 xmfb1 qb1 pfold vdd vdd sg13_hv_pmos w=2u l=8u ng=1
 xmsfa1 fa vss qa1 vdd sg13_hv_pmos w=4u l=0.4u ng=1
 xmsfb1 fb vss qb1 vdd sg13_hv_pmos w=4u l=0.4u ng=1
+* mirror units, gm/ID 4.2; L 4 um keeps the mirror pole near 60 MHz (excess phase)
 xmka1 ka1 cl vss vss sg13_hv_nmos w=0.5u l=4u ng=1
 xmkb1 kb1 cl vss vss sg13_hv_nmos w=0.5u l=4u ng=1
 xmska1 ma vdd ka1 vss sg13_hv_nmos w=2u l=0.45u ng=1
@@ -94,6 +101,7 @@ xmska5 ma range_hi ka5 vss sg13_hv_nmos w=2u l=0.45u ng=1
 xmskb5 mb range_hi kb5 vss sg13_hv_nmos w=2u l=0.45u ng=1
 
 * summer cascodes
+* gm/ID 9.5 to 11 at 0.8 I_tail x 5, short L so that the fold nodes stay past 30 MHz
 xmca cl pcas fa vdd sg13_hv_pmos w=8u l=1u ng=1
 xmcb out pcas fb vdd sg13_hv_pmos w=8u l=1u ng=1
 xmcna cl ncas ma vss sg13_hv_nmos w=3u l=1u ng=1
