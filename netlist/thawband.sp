@@ -22,20 +22,34 @@ xg22 bp vcm lp ntail ptail pfold ncas pcas range_hi range_lo vdd vss thawband_ot
 
 * C1, 50 pF on bp
 * Six MIM devices of at most 5625 um^2 each, interleaved with C2 in layout.
-xc1a bp vss cap_cmim w=74.5u l=74.5u
-xc1b bp vss cap_cmim w=74.5u l=74.5u
-xc1c bp vss cap_cmim w=74.5u l=74.5u
-xc1d bp vss cap_cmim w=74.5u l=74.5u
-xc1e bp vss cap_cmim w=74.5u l=74.5u
-xc1f bp vss cap_cmim w=74.5u l=74.5u
+* Each has a 1 kOhm lead resistor, 170 Ohm in all, whose zero near 19 MHz cancels
+* 0.6 degrees of the OTAs' lag at 200 kHz and 0.12 degrees at 40 kHz.
+xrl1a bp t1a vss rppd w=1u l=3.71u b=0
+xc1a t1a vss cap_cmim w=74.5u l=74.5u
+xrl1b bp t1b vss rppd w=1u l=3.71u b=0
+xc1b t1b vss cap_cmim w=74.5u l=74.5u
+xrl1c bp t1c vss rppd w=1u l=3.71u b=0
+xc1c t1c vss cap_cmim w=74.5u l=74.5u
+xrl1d bp t1d vss rppd w=1u l=3.71u b=0
+xc1d t1d vss cap_cmim w=74.5u l=74.5u
+xrl1e bp t1e vss rppd w=1u l=3.71u b=0
+xc1e t1e vss cap_cmim w=74.5u l=74.5u
+xrl1f bp t1f vss rppd w=1u l=3.71u b=0
+xc1f t1f vss cap_cmim w=74.5u l=74.5u
 
 * C2, 50 pF on lp
-xc2a lp vss cap_cmim w=74.5u l=74.5u
-xc2b lp vss cap_cmim w=74.5u l=74.5u
-xc2c lp vss cap_cmim w=74.5u l=74.5u
-xc2d lp vss cap_cmim w=74.5u l=74.5u
-xc2e lp vss cap_cmim w=74.5u l=74.5u
-xc2f lp vss cap_cmim w=74.5u l=74.5u
+xrl2a lp t2a vss rppd w=1u l=3.71u b=0
+xc2a t2a vss cap_cmim w=74.5u l=74.5u
+xrl2b lp t2b vss rppd w=1u l=3.71u b=0
+xc2b t2b vss cap_cmim w=74.5u l=74.5u
+xrl2c lp t2c vss rppd w=1u l=3.71u b=0
+xc2c t2c vss cap_cmim w=74.5u l=74.5u
+xrl2d lp t2d vss rppd w=1u l=3.71u b=0
+xc2d t2d vss cap_cmim w=74.5u l=74.5u
+xrl2e lp t2e vss rppd w=1u l=3.71u b=0
+xc2e t2e vss cap_cmim w=74.5u l=74.5u
+xrl2f lp t2f vss rppd w=1u l=3.71u b=0
+xc2f t2f vss cap_cmim w=74.5u l=74.5u
 
 * input bias, 30 kOhm to vcm
 xrin in vcm vss rppd w=1u l=116.3u b=0

@@ -1,0 +1,29 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix. The runs named here were made on the schematic at tt (3.3 V, 27 C) unless a corner is named.
+
+Operating point lost in the 40 kHz range
+----------------------------------------
+
+The first AC run of the whole filter stopped with "timestep too small" in the 40 kHz range and took almost five minutes to fail. The slices that the range switch turns off leave their pair sources and tail drains floating, and the PSP models give those nodes no DC path. Every bench now sets ``rshunt=1e12`` with ``method=gear`` and ``reltol=1e-4``, so each floating node sees 1 TOhm to ground, which moves no figure by a measurable amount. The same run then takes 20 s.
+
+Peak gain lifted by the mirror pole
+-----------------------------------
+
+With mirror units of 1 um by 12 um the filter peaked at +0.9 dB in the 200 kHz range and the unit OTA showed 1.33 degrees of excess phase at 200 kHz. The gate node of the NMOS cascode mirror carries the gates of all ten mirror units, including those of the slices that are switched off, so its pole sat near 6 MHz and the mirrored half of the signal lagged. The mirror units were cut to 0.5 um by 4 um (same W/L, same gm/ID) and the summer cascodes to L = 1 um. The excess phase fell to 0.65 degrees at 200 kHz and 0.27 degrees at 40 kHz in the ota bench, and the peak gain to +0.49 dB and +0.26 dB in the first AC run of the filter.
+
+Mirror units in triode
+----------------------
+
+With the NMOS cascode gate at 1.2 V the mirror units had 0.35 V across them against a Vdsat of 0.46 V. The cascode gate diode in the bias generator was lengthened to put the gate near 1.45 V, which leaves about 0.1 V of margin at tt and 75 mV at slow_cold (opmargin bench).
+
+OTA gain read in the wrong place
+--------------------------------
+
+The first ota bench closed the DC loop with a 1 MOhm resistor straight from the output, which loaded the output and read 30 dB. The loop now goes through a unity buffer in the bench, and the gain is read at 1 mHz because the output pole under 25 pF sits near 20 Hz.
+
+Measurements lost between analyses
+----------------------------------
+
+In ngspice control language a ``meas`` result lives in the plot of its analysis, so the first gain of the ota bench had vanished when it was printed after the second AC run, and the run stopped with "no such variable". Each result is now copied into a control variable before the next analysis.
