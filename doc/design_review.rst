@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading it against the requirements, without simulation. A second reading raised three more cases. The table keeps each finding with its failing case, its severity, the fix and the test or run that covers it. Rows named ``opmargin``, ``ota``, ``startup``, ``supply``, ``burst`` and ``toggle`` are benches of ``signoff/thawband.toml``. A row of the project's own is named there too.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DR1
+     - Folding devices gated from the summer's own diodes stack four gate-source drops across vdd, so the supply sets the summer current (nanoamps at slow_cold).
+     - serious
+     - Every current has one setter. The tails and the PMOS folding units mirror the reference from their own gate lines, and the NMOS cascode mirror, diode-connected through its cascode, takes the difference.
+     - ``opmargin`` prints ``summer_ratio`` (branch current over tail current, in both ranges, output at vcm and vcm +- 0.3 V, inputs at vcm +- 0.1 V). Row ``op_summer_ratio`` needs 0.5 or more at every corner.
+   * - DR2
+     - Cascode gates taken from a diode on the folding source leave no operating point at vcm = 1.5 V at slow_cold.
+     - serious
+     - Wide-swing cascode gates (``ncas``, ``pcas``) from separate long diodes in the bias generator, about 0.1 V above each folding and mirror unit's Vdsat.
+     - ``opmargin`` prints ``sat_margin_mv``, the smallest Vds - Vdsat of every folding, mirror and cascode device with the output swept over vcm +- 0.3 V. Row ``op_saturation`` needs 50 mV or more at every corner. ``ota`` prints ``gain_db`` with the output at vcm - 0.1 V and vcm + 0.1 V, both held to ``ota_gain``.
+   * - DR3
+     - One gate line per device type forces tails and folding units to one inversion level, so either the NMOS pair loses headroom or the folding units lose noise.
+     - serious
+     - Five gate lines (``ntail``, ``ptail``, ``pfold``, ``ncas``, ``pcas``). The tails run at gm/ID 8.5 for a 0.2 V Vdsat and the folding units at gm/ID 3.2.
+     - ``opmargin`` prints ``tail_margin_mv`` with the inputs at vcm +- 0.1 V. Row ``op_tail`` needs 50 mV or more at every corner and at slow_cold with 125 C. ``noise`` runs at 27 C and 125 C.
+   * - DR4
+     - A start-up bench that compares the bias with its own end value passes a reference that never starts.
+     - serious
+     - ``startup`` compares a unit OTA's supply current 20 us after the ramp with its on-state value found independently, at codes 0, 8 and 15 and ramps of 10 us and 1 ms, and prints the start-up branch's residual current.
+     - Row ``startup`` (locked). The planted fault ``tests/faults/startup_disconnected.patch`` cuts the start-up device loose and must fail that row at every corner.
+   * - DR5
+     - With Rin of 500 kOhm or more the input pin takes milliseconds to settle after power-up.
+     - serious
+     - Rin is 30 kOhm of rppd, so the input settles with a time constant near 80 us.
+     - ``burst`` starts its tone 0.5 ms after the ramp and prints ``in_offset_mv`` at that moment. Row ``input_settling`` needs 10 mV or less at tt.
+   * - DR6
+     - Switching slices at their gates loads the bias lines when ``range`` changes while powered, and the reference can fall into its zero-current state.
+     - serious
+     - Slices 2 to 5 are switched in their drain paths, so the bias lines see no load step, and the start-up circuit senses the tail line all the time.
+     - ``toggle`` changes ``range`` both ways during a tone and prints ``bias_step_pct`` 20 us after each edge and ``gain_after_db``. Rows ``toggle_bias`` and ``toggle_gain``.
+   * - DR7
+     - Excess phase in each transconductor lifts the peak gain by 1/(1 - 2 Q phi) as it lifts Q, so 2 degrees still pass the OTA row but break the gain rows.
+     - serious
+     - Short summer cascodes keep the fold-node poles high, and a 170 Ohm rppd lead resistor in series with each capacitor cancels 0.6 degrees at 200 kHz.
+     - ``ota`` prints ``excess_phase_f0_200k_deg`` and ``excess_phase_f0_40k_deg``. The gain rows ``gain_40k`` and ``gain_200k`` run at every corner and in mismatch samples.
+   * - DR8
+     - The constant-gm reference holds gm R, not current density, so the pairs run at a higher gm/ID at slow_cold and steer more of the tail.
+     - moderate
+     - The pairs are sized for gm/ID 7 at tt. Design runs of the unit OTA read 7.4 to 7.7 at slow_cold, below the 9 to 10 that the plan allowed.
+     - ``thd_40k`` and ``thd_200k`` at slow_cold.
+   * - DR9
+     - The trim law moves the currents by 0.59 to 1.84 times, not by +-30%.
+     - moderate
+     - The law is stated in the README, and the supply current is printed at code 15 too.
+     - ``supply`` prints ``idd_200k_code15_ua`` beside ``idd_200k_ua``. The sweep over every code for the datasheet is not built yet and is listed in ``signoff/pending``.
+   * - DR10
+     - The drawn OTA needs a locked limits file of its own before its configuration of kind analog can run.
+     - moderate
+     - The drawn OTA, its configuration and its lock come together in the layout step.
+     - Not built yet, listed in ``signoff/pending``.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - At slow process, 3.0 V and 125 C the constant-gm bias doubles the overdrives, and the table's corners never meet that crossing.
+     - serious
+     - The tails were sized for 0.2 V of Vdsat at tt. At slow_cold with 125 C the ``opmargin`` bench reads 65 mV of tail margin with the inputs at 1.4 V.
+     - Rows ``op_tail_hot``, ``f0_40k_hot``, ``gain_40k_hot``, ``gain_200k_hot``, ``thd_40k_hot`` and ``thd_200k_hot`` run at slow_cold with the temperature at 125 C.
+   * - 2
+     - With folding sources equal to the tail, the output cascode branch carries I/2 - 3d and cuts off at 33% steering, inside the allowed 50%.
+     - serious
+     - Each folding unit carries 1.33 I_tail, so the branch idles at 0.8 I_tail.
+     - ``opmargin`` steers a unit OTA by +-100 mV with its output held at vcm and prints ``branch_min_pct``, the smallest branch current over its idle value. Row ``op_branch`` needs 10% or more at every corner.
+   * - 3
+     - The signal current of Rin returns through the vcm pin, and a vcm source of 5 kOhm at f0 lifts the gain by 2.4 dB.
+     - moderate
+     - The vcm source impedance must be 200 Ohm or less over the signal band, as stated in the pin table of the README. Every testbench drives vcm through 200 Ohm.
+     - Every bench of the filter (``ac``, ``noise``, ``thd_40k``, ``thd_200k``, ``burst``, ``supply``, ``toggle``, ``trim``).

@@ -1,0 +1,405 @@
+# Tests of the bench measurements
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "tools"))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+def biquad(freq, f0, q, gain):
+    """Band-pass with its peak gain at f0."""
+    s = 2j * np.pi * np.asarray(freq)
+    w0 = 2 * np.pi * f0
+    return gain * (w0 / q) * s / (s * s + s * w0 / q + w0 * w0)
+
+
+def sweep(start, stop, per_decade):
+    decades = math.log10(stop / start)
+    return np.logspace(math.log10(start), math.log10(stop), int(round(decades * per_decade)) + 1)
+
+
+def tone(freq, cycles, per_cycle, components, jitter=0.0, extra=0.3):
+    """Samples of sum(amplitude cos(k w t + phase)) over cycles plus a part cycle in front."""
+    period = 1 / freq
+    count = int((cycles + extra) * per_cycle)
+    time = np.linspace(0, (cycles + extra) * period, count + 1)
+    if jitter:
+        steps = np.random.default_rng(7).uniform(-jitter, jitter, time.size - 2) * period / per_cycle
+        time[1:-1] += steps
+    v = sum(amplitude * np.cos(2 * np.pi * order * freq * time + math.radians(phase))
+            for order, amplitude, phase in components)
+    return time, v
+
+
+def write_ac(path, freq, h_bp, h_in=None):
+    h_in = np.ones_like(freq, dtype=complex) if h_in is None else h_in
+    lines = [" frequency v(bp) v(bp) v(in) v(in)"]
+    lines += [f" {f:.10e} {b.real:.10e} {b.imag:.10e} {i.real:.10e} {i.imag:.10e}" for f, b, i in zip(freq, h_bp, h_in)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def run_cli(*arguments, folder=None):
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    if folder:
+        environment["SIGNOFF_DIR"] = str(folder)
+    done = subprocess.run([sys.executable, str(ROOT / "tools" / "measure.py"), *arguments],
+                          capture_output=True, text=True, env=environment)
+    figures = {}
+    for line in done.stdout.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures[name] = float(value)
+    return done, figures
+
+
+class PeakTest(unittest.TestCase):
+
+    def test_biquad_q2_unit_gain(self):
+        freq = sweep(4e3, 4e5, 100)
+        found = measure.peak(freq, biquad(freq, 41.3e3, 2, 1))
+        self.assertAlmostEqual(found.f0 / 41.3e3, 1, delta=0.005)
+        self.assertAlmostEqual(found.q / 2, 1, delta=0.02)
+        self.assertAlmostEqual(found.gain_db, 0, delta=0.05)
+        self.assertLess(found.f_lo, found.f0)
+        self.assertGreater(found.f_hi, found.f0)
+
+    def test_q1_and_q4_half_gain(self):
+        freq = sweep(4e3, 4e5, 100)
+        for q in (1, 4):
+            with self.subTest(q=q):
+                found = measure.peak(freq, biquad(freq, 38.77e3, q, 0.5))
+                self.assertAlmostEqual(found.f0 / 38.77e3, 1, delta=0.005)
+                self.assertAlmostEqual(found.q / q, 1, delta=0.02)
+                self.assertAlmostEqual(found.gain_db, -6.0206, delta=0.05)
+
+    def test_200k_at_coarsest_grid(self):
+        freq = sweep(2e4, 2e6, 20)
+        found = measure.peak(freq, biquad(freq, 203e3, 2, 1))
+        self.assertAlmostEqual(found.f0 / 203e3, 1, delta=0.005)
+        self.assertAlmostEqual(found.q / 2, 1, delta=0.02)
+
+    def test_inverted_response_same_magnitude(self):
+        freq = sweep(4e3, 4e5, 100)
+        found = measure.peak(freq, -biquad(freq, 40e3, 2, 1))
+        self.assertAlmostEqual(found.f0 / 40e3, 1, delta=0.005)
+
+    def test_peak_at_low_edge_fails(self):
+        freq = sweep(40e3, 4e5, 100)
+        with self.assertRaisesRegex(MeasureError, "edge of the sweep"):
+            measure.peak(freq, biquad(freq, 30e3, 2, 1))
+
+    def test_peak_at_high_edge_fails(self):
+        freq = sweep(4e3, 40e3, 100)
+        with self.assertRaisesRegex(MeasureError, "edge of the sweep"):
+            measure.peak(freq, biquad(freq, 50e3, 2, 1))
+
+    def test_missing_lower_point_fails(self):
+        freq = sweep(34e3, 4e5, 100)
+        with self.assertRaisesRegex(MeasureError, "no lower -3 dB point"):
+            measure.peak(freq, biquad(freq, 40e3, 2, 1))
+
+    def test_missing_upper_point_fails(self):
+        freq = sweep(4e3, 47e3, 100)
+        with self.assertRaisesRegex(MeasureError, "no upper -3 dB point"):
+            measure.peak(freq, biquad(freq, 40e3, 2, 1))
+
+    def test_coarse_grid_fails(self):
+        freq = sweep(4e3, 4e5, 10)
+        with self.assertRaisesRegex(MeasureError, "too coarse"):
+            measure.peak(freq, biquad(freq, 40e3, 2, 1))
+
+    def test_falling_frequency_fails(self):
+        freq = sweep(4e3, 4e5, 100)[::-1]
+        with self.assertRaisesRegex(MeasureError, "not strictly increasing"):
+            measure.peak(freq, biquad(freq, 40e3, 2, 1))
+
+    def test_nan_fails(self):
+        freq = sweep(4e3, 4e5, 100)
+        h = biquad(freq, 40e3, 2, 1)
+        h[50] = np.nan
+        with self.assertRaisesRegex(MeasureError, "NaN"):
+            measure.peak(freq, h)
+
+    def test_empty_fails(self):
+        with self.assertRaisesRegex(MeasureError, "empty"):
+            measure.peak([], [])
+
+
+class HarmonicTest(unittest.TestCase):
+
+    def test_third_harmonic_one_percent(self):
+        time, v = tone(40e3, 12, 200, [(1, 0.1, 0), (3, 0.001, 0)])
+        self.assertAlmostEqual(measure.thd(time, v, 40e3, 10).thd_db, -40.0, delta=0.2)
+
+    def test_second_and_third_harmonics(self):
+        time, v = tone(200e3, 12, 200, [(1, 0.1, 30), (2, 0.0005, 10), (3, 0.001, -70)])
+        expected = 20 * math.log10(math.hypot(0.005, 0.01))
+        self.assertAlmostEqual(measure.thd(time, v, 200e3, 10).thd_db, expected, delta=0.2)
+
+    def test_uneven_time_steps(self):
+        time, v = tone(40e3, 12, 200, [(1, 0.1, 0), (3, 0.001, 0)], jitter=0.4)
+        self.assertAlmostEqual(measure.thd(time, v, 40e3, 10).thd_db, -40.0, delta=0.2)
+
+    def test_fundamental_amplitude_and_phase(self):
+        for phase in (0, -90, 90, 150):
+            with self.subTest(phase=phase):
+                time, v = tone(40e3, 12, 200, [(1, 0.1, phase), (3, 0.001, 0)])
+                found = measure.thd(time, v, 40e3, 10)
+                self.assertAlmostEqual(found.amplitude, 0.1, delta=1e-4)
+                self.assertAlmostEqual(found.phase_deg, phase, delta=0.5)
+
+    def test_sine_lags_cosine(self):
+        time = np.linspace(0, 12 / 40e3, 2401)
+        found = measure.thd(time, np.sin(2 * np.pi * 40e3 * time) + 1e-3 * np.sin(6 * np.pi * 40e3 * time), 40e3, 10)
+        self.assertAlmostEqual(found.phase_deg, -90, delta=0.5)
+
+    def test_gain_and_phase_sign(self):
+        time, v_in = tone(40e3, 12, 200, [(1, 0.2, 0)])
+        for gain, phase in ((0.5, -30), (2.0, 30), (-1.0, 0)):
+            with self.subTest(gain=gain, phase=phase):
+                _, v_out = tone(40e3, 12, 200, [(1, 0.2 * gain, phase)])
+                gain_db, phase_deg = measure.tone_gain(time, v_in, v_out, 40e3, 10)
+                self.assertAlmostEqual(gain_db, 20 * math.log10(abs(gain)), delta=0.01)
+                expected = phase + (180 if gain < 0 else 0)
+                self.assertAlmostEqual((phase_deg - expected + 180) % 360 - 180, 0, delta=0.5)
+
+    def test_too_few_cycles_fails(self):
+        time, v = tone(40e3, 5, 200, [(1, 0.1, 0)])
+        with self.assertRaisesRegex(MeasureError, "cycles of"):
+            measure.thd(time, v, 40e3, 10)
+
+    def test_too_few_points_per_cycle_fails(self):
+        time, v = tone(40e3, 12, 20, [(1, 0.1, 0)])
+        with self.assertRaisesRegex(MeasureError, "samples a cycle"):
+            measure.thd(time, v, 40e3, 10)
+
+    def test_nan_fails(self):
+        time, v = tone(40e3, 12, 200, [(1, 0.1, 0)])
+        v[-5] = np.nan
+        with self.assertRaisesRegex(MeasureError, "NaN"):
+            measure.thd(time, v, 40e3, 10)
+
+    def test_repeated_time_fails(self):
+        time, v = tone(40e3, 12, 200, [(1, 0.1, 0)])
+        time[100] = time[99]
+        with self.assertRaisesRegex(MeasureError, "not strictly increasing"):
+            measure.thd(time, v, 40e3, 10)
+
+    def test_zero_frequency_fails(self):
+        time, v = tone(40e3, 12, 200, [(1, 0.1, 0)])
+        with self.assertRaisesRegex(MeasureError, "not a positive number"):
+            measure.thd(time, v, 0.0, 10)
+
+
+class NoiseTest(unittest.TestCase):
+
+    def test_white_density(self):
+        freq = sweep(5e3, 5e5, 100)
+        density = np.full(freq.size, 10e-9)
+        vrms = measure.noise(freq, density, np.ones(freq.size), 20.3e3, 81.2e3)
+        self.assertAlmostEqual(vrms / (10e-9 * math.sqrt(81.2e3 - 20.3e3)), 1, delta=0.01)
+
+    def test_gain_divides_output_noise(self):
+        freq = sweep(5e3, 5e5, 100)
+        density = np.full(freq.size, 10e-9)
+        vrms = measure.noise(freq, density, np.full(freq.size, -0.5 + 0j), 20e3, 80e3)
+        self.assertAlmostEqual(vrms / (20e-9 * math.sqrt(60e3)), 1, delta=0.01)
+
+    def test_flicker_density(self):
+        freq = sweep(5e3, 5e5, 100)
+        density = 1e-6 / np.sqrt(freq)
+        vrms = measure.noise(freq, density, np.ones(freq.size), 20e3, 80e3)
+        self.assertAlmostEqual(vrms / (1e-6 * math.sqrt(math.log(4))), 1, delta=0.01)
+
+    def test_band_outside_data_fails(self):
+        freq = sweep(25e3, 5e5, 100)
+        with self.assertRaisesRegex(MeasureError, "not covered"):
+            measure.noise(freq, np.full(freq.size, 1e-8), np.ones(freq.size), 20e3, 80e3)
+
+    def test_negative_density_fails(self):
+        freq = sweep(5e3, 5e5, 100)
+        density = np.full(freq.size, 1e-8)
+        density[80] = -1e-9
+        with self.assertRaisesRegex(MeasureError, "negative"):
+            measure.noise(freq, density, np.ones(freq.size), 20e3, 80e3)
+
+    def test_nan_fails(self):
+        freq = sweep(5e3, 5e5, 100)
+        density = np.full(freq.size, 1e-8)
+        density[80] = np.nan
+        with self.assertRaisesRegex(MeasureError, "NaN"):
+            measure.noise(freq, density, np.ones(freq.size), 20e3, 80e3)
+
+
+class BestCodeTest(unittest.TestCase):
+
+    def test_nearest_in_both_orders(self):
+        self.assertEqual(measure.best_code({3: 39.0e3, 4: 40.5e3}, 40e3), (4, 40.5e3))
+        self.assertEqual(measure.best_code({3: 40.5e3, 4: 39.0e3}, 40e3), (3, 40.5e3))
+
+    def test_below_and_above_target(self):
+        self.assertEqual(measure.best_code({7: 196e3, 8: 203e3, 9: 211e3}, 200e3), (8, 203e3))
+        self.assertEqual(measure.best_code({7: 197e3, 8: 204e3, 9: 211e3}, 200e3), (7, 197e3))
+
+    def test_tie_takes_lower_code(self):
+        self.assertEqual(measure.best_code({5: 41e3, 2: 39e3}, 40e3), (2, 39e3))
+
+    def test_empty_or_nan_fails(self):
+        with self.assertRaisesRegex(MeasureError, "no trim codes"):
+            measure.best_code({}, 40e3)
+        with self.assertRaisesRegex(MeasureError, "code 4"):
+            measure.best_code({3: 39e3, 4: float("nan")}, 40e3)
+
+
+class FileTest(unittest.TestCase):
+
+    def test_missing_file_fails(self):
+        with self.assertRaisesRegex(MeasureError, "missing"):
+            measure.read_ac(CASES / "no_such_file.txt")
+
+    def test_empty_file_fails(self):
+        with self.assertRaisesRegex(MeasureError, "empty"):
+            measure.read_ac(CASES / "empty_ac.txt")
+
+    def test_header_only_fails(self):
+        with self.assertRaisesRegex(MeasureError, "no data"):
+            measure.read_ac(CASES / "header_only_ac.txt")
+
+    def test_garbled_number_fails(self):
+        with self.assertRaisesRegex(MeasureError, r"garbled_ac.txt:3: not a number"):
+            measure.read_ac(CASES / "garbled_ac.txt")
+
+    def test_log_instead_of_data_fails(self):
+        with self.assertRaisesRegex(MeasureError, "header is"):
+            measure.read_ac(CASES / "log_instead_ac.txt")
+
+    def test_nan_fails(self):
+        with self.assertRaisesRegex(MeasureError, "NaN"):
+            measure.read_ac(CASES / "nan_ac.txt")
+
+    def test_short_row_fails(self):
+        with self.assertRaisesRegex(MeasureError, r":3: 4 columns, expected 5"):
+            measure.read_ac(CASES / "short_row_ac.txt")
+
+    def test_wrong_column_count_fails(self):
+        with self.assertRaisesRegex(MeasureError, "header is"):
+            measure.read_ac(CASES / "wrong_header_ac.txt")
+
+    def test_garbled_noise_fails(self):
+        with self.assertRaisesRegex(MeasureError, "not a number"):
+            measure.read_table(CASES / "noise_out_garbled.txt", measure.NOISE_COLUMNS)
+
+    def test_ratio_to_input(self):
+        folder = Path(tempfile.mkdtemp())
+        self.addCleanup(shutil.rmtree, folder)
+        freq = sweep(4e3, 4e5, 100)
+        write_ac(folder / "ac.txt", freq, 0.25 * biquad(freq, 40e3, 2, 1), np.full(freq.size, 0.5j))
+        read_freq, h = measure.read_ac(folder / "ac.txt")
+        self.assertTrue(np.allclose(read_freq, freq))
+        self.assertTrue(np.allclose(h, -0.5j * biquad(freq, 40e3, 2, 1)))
+
+
+class CommandTest(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp())
+        self.addCleanup(shutil.rmtree, self.folder)
+
+    def test_ac(self):
+        freq = sweep(4e3, 4e5, 100)
+        write_ac(self.folder / "ac_40k.txt", freq, biquad(freq, 41e3, 2, 0.5))
+        freq = sweep(2e4, 2e6, 100)
+        write_ac(self.folder / "ac_200k.txt", freq, biquad(freq, 190e3, 1.8, 1))
+        done, figures = run_cli("ac", folder=self.folder)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertAlmostEqual(figures["f0_40k_khz"], 41, delta=0.2)
+        self.assertAlmostEqual(figures["q_40k"], 2, delta=0.04)
+        self.assertAlmostEqual(figures["gain_40k_db"], -6.02, delta=0.05)
+        self.assertAlmostEqual(figures["f0_200k_khz"], 190, delta=1)
+        self.assertAlmostEqual(figures["q_200k"], 1.8, delta=0.036)
+        self.assertAlmostEqual(figures["gain_200k_db"], 0, delta=0.05)
+
+    def test_ac_missing_file_fails(self):
+        freq = sweep(4e3, 4e5, 100)
+        write_ac(self.folder / "ac_40k.txt", freq, biquad(freq, 41e3, 2, 1))
+        done, figures = run_cli("ac", folder=self.folder)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("ac_200k.txt: file is missing", done.stderr)
+        self.assertNotIn("f0_200k_khz", figures)
+
+    def test_ac_garbled_file_fails(self):
+        freq = sweep(4e3, 4e5, 100)
+        write_ac(self.folder / "ac_40k.txt", freq, biquad(freq, 41e3, 2, 1))
+        shutil.copy(CASES / "garbled_ac.txt", self.folder / "ac_200k.txt")
+        done, _ = run_cli("ac", folder=self.folder)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("error:", done.stderr)
+
+    def test_noise(self):
+        freq = sweep(5e3, 5e5, 100)
+        h = biquad(freq, 40e3, 2, 1)
+        write_ac(self.folder / "noise_h.txt", freq, h)
+        density = 50e-9 * np.abs(h)
+        lines = [" frequency onoise_spectrum"] + [f" {f:.10e} {d:.10e}" for f, d in zip(freq, density)]
+        (self.folder / "noise_out.txt").write_text("\n".join(lines) + "\n")
+        done, figures = run_cli("noise", str(self.folder))
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertAlmostEqual(figures["noise_uvrms"] / (50e-3 * math.sqrt(60e3)), 1, delta=0.01)
+        self.assertAlmostEqual(figures["f0_khz"], 40, delta=0.2)
+
+    def test_noise_other_grid_fails(self):
+        freq = sweep(5e3, 5e5, 100)
+        write_ac(self.folder / "noise_h.txt", freq, biquad(freq, 40e3, 2, 1))
+        lines = [" frequency onoise_spectrum"] + [f" {f:.10e} 1e-8" for f in freq[:-3]]
+        (self.folder / "noise_out.txt").write_text("\n".join(lines) + "\n")
+        done, _ = run_cli("noise", folder=self.folder)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("same frequency grid", done.stderr)
+
+    def test_thd(self):
+        time, v_in = tone(40e3, 12, 200, [(1, 0.05, 0)])
+        _, v_bp = tone(40e3, 12, 200, [(1, 0.1, -20), (3, 0.001, 0)])
+        lines = [" time v(in) v(bp)"] + [f" {t:.12e} {a:.10e} {b:.10e}" for t, a, b in zip(time + 1e-3, v_in, v_bp)]
+        (self.folder / "tran.txt").write_text("\n".join(lines) + "\n")
+        (self.folder / "tone.txt").write_text("frequency\n40000\n")
+        done, figures = run_cli("thd", folder=self.folder)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertAlmostEqual(figures["thd_db"], -40, delta=0.2)
+        self.assertAlmostEqual(figures["gain_db"], 6.0206, delta=0.01)
+        self.assertAlmostEqual(figures["f_khz"], 40, delta=1e-6)
+        self.assertAlmostEqual(figures["bp_mvpp"], 200, delta=3)
+
+    def test_thd_without_tone_fails(self):
+        time, v = tone(40e3, 12, 200, [(1, 0.1, 0)])
+        lines = [" time v(in) v(bp)"] + [f" {t:.12e} {a:.10e} {a:.10e}" for t, a in zip(time, v)]
+        (self.folder / "tran.txt").write_text("\n".join(lines) + "\n")
+        done, figures = run_cli("thd", folder=self.folder)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("tone.txt: file is missing", done.stderr)
+        self.assertEqual(figures, {})
+
+    def test_no_folder_fails(self):
+        done, _ = run_cli("ac")
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("SIGNOFF_DIR is not set", done.stderr)
+
+    def test_unknown_command_fails(self):
+        done, _ = run_cli("bode", folder=self.folder)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("usage", done.stderr)
+
+
+if __name__ == "__main__":
+    unittest.main(verbosity=2)
