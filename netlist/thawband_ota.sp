@@ -22,11 +22,9 @@ xmfa1 qa1 pfold vdd vdd sg13_hv_pmos w=2u l=8u ng=1
 xmfb1 qb1 pfold vdd vdd sg13_hv_pmos w=2u l=8u ng=1
 xmsfa1 fa vss qa1 vdd sg13_hv_pmos w=4u l=0.4u ng=1
 xmsfb1 fb vss qb1 vdd sg13_hv_pmos w=4u l=0.4u ng=1
-* mirror units, gm/ID 4.2; L 4 um keeps the mirror pole near 60 MHz (excess phase)
-xmka1 ka1 cl vss vss sg13_hv_nmos w=0.5u l=8u ng=1
-xmkb1 kb1 cl vss vss sg13_hv_nmos w=0.5u l=8u ng=1
-xmska1 ma vdd ka1 vss sg13_hv_nmos w=2u l=0.45u ng=1
-xmskb1 mb vdd kb1 vss sg13_hv_nmos w=2u l=0.45u ng=1
+* mirror units, gm/ID 3.5, long L for flicker
+xmka1 ma cl vss vss sg13_hv_nmos w=0.5u l=8u ng=1
+xmkb1 mb cl vss vss sg13_hv_nmos w=0.5u l=8u ng=1
 
 * slice 2
 xmna2 fa inp sn2 vss sg13_hv_nmos w=1.2u l=8u ng=1
@@ -41,10 +39,12 @@ xmfa2 qa2 pfold vdd vdd sg13_hv_pmos w=2u l=8u ng=1
 xmfb2 qb2 pfold vdd vdd sg13_hv_pmos w=2u l=8u ng=1
 xmsfa2 fa range_lo qa2 vdd sg13_hv_pmos w=4u l=0.4u ng=1
 xmsfb2 fb range_lo qb2 vdd sg13_hv_pmos w=4u l=0.4u ng=1
-xmka2 ka2 cl vss vss sg13_hv_nmos w=0.5u l=8u ng=1
-xmkb2 kb2 cl vss vss sg13_hv_nmos w=0.5u l=8u ng=1
-xmska2 ma range_hi ka2 vss sg13_hv_nmos w=2u l=0.45u ng=1
-xmskb2 mb range_hi kb2 vss sg13_hv_nmos w=2u l=0.45u ng=1
+* The mirror units are switched at their gates, which sit on the OTA's own node cl and
+* not on a bias line. Drain switches here stalled transient runs as the OTA left slewing.
+xmka2 ma mg2 vss vss sg13_hv_nmos w=0.5u l=8u ng=1
+xmkb2 mb mg2 vss vss sg13_hv_nmos w=0.5u l=8u ng=1
+xmgp2 mg2 range_hi cl vss sg13_hv_nmos w=1u l=0.45u ng=1
+xmgd2 mg2 range_lo vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * slice 3
 xmna3 fa inp sn3 vss sg13_hv_nmos w=1.2u l=8u ng=1
@@ -59,10 +59,10 @@ xmfa3 qa3 pfold vdd vdd sg13_hv_pmos w=2u l=8u ng=1
 xmfb3 qb3 pfold vdd vdd sg13_hv_pmos w=2u l=8u ng=1
 xmsfa3 fa range_lo qa3 vdd sg13_hv_pmos w=4u l=0.4u ng=1
 xmsfb3 fb range_lo qb3 vdd sg13_hv_pmos w=4u l=0.4u ng=1
-xmka3 ka3 cl vss vss sg13_hv_nmos w=0.5u l=8u ng=1
-xmkb3 kb3 cl vss vss sg13_hv_nmos w=0.5u l=8u ng=1
-xmska3 ma range_hi ka3 vss sg13_hv_nmos w=2u l=0.45u ng=1
-xmskb3 mb range_hi kb3 vss sg13_hv_nmos w=2u l=0.45u ng=1
+xmka3 ma mg3 vss vss sg13_hv_nmos w=0.5u l=8u ng=1
+xmkb3 mb mg3 vss vss sg13_hv_nmos w=0.5u l=8u ng=1
+xmgp3 mg3 range_hi cl vss sg13_hv_nmos w=1u l=0.45u ng=1
+xmgd3 mg3 range_lo vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * slice 4
 xmna4 fa inp sn4 vss sg13_hv_nmos w=1.2u l=8u ng=1
@@ -77,10 +77,10 @@ xmfa4 qa4 pfold vdd vdd sg13_hv_pmos w=2u l=8u ng=1
 xmfb4 qb4 pfold vdd vdd sg13_hv_pmos w=2u l=8u ng=1
 xmsfa4 fa range_lo qa4 vdd sg13_hv_pmos w=4u l=0.4u ng=1
 xmsfb4 fb range_lo qb4 vdd sg13_hv_pmos w=4u l=0.4u ng=1
-xmka4 ka4 cl vss vss sg13_hv_nmos w=0.5u l=8u ng=1
-xmkb4 kb4 cl vss vss sg13_hv_nmos w=0.5u l=8u ng=1
-xmska4 ma range_hi ka4 vss sg13_hv_nmos w=2u l=0.45u ng=1
-xmskb4 mb range_hi kb4 vss sg13_hv_nmos w=2u l=0.45u ng=1
+xmka4 ma mg4 vss vss sg13_hv_nmos w=0.5u l=8u ng=1
+xmkb4 mb mg4 vss vss sg13_hv_nmos w=0.5u l=8u ng=1
+xmgp4 mg4 range_hi cl vss sg13_hv_nmos w=1u l=0.45u ng=1
+xmgd4 mg4 range_lo vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * slice 5
 xmna5 fa inp sn5 vss sg13_hv_nmos w=1.2u l=8u ng=1
@@ -95,10 +95,10 @@ xmfa5 qa5 pfold vdd vdd sg13_hv_pmos w=2u l=8u ng=1
 xmfb5 qb5 pfold vdd vdd sg13_hv_pmos w=2u l=8u ng=1
 xmsfa5 fa range_lo qa5 vdd sg13_hv_pmos w=4u l=0.4u ng=1
 xmsfb5 fb range_lo qb5 vdd sg13_hv_pmos w=4u l=0.4u ng=1
-xmka5 ka5 cl vss vss sg13_hv_nmos w=0.5u l=8u ng=1
-xmkb5 kb5 cl vss vss sg13_hv_nmos w=0.5u l=8u ng=1
-xmska5 ma range_hi ka5 vss sg13_hv_nmos w=2u l=0.45u ng=1
-xmskb5 mb range_hi kb5 vss sg13_hv_nmos w=2u l=0.45u ng=1
+xmka5 ma mg5 vss vss sg13_hv_nmos w=0.5u l=8u ng=1
+xmkb5 mb mg5 vss vss sg13_hv_nmos w=0.5u l=8u ng=1
+xmgp5 mg5 range_hi cl vss sg13_hv_nmos w=1u l=0.45u ng=1
+xmgd5 mg5 range_lo vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * summer cascodes
 * gm/ID 9.5 to 11 at 0.8 I_tail x 5, short L so that the fold nodes stay past 30 MHz

@@ -1,0 +1,106 @@
+Thawband supply current
+.include netlist/thawband.sp
+
+* range, trim code bits and transducer, set by the control block
+.param rangebit=1
+.param bit3=1 bit2=0 bit1=0 bit0=0
+.param c0value=1n r1value=400 l1value=3.183m
+
+* supply and common mode, ramped from zero in 10 us
+vdd vdd 0 pwl(0 0 10u {vdd})
+vmid mid 0 pwl(0 0 10u {vdd/2})
+rvcm mid vcm 200
+
+* range and trim pins
+vrange rangeset 0 pwl(0 0 10u {vdd*rangebit})
+rrange rangeset range 1k
+vtrim3 trimset3 0 pwl(0 0 10u {vdd*bit3})
+rtrim3 trimset3 trim3 1k
+vtrim2 trimset2 0 pwl(0 0 10u {vdd*bit2})
+rtrim2 trimset2 trim2 1k
+vtrim1 trimset1 0 pwl(0 0 10u {vdd*bit1})
+rtrim1 trimset1 trim1 1k
+vtrim0 trimset0 0 pwl(0 0 10u {vdd*bit0})
+rtrim0 trimset0 trim0 1k
+
+* transducer with the source at rest
+c0 in 0 {c0value}
+r1 in motional1 {r1value}
+l1 motional1 motional2 {l1value}
+cm motional2 sig 198.9p
+vsig sig 0 dc 0
+
+xdut vdd 0 in vcm bp range trim3 trim2 trim1 trim0 thawband
+cbp bp 0 1p
+
+.options rshunt=1e12 method=gear reltol=1e-4 noinit
+.save i(vdd)
+
+.control
+set num_threads=1
+set failed = 0
+
+foreach case 1 2 3
+  * set the range, code and transducer of each case
+  if $case eq 1
+    set figure = idd_200k_ua
+    alterparam bit0 = 0
+    alterparam bit1 = 0
+    alterparam bit2 = 0
+  end
+  if $case eq 2
+    set figure = idd_200k_code15_ua
+    alterparam bit0 = 1
+    alterparam bit1 = 1
+    alterparam bit2 = 1
+  end
+  if $case eq 3
+    set figure = idd_40k_ua
+    alterparam bit0 = 0
+    alterparam bit1 = 0
+    alterparam bit2 = 0
+    alterparam rangebit = 0
+    alterparam c0value = 2.4n
+    alterparam r1value = 1k
+    alterparam l1value = 79.58m
+  end
+  reset
+
+  * power up
+  echo "$figure: 40 us from power-off"
+  tran 0.1u 40u 0 100n
+  let last = length(time) - 1
+  let tlast = time[last]
+  if abs(tlast - 40u) > 1n
+    echo "Error: $figure run stopped at $&tlast s"
+    set failed = 1
+    continue
+  end
+
+  * average the supply current and check that it has settled
+  let late = 0
+  let early = 0
+  meas tran late avg i(vdd) from=30u to=40u
+  meas tran early avg i(vdd) from=20u to=30u
+  let idd = -late
+  let drift = abs(late - early) / max(abs(late), 1p)
+  if idd < 1u
+    echo "Error: $figure average $&idd A is below 1 uA"
+    set failed = 1
+    continue
+  end
+  if drift > 0.01
+    echo "Error: $figure moved by $&drift of itself between 20 to 30 us and 30 to 40 us"
+    set failed = 1
+    continue
+  end
+  let idd_ua = idd * 1e6
+  echo "$figure = $&idd_ua"
+end
+
+if $failed > 0
+  echo "Error: a supply current run failed its checks"
+  quit 1
+end
+.endc
+.end

@@ -1,0 +1,74 @@
+# Thawband
+
+Thawband is a band-pass filter IP on IHP SG13G2 for the receive channel of an ultrasonic level and flow sensor. It is a second-order Gm-C biquad with Q = 2 and 0 dB peak gain. A static pin selects a centre frequency of 40 kHz or 200 kHz, and a 4-bit static code trims f0 by about 4% a step. It runs on sg13_hv devices from 3.0 to 3.6 V and from -40 to 125 C, referenced to a mid-rail `vcm` from the chip.
+
+Every transconductor is built from one unit OTA: a folded cascode with complementary NMOS and PMOS input pairs, so that both pairs conduct across the signal swing, and an all-diode-connected summer, so that the output is the only high-impedance node. The pairs, tails, folding and mirror units come in five slices. The `range` pin switches slices 2 to 5 in their drain paths, so the current density and overdrive of every device are the same in both ranges. A constant-gm reference with a trimmed rppd resistor sets every current.
+
+## Block diagram
+
+```
+ in --+------------> [Gm_in  1 unit] --+
+      |                                |
+     Rin  vcm --> [Gm_Q 1 unit] -------+--> bp --+--> pin bp
+      |                                |   C1    |
+     vcm  vcm --> [Gm_f 2 units] ------+         +--> [Gm2 2 units] --> lp --+
+                       ^                                       C2          |
+                       +---------------------------------------------------+
+ thawband_bias (constant gm, rppd, trim, start-up) --> ntail ptail pfold ncas pcas --> every unit OTA
+ thawband_ctrl (range pin)                         --> range_hi, range_lo           --> every unit OTA
+```
+
+| transconductor | units | inp | inn | out |
+|---|---|---|---|---|
+| Gm_in | 1 | in | vcm | bp |
+| Gm_Q | 1 | vcm | bp | bp |
+| Gm_f | 2 | vcm | lp | bp |
+| Gm2 | 2 | bp | vcm | lp |
+
+C1 and C2 are 50 pF each, six cap_cmim devices of 74.5 um by 74.5 um per capacitor, each device with a 1 kOhm rppd lead resistor in series. The lead resistors cancel most of the OTAs' excess phase at 200 kHz, which would otherwise lift Q and the peak gain together. Rin is 30 kOhm of rppd from `in` to `vcm`.
+
+## Results
+
+RESULTS_TABLE
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| vdd, vss | supply | 3.0 to 3.6 V | |
+| in | input | vcm +- 100 mV for 200 mVpp out | filter input, biased to vcm through Rin |
+| vcm | input | vdd/2, source impedance 200 Ohm or less over the signal band | mid-rail reference, carries the signal current of Rin |
+| bp | output | vcm +- 100 mV | band-pass output, unbuffered, capacitive load of 2 pF or less |
+| range | input, static | vdd CMOS | 0 selects 40 kHz, 1 selects 200 kHz |
+| trim3..trim0 | input, static | vdd CMOS | code 8 is nominal, a higher code raises f0 |
+
+The vcm source impedance matters because Rin returns its signal current through the same pin that every OTA uses as its reference. At 200 Ohm the gain error is about 0.1 dB. A source of 5 kOhm at f0 would lift the gain by about 2.4 dB.
+
+The bias resistor follows R_bias = R_nom (1.30 - 0.0375 code), so f0 moves from 0.77 times its code-8 value at code 0 to 1.36 times at code 15. Because the reference holds gm R constant, the supply current moves further than f0 (about 0.6 to 1.8 times its code-8 value).
+
+## Files
+
+| path | contents |
+|---|---|
+| netlist/thawband.sp | the biquad (parent, not a signed-off cell) |
+| netlist/thawband_ota.sp | unit OTA |
+| netlist/thawband_bias.sp | constant-gm bias generator, trim and start-up |
+| netlist/thawband_ctrl.sp | range buffer |
+| benches/ | ngspice testbenches and their post scripts |
+| tools/measure.py | f0, Q, gain, THD and noise measurements |
+| tools/gmid.py | gm/ID sweep that writes sizing/gmid_*.txt and doc/gmid.png |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/design_review.rst | review findings and the tests that cover them |
+| doc/failures.rst | design failures with their causes and fixes |
+| tests/ | unit tests of the measurement code, test inputs and planted faults |
+
+## Running
+
+You need ngspice 45, the IHP SG13G2 PDK under `PDK_ROOT` (default /opt/pdk), Python 3 with NumPy, and the `signoff` sign-off command, which holds every figure to the specification. `make gmid` also needs matplotlib. On a fresh machine with those tools, these two commands set up and run the tests and the whole sign-off run:
+
+```
+make setup
+make check
+```
+
+`make test` runs the unit tests alone (`python3 -m unittest discover -s tests -v`), and `make sim BENCH=ac CORNER=tt` runs one bench at one corner. `.ci/run` runs the same steps in CI. A figure counts as signed off only when the last line of `signoff run` reads SIGNOFF PASS. Rows and parts that are still open are listed with their reasons in `signoff/pending`, which `make check` prints at the end.
