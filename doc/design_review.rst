@@ -43,7 +43,7 @@ First review
    * - DR6
      - Switching slices at their gates loads the bias lines when ``range`` changes while powered, and the reference can fall into its zero-current state.
      - serious
-     - Slices 2 to 5 are switched in their drain paths, so the bias lines see no load step, and the start-up circuit senses the tail line all the time.
+     - The tail and folding units of slices 2 to 5 are switched in their drain paths, and the mirror units at their gates on a node inside each OTA, so the bias lines see no load step. The start-up circuit senses the tail line all the time.
      - ``toggle`` changes ``range`` both ways during a tone and prints ``bias_step_pct`` 20 us after each edge and ``gain_after_db``. Rows ``toggle_bias`` and ``toggle_gain``.
    * - DR7
      - Excess phase in each transconductor lifts the peak gain by 1/(1 - 2 Q phi) as it lifts Q, so 2 degrees still pass the OTA row but break the gain rows.

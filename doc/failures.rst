@@ -37,3 +37,8 @@ Excess phase cancelled by lead resistors
 ----------------------------------------
 
 With 0.84 degrees of lag at 200 kHz the peak gain would rise by about 0.5 dB. A 1 kOhm rppd resistor in series with each of the twelve MIM devices (170 Ohm for each capacitor) adds 0.6 degrees of lead at 200 kHz and 0.12 degrees at 40 kHz, and it tracks the bias resistor over process. The first AC run of the filter with them peaked at +0.25 dB in the 200 kHz range and +0.33 dB in the 40 kHz range.
+
+Transient runs stalled as the OTAs left slewing
+-----------------------------------------------
+
+Power-up transients of the whole filter stopped with "timestep too small" at node vcm in 4 of 16 trial runs (maximum steps of 50 ns to 125 ns, both ranges, codes 8 and 15), and a unit OTA follower in 6 of 16. Trial runs with the mirror units' drain switches replaced by 1 Ohm never stalled, and no simulator option cured it. The mirror units of slices 2 to 5 are now switched at their gates instead: a pass device joins each gate pair to the mirror node cl in the 200 kHz range, and a pull-down holds it at vss in the 40 kHz range. The gates sit on a node inside each OTA, not on a bias line, so a range change still loads no bias line. The same 16 power-ups then all finished. The change also took the 40 kHz excess phase from 0.49 to 0.22 degrees (ota bench, tt), because node cl no longer carries the gates of the idle units.

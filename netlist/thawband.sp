@@ -59,5 +59,12 @@ cwbp bp vss 60f
 cwlp lp vss 60f
 cwin in vss 30f
 cwvcm vcm vss 80f
+cwntail ntail vss 50f
+cwptail ptail vdd 50f
+cwpfold pfold vdd 50f
+cwncas ncas vss 50f
+cwpcas pcas vdd 50f
+cwrangehi range_hi vss 50f
+cwrangelo range_lo vss 50f
 
 .ends
