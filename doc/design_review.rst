@@ -48,7 +48,7 @@ First review
    * - DR7
      - Excess phase in each transconductor lifts the peak gain by 1/(1 - 2 Q phi) as it lifts Q, so 2 degrees still pass the OTA row but break the gain rows.
      - serious
-     - Short summer cascodes keep the fold-node poles high, and a 170 Ohm rppd lead resistor in series with each capacitor cancels 0.6 degrees at 200 kHz.
+     - Short summer cascodes keep the fold-node poles high, and a 170 Ohm rppd zero resistor in series with each capacitor cancels 0.6 degrees at 200 kHz.
      - ``ota`` prints ``excess_phase_f0_200k_deg`` and ``excess_phase_f0_40k_deg``. The gain rows ``gain_40k`` and ``gain_200k`` run at every corner and in mismatch samples.
    * - DR8
      - The constant-gm reference holds gm R, not current density, so the pairs run at a higher gm/ID at slow_cold and steer more of the tail.

@@ -33,10 +33,10 @@ Mirror flicker noise over budget
 
 After the mirror units were cut to 0.5 um by 4 um the filter read 95 uVrms from 20 to 80 kHz at tt (a design run with the input driven from an ideal source), against a budget of 57 uVrms. The unit OTA's input-referred density was 173 nV/sqrt(Hz) at 32 kHz against 114 nV/sqrt(Hz) of white floor, and trial runs that enlarged one device group at a time showed the mirror's flicker as most of the excess. The flicker current of a device at fixed current falls as 1/L^2 whatever its width, so the mirror units went to 0.5 um by 8 um: the density fell to 130 nV/sqrt(Hz) at 32 kHz while the excess phase rose to 0.84 degrees at 200 kHz (ota bench, tt). The NMOS cascode gate diode was lengthened to 48 um to keep 0.1 V of margin across the longer units.
 
-Excess phase cancelled by lead resistors
+Excess phase cancelled by zero resistors
 ----------------------------------------
 
-With 0.84 degrees of lag at 200 kHz the peak gain would rise by about 0.5 dB. A 1 kOhm rppd resistor in series with each of the twelve MIM devices (170 Ohm for each capacitor) adds 0.6 degrees of lead at 200 kHz and 0.12 degrees at 40 kHz, and it tracks the bias resistor over process. The first AC run of the filter with them peaked at +0.25 dB in the 200 kHz range and +0.33 dB in the 40 kHz range.
+With 0.84 degrees of lag at 200 kHz the peak gain would rise by about 0.5 dB. A 1 kOhm rppd resistor in series with each of the twelve MIM devices (170 Ohm for each capacitor) adds 0.6 degrees of phase lead at 200 kHz and 0.12 degrees at 40 kHz, and it tracks the bias resistor over process. The first AC run of the filter with them peaked at +0.25 dB in the 200 kHz range and +0.33 dB in the 40 kHz range.
 
 Transient runs stalled as the OTAs left slewing
 -----------------------------------------------

@@ -22,7 +22,7 @@ xg22 bp vcm lp ntail ptail pfold ncas pcas range_hi range_lo vdd vss thawband_ot
 
 * C1, 50 pF on bp
 * Six MIM devices of at most 5625 um^2 each, interleaved with C2 in layout.
-* Each has a 1 kOhm lead resistor, 170 Ohm in all, whose zero near 19 MHz cancels
+* Each has a 1 kOhm zero resistor, 170 Ohm in all, whose zero near 19 MHz cancels
 * 0.6 degrees of the OTAs' lag at 200 kHz and 0.12 degrees at 40 kHz.
 xrl1a bp t1a vss rppd w=1u l=3.71u b=0
 xc1a t1a vss cap_cmim w=74.5u l=74.5u

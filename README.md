@@ -25,11 +25,33 @@ Every transconductor is built from one unit OTA: a folded cascode with complemen
 | Gm_f | 2 | vcm | lp | bp |
 | Gm2 | 2 | bp | vcm | lp |
 
-C1 and C2 are 50 pF each, six cap_cmim devices of 74.5 um by 74.5 um per capacitor, each device with a 1 kOhm rppd lead resistor in series. The lead resistors cancel most of the OTAs' excess phase at 200 kHz, which would otherwise lift Q and the peak gain together. Rin is 30 kOhm of rppd from `in` to `vcm`.
+C1 and C2 are 50 pF each, six cap_cmim devices of 74.5 um by 74.5 um per capacitor, each device with a 1 kOhm rppd zero resistor in series. The zero resistors cancel most of the OTAs' excess phase at 200 kHz, which would otherwise lift Q and the peak gain together. Rin is 30 kOhm of rppd from `in` to `vcm`.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from `signoff run signoff/thawband.toml` on the schematic netlists, with estimated wire loads and no extracted layout. They were read from the CI run of the revision that added this table, on a clean clone. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 125 C). Mismatch rows use 10 or 20 fixed-seed samples at tt. No figure comes from a model yet.
+
+| row | limit | tt | worst over corners | status |
+|---|---|---|---|---|
+| f0, 40 kHz range, code 8 | 26 to 54 kHz | 37.93 kHz | 32.57 kHz (slow_cold) | met, schematic |
+| f0, 200 kHz range, code 8 | 130 to 270 kHz | 188.0 kHz | 161.6 kHz (slow_cold) | met, schematic |
+| f0 at the best code, 40 kHz range | 38.4 to 41.6 kHz | 40.69 kHz | 39.37 kHz (slow_cold) | met, schematic |
+| f0 at the best code, 200 kHz range | 192 to 208 kHz | 201.7 kHz | 203.8 kHz (slow_cold) | met, schematic |
+| Q, 40 kHz range | 1.6 to 2.5 | 2.04 | 2.00 to 2.08 (mismatch) | met, schematic |
+| Q, 200 kHz range | 1.6 to 2.5 | 2.06 | 2.08 (fast_hot) | met, schematic |
+| gain at f0, 200 mVpp, 40 kHz range | -1 to +1 dB | +0.16 dB | +0.39 dB (mismatch) | met, schematic |
+| gain at f0, 200 mVpp, 200 kHz range | -1 to +1 dB | +0.25 dB | +0.36 dB (fast_hot) | met, schematic |
+| gain of a 40 kHz burst after power-up | -1 to +1 dB | -0.14 dB | tt only | met, schematic |
+| input noise, 20 to 80 kHz, 40 kHz range | 150 uVrms (stretch 80) | 73.9 uVrms | 86.9 uVrms (tt, 125 C) | met, stretch missed, schematic |
+| THD at f0, 200 mVpp, 40 kHz range | -40 dB (stretch -50) | -60.7 dB | -57.1 dB (mismatch) | met, schematic |
+| THD at f0, 200 mVpp, 200 kHz range | -40 dB (stretch -50) | -60.2 dB | -57.3 dB (slow_cold) | met, schematic |
+| unit OTA DC gain, output at vcm +- 0.1 V | 60 dB or more | 80.8 dB | 78.8 dB (fast_hot) | met, schematic |
+| unit OTA excess phase at 200 kHz, 25 pF | 2 deg or less | 0.84 deg | 0.86 deg (slow_cold) | met, schematic |
+| bias error 20 us after the supply ramp | 5% or less | 0.0002% | 0.0004% (mismatch) | met, schematic |
+| supply current, 200 kHz range, code 8 | 120 uA or less | 110.9 uA | tt only | met, schematic |
+| model f0 against the transistors | 3% or less | | | not built, pending |
+
+At code 15 the supply current in the 200 kHz range is 179 uA and in the 40 kHz range at code 8 it is 27.2 uA (supply bench of the same run, tt). The full list of rows, with the project's own rows for the operating-point margins, the range change and the slow, hot and low-supply crossing, is in `build/signoff/thawband/spec/table.md` after a run.
 
 ## Pins
 
