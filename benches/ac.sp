@@ -38,7 +38,7 @@ set wr_singlescale
 set wr_vecnames
 
 * sweep the 40 kHz range
-ac dec 100 4k 400k
+ac dec 100 10k 200k
 wrdata ac_40k.txt v(bp) v(in)
 
 * switch to the 200 kHz range and its transducer
@@ -47,7 +47,7 @@ alter c0 = 1n
 alter r1 = 400
 alter l1 = 3.183m
 alter cm = 198.9p
-ac dec 100 20k 2meg
+ac dec 100 50k 1meg
 wrdata ac_200k.txt v(bp) v(in)
 .endc
 .end

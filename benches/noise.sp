@@ -36,12 +36,12 @@ set wr_singlescale
 set wr_vecnames
 
 * gain from the in pin on the noise grid
-ac dec 100 5k 500k
+ac dec 100 10k 100k
 wrdata noise_h.txt v(bp) v(in)
 
 * output noise density
 * Keep the default solver here, because KLU breaks .noise.
-noise v(bp) vsig dec 100 5k 500k
+noise v(bp) vsig dec 100 10k 100k
 setplot noise1
 wrdata noise_out.txt onoise_spectrum
 .endc

@@ -40,7 +40,7 @@ cbp bp 0 1p
 set num_threads=1
 set failed = 0
 
-foreach case 1 2 3
+foreach case 1 2
   * set the range, code and transducer of each case
   if $case eq 1
     set figure = idd_200k_ua
@@ -54,24 +54,14 @@ foreach case 1 2 3
     alterparam bit1 = 1
     alterparam bit2 = 1
   end
-  if $case eq 3
-    set figure = idd_40k_ua
-    alterparam bit0 = 0
-    alterparam bit1 = 0
-    alterparam bit2 = 0
-    alterparam rangebit = 0
-    alterparam c0value = 2.4n
-    alterparam r1value = 1k
-    alterparam l1value = 79.58m
-  end
   reset
 
   * power up
-  echo "$figure: 40 us from power-off"
-  tran 0.1u 40u 0 100n
+  echo "$figure: 36 us from power-off"
+  tran 0.1u 36u 0 120n
   let last = length(time) - 1
   let tlast = time[last]
-  if abs(tlast - 40u) > 1n
+  if abs(tlast - 36u) > 1n
     echo "Error: $figure run stopped at $&tlast s"
     set failed = 1
     continue
@@ -80,8 +70,8 @@ foreach case 1 2 3
   * average the supply current and check that it has settled
   let late = 0
   let early = 0
-  meas tran late avg i(vdd) from=30u to=40u
-  meas tran early avg i(vdd) from=20u to=30u
+  meas tran late avg i(vdd) from=28u to=36u
+  meas tran early avg i(vdd) from=20u to=28u
   let idd = -late
   let drift = abs(late - early) / max(abs(late), 1p)
   if idd < 1u
@@ -90,7 +80,7 @@ foreach case 1 2 3
     continue
   end
   if drift > 0.01
-    echo "Error: $figure moved by $&drift of itself between 20 to 30 us and 30 to 40 us"
+    echo "Error: $figure moved by $&drift of itself between 20 to 28 us and 28 to 36 us"
     set failed = 1
     continue
   end

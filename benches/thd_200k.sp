@@ -45,7 +45,7 @@ set wr_singlescale
 set wr_vecnames
 
 * find f0 from the in pin
-ac dec 200 50k 800k
+ac dec 200 100k 450k
 let gain = db(v(bp) / v(in))
 let drive = db(v(bp) / v(drive))
 let points = length(gain)

@@ -45,7 +45,7 @@ set wr_singlescale
 set wr_vecnames
 
 * find f0 from the in pin
-ac dec 200 10k 160k
+ac dec 200 20k 90k
 let gain = db(v(bp) / v(in))
 let drive = db(v(bp) / v(drive))
 let points = length(gain)

@@ -14,8 +14,8 @@ import measure  # noqa: E402
 CODES = range(16)
 RANGES = (
     # label, target Hz, range pin high, C0, R1, L1, Cm, sweep start and stop
-    ("40k", 40e3, False, "2.4n", "1k", "79.58m", "198.9p", "5k", "400k"),
-    ("200k", 200e3, True, "1n", "400", "3.183m", "198.9p", "25k", "2meg"),
+    ("40k", 40e3, False, "2.4n", "1k", "79.58m", "198.9p", "15k", "110k"),
+    ("200k", 200e3, True, "1n", "400", "3.183m", "198.9p", "75k", "550k"),
 )
 POINTS_PER_DECADE = 50
 FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small|"
@@ -102,20 +102,72 @@ def flatten(path, skipped, parents=()):
     return lines
 
 
-def control(results):
-    """Control lines: one ac sweep, with its own operating point, and one wrdata file for each range and code."""
-    lines = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    for label, _, high, c0, r1, l1, cm, start, stop in RANGES:
-        lines += ["", f"* {label} range and its transducer", f"alter erange gain = {int(high)}",
-                  f"alter c0 = {c0}", f"alter r1 = {r1}", f"alter l1 = {l1}", f"alter cm = {cm}"]
-        for code in CODES:
-            lines += [f"alter etrim{bit} gain = {code >> bit & 1}" for bit in (3, 2, 1, 0)]
-            lines += [f"ac dec {POINTS_PER_DECADE} {start} {stop}", f"wrdata {results[label, code].name} v(bp) v(in)"]
-    return lines
+def control(label, code, result):
+    """Control lines: one ac sweep, with its own operating point, for one range and code."""
+    for name, _, high, c0, r1, l1, cm, start, stop in RANGES:
+        if name == label:
+            break
+    else:
+        raise TrimError(f"no range named {label}")
+    return ["set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            f"alter erange gain = {int(high)}", f"alter c0 = {c0}", f"alter r1 = {r1}",
+            f"alter l1 = {l1}", f"alter cm = {cm}",
+            *[f"alter etrim{bit} gain = {code >> bit & 1}" for bit in (3, 2, 1, 0)],
+            f"ac dec {POINTS_PER_DECADE} {start} {stop}", f"wrdata {result.name} v(bp) v(in)"]
+
+
+def search_code(evaluate, target, codes=CODES):
+    """Bisect the codes for the f0 nearest the target; f0 must rise with the code."""
+    codes = sorted(codes)
+    found = {}
+
+    def f0(code):
+        if code not in found:
+            found[code] = evaluate(code)
+        return found[code]
+
+    low, high = codes[0], codes[-1]
+    while high - low > 1:
+        middle = (low + high) // 2
+        if f0(middle) < target:
+            low = middle
+        else:
+            high = middle
+    if not f0(low) < f0(high):
+        raise TrimError(f"f0 does not rise from code {low} ({f0(low):.6g} Hz) to code {high} ({f0(high):.6g} Hz)")
+    candidates = {code: found[code] for code in (low, high)}
+    code, value = measure.best_code(candidates, target)
+    return code, value, found
+
+
+def simulate(label, code, header, cells, parent, folder):
+    """f0 of one range and code from its own ngspice run."""
+    result = folder / f"trim_{label}_code{code}.txt"
+    result.unlink(missing_ok=True)
+    deck = folder / f"trim_{label}_code{code}.sp"
+    deck.write_text("\n".join([f"Thawband f0 at code {code}, {label} range", f'.include "{header}"', f'.include "{cells}"',
+                               f'.include "{parent}"', "", BENCH, ".control", *control(label, code, result), ".endc",
+                               ".end", ""]))
+    log = folder / f"trim_{label}_code{code}.log"
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if problem := FAILURE.search(text):
+        raise TrimError(f"ngspice reported '{text[problem.start():].splitlines()[0].strip()}'; see {log}")
+    if done.returncode != 0:
+        raise TrimError(f"ngspice exited with code {done.returncode}; see {log}")
+    if "Transient op finished" in text:
+        print(f"note: the {label} operating point at code {code} converged only by ngspice's transient fallback", flush=True)
+    try:
+        f0 = measure.peak(*measure.read_ac(result)).f0
+    except measure.MeasureError as error:
+        raise TrimError(f"{label} range, code {code}: {error}") from None
+    print(f"f0_{label}_code{code}_khz = {f0 / 1e3:.6g}", flush=True)
+    return f0
 
 
 def main(arguments):
-    parser = argparse.ArgumentParser(description="f0 of every trim code in both ranges, and the best code")
+    parser = argparse.ArgumentParser(description="f0 at the best trim code in both ranges, found by bisection")
     parser.add_argument("--netlist", type=Path, default=ROOT / "netlist" / "thawband.sp", help="the thawband parent netlist")
     options = parser.parse_args(arguments)
 
@@ -125,41 +177,16 @@ def main(arguments):
     if not cells.is_file():
         raise TrimError(f"{cells}: SIGNOFF_NETLIST is missing")
 
-    # Write the parent netlist and the deck
+    # Write the parent netlist
     print(f"reading {options.netlist}", flush=True)
     parent = folder / "thawband_parent.sp"
     parent.write_text("* thawband parent netlist with includes read in\n"
                       + "\n".join(flatten(options.netlist.resolve(), subcircuits(cells.read_text()))) + "\n")
-    results = {(label, code): folder / f"trim_{label}_code{code}.txt" for label, *_ in RANGES for code in CODES}
-    for path in results.values():
-        path.unlink(missing_ok=True)
-    deck = folder / "trim.sp"
-    deck.write_text("\n".join(["Thawband f0 at every trim code", f'.include "{header}"', f'.include "{cells}"',
-                               f'.include "{parent}"', "", BENCH, ".control", *control(results), ".endc", ".end", ""]))
 
-    # Run ngspice and check its log
-    print(f"running ngspice on {deck} ({len(results)} sweeps)", flush=True)
-    log = folder / "trim.log"
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if problem := FAILURE.search(text):
-        raise TrimError(f"ngspice reported '{text[problem.start():].splitlines()[0].strip()}'; see {log}")
-    if done.returncode != 0:
-        raise TrimError(f"ngspice exited with code {done.returncode}; see {log}")
-    if "Transient op finished" in text:
-        print("note: an operating point converged only by ngspice's transient fallback", flush=True)
-
-    # Measure every code, then pick the nearest in each range
+    # Search each range for the code nearest its target
     for label, target, *_ in RANGES:
-        found = {}
-        for code in CODES:
-            try:
-                found[code] = measure.peak(*measure.read_ac(results[label, code])).f0
-            except measure.MeasureError as error:
-                raise TrimError(f"{label} range, code {code}: {error}") from None
-            print(f"f0_{label}_code{code}_khz = {found[code] / 1e3:.6g}", flush=True)
-        code, f0 = measure.best_code(found, target)
+        print(f"searching the {label} range", flush=True)
+        code, f0, _ = search_code(lambda each: simulate(label, each, header, cells, parent, folder), target)
         print(f"f0_{label}_khz = {f0 / 1e3:.6g}", flush=True)
         print(f"code_{label} = {code}", flush=True)
     return 0
