@@ -68,6 +68,25 @@ The vcm source impedance matters because Rin returns its signal current through 
 
 The bias resistor follows R_bias = R_nom (1.30 - 0.0375 code), so f0 moves from 0.77 times its code-8 value at code 0 to 1.36 times at code 15. Because the reference holds gm R constant, the supply current moves further than f0 (about 0.6 to 1.8 times its code-8 value).
 
+## Testbenches
+
+Every bench drives `in` from a Butterworth-Van Dyke transducer model (40 kHz range: C0 = 2.4 nF, R1 = 1 kOhm, Qm = 20; 200 kHz range: C0 = 1 nF, R1 = 400 Ohm, Qm = 10), feeds `vcm` from vdd/2 through 200 Ohm and every control pin through 1 kOhm, and loads `bp` with 1 pF. Gains, f0 and Q are taken from the `in` pin to `bp`. The CPU times below are for one run at tt on one thread, measured with `signoff sim` on this revision.
+
+| bench | prints | CPU | plan |
+|---|---|---|---|
+| ac | f0, Q and peak gain in both ranges at code 8 | 12 s | 20 s |
+| trim | f0 at the best code in each range, found by bisection, and the codes | 39 s | 120 s |
+| noise | input-referred noise from f0/2 to 2 f0, 40 kHz range | 11 s | 30 s |
+| thd_40k, thd_200k | THD and gain at f0 and 200 mVpp out | 67 s, 55 s | 120 s, 60 s |
+| ota | unit OTA DC gain (output at vcm - 0.1 V and vcm + 0.1 V), excess phase at 200 kHz under 25 pF and at f0 in both ranges | 6 s | 10 s |
+| opmargin | Vds - Vdsat margins, summer current and steered branch current of a unit OTA in both ranges | 17 s | 30 s |
+| startup | unit OTA supply current 20 us after the ramp against its on-state value, codes 0, 8 and 15, ramps of 10 us and 1 ms, and the start-up device's residual current | 44 s | 60 s |
+| supply | supply current after a 10 us ramp, 200 kHz range, codes 8 and 15 | 31 s | 30 s |
+| burst | gain of a 40 kHz burst starting 0.5 ms after the ramp, and v(in) - v(vcm) at its start | 155 s | 180 s |
+| toggle | supply current 20 us after each range change and the gain after it | 42 s | 30 s |
+
+The supply and toggle benches run slightly past the plan's CPU figures. The toggle bench needs 50 points a cycle at 200 kHz for its gain, which sets its step.
+
 ## Files
 
 | path | contents |
