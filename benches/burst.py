@@ -36,14 +36,10 @@ def burst_figures(time, v_in, v_vcm, v_bp, start, stop, frequency):
     offset = float(np.interp(start, time, v_in - v_vcm))
 
     # end the data exactly at the burst stop
-    inside = time < stop
-    cut_time = np.append(time[inside], stop)
-    cut_in = np.append(v_in[inside], np.interp(stop, time, v_in))
-    cut_bp = np.append(v_bp[inside], np.interp(stop, time, v_bp))
-    gain_db, _ = measure.tone_gain(cut_time, cut_in, cut_bp, frequency, GAIN_CYCLES)
+    gain_db, _ = measure.tone_gain_until(time, v_in, v_bp, stop, frequency, GAIN_CYCLES)
 
-    window = cut_time >= stop - GAIN_CYCLES / frequency
-    swing = float(np.max(cut_bp[window]) - np.min(cut_bp[window]))
+    window = (time >= stop - GAIN_CYCLES / frequency) & (time <= stop)
+    swing = float(np.max(v_bp[window]) - np.min(v_bp[window]))
     return offset, gain_db, swing
 
 

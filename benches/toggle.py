@@ -58,11 +58,7 @@ def edge_figures(time, v_in, v_bp, supply, edge, settled_end, frequency, cycles)
     early = average(time, supply, edge + STEP_DELAY - STEP_SPAN / 2, edge + STEP_DELAY + STEP_SPAN / 2)
     step_pct = 100 * abs(early - settled) / settled
 
-    inside = time < settled_end
-    cut_time = np.append(time[inside], settled_end)
-    cut_in = np.append(v_in[inside], np.interp(settled_end, time, v_in))
-    cut_bp = np.append(v_bp[inside], np.interp(settled_end, time, v_bp))
-    gain_db, _ = measure.tone_gain(cut_time, cut_in, cut_bp, frequency, cycles)
+    gain_db, _ = measure.tone_gain_until(time, v_in, v_bp, settled_end, frequency, cycles)
     return step_pct, gain_db, settled
 
 

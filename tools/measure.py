@@ -48,9 +48,9 @@ class Tone:
 
 # Check inputs
 
-def _real_vector(name, values):
+def _vector(name, values, kind):
     try:
-        array = np.asarray(values, dtype=float)
+        array = np.asarray(values, dtype=kind)
     except (TypeError, ValueError) as error:
         raise MeasureError(f"{name} is not numeric: {error}") from None
     if array.ndim != 1 or array.size == 0:
@@ -58,18 +58,14 @@ def _real_vector(name, values):
     if not np.all(np.isfinite(array)):
         raise MeasureError(f"{name} holds NaN or infinite values")
     return array
+
+
+def _real_vector(name, values):
+    return _vector(name, values, float)
 
 
 def _complex_vector(name, values):
-    try:
-        array = np.asarray(values, dtype=complex)
-    except (TypeError, ValueError) as error:
-        raise MeasureError(f"{name} is not numeric: {error}") from None
-    if array.ndim != 1 or array.size == 0:
-        raise MeasureError(f"{name} is empty or not a vector")
-    if not np.all(np.isfinite(array)):
-        raise MeasureError(f"{name} holds NaN or infinite values")
-    return array
+    return _vector(name, values, complex)
 
 
 def _increasing(name, array):
@@ -189,6 +185,15 @@ def tone_gain(time, v_in, v_out, freq, cycles):
         raise MeasureError(f"output has no component at {freq:.6g} Hz")
     ratio = output / source
     return 20 * math.log10(abs(ratio)), math.degrees(np.angle(ratio))
+
+
+def tone_gain_until(time, v_in, v_out, stop, freq, cycles):
+    """tone_gain over the whole cycles that end exactly at stop, interpolating the last point."""
+    inside = time < stop
+    cut_time = np.append(time[inside], stop)
+    cut_in = np.append(v_in[inside], np.interp(stop, time, v_in))
+    cut_out = np.append(v_out[inside], np.interp(stop, time, v_out))
+    return tone_gain(cut_time, cut_in, cut_out, freq, cycles)
 
 
 # Integrate input-referred noise
