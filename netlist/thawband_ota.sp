@@ -4,7 +4,7 @@
 
 * slice 1, always on
 * Its switches are tied on so that every slice sees the same drain drop.
-* NMOS pair, gm/ID 7 at 0.47 uA (0.40 uA/um at L 8 um), long L for flicker and offset
+* NMOS pair, gm/ID 6.8 at 0.47 uA (0.40 uA/um at L 8 um), long L for flicker and offset
 xmna1 fa inp sn1 vss sg13_hv_nmos w=1.2u l=8u ng=1
 xmnb1 fb inn sn1 vss sg13_hv_nmos w=1.2u l=8u ng=1
 * PMOS pair, gm/ID 6.2 at 0.47 uA, three times the NMOS width for equal gm
@@ -22,7 +22,7 @@ xmfa1 qa1 pfold vdd vdd sg13_hv_pmos w=2u l=8u ng=1
 xmfb1 qb1 pfold vdd vdd sg13_hv_pmos w=2u l=8u ng=1
 xmsfa1 fa vss qa1 vdd sg13_hv_pmos w=4u l=0.4u ng=1
 xmsfb1 fb vss qb1 vdd sg13_hv_pmos w=4u l=0.4u ng=1
-* mirror units, gm/ID 3.5, long L for flicker
+* mirror units, gm/ID 3.0, long L because their flicker current falls as 1/L^2
 xmka1 ma cl vss vss sg13_hv_nmos w=0.5u l=8u ng=1
 xmkb1 mb cl vss vss sg13_hv_nmos w=0.5u l=8u ng=1
 
