@@ -35,7 +35,7 @@ All figures below come from `signoff run signoff/thawband.toml` on the schematic
 |---|---|---|---|---|
 | f0, 40 kHz range, code 8 | 26 to 54 kHz | 37.93 kHz | 32.57 kHz (slow_cold) | met, schematic |
 | f0, 200 kHz range, code 8 | 130 to 270 kHz | 188.0 kHz | 161.6 kHz (slow_cold) | met, schematic |
-| f0 at the best code, 40 kHz range | 38.4 to 41.6 kHz | 40.69 kHz | 39.37 kHz (slow_cold) | met, schematic |
+| f0 at the best code, 40 kHz range | 38.4 to 41.6 kHz | 40.70 kHz | 39.37 kHz (slow_cold) | met, schematic |
 | f0 at the best code, 200 kHz range | 192 to 208 kHz | 201.7 kHz | 203.8 kHz (slow_cold) | met, schematic |
 | Q, 40 kHz range | 1.6 to 2.5 | 2.04 | 2.00 to 2.08 (mismatch) | met, schematic |
 | Q, 200 kHz range | 1.6 to 2.5 | 2.06 | 2.08 (fast_hot) | met, schematic |
@@ -51,7 +51,7 @@ All figures below come from `signoff run signoff/thawband.toml` on the schematic
 | supply current, 200 kHz range, code 8 | 120 uA or less | 110.9 uA | tt only | met, schematic |
 | model f0 against the transistors | 3% or less | | | not built, pending |
 
-At code 15 the supply current in the 200 kHz range is 179 uA and in the 40 kHz range at code 8 it is 27.2 uA (supply bench of the same run, tt). The full list of rows, with the project's own rows for the operating-point margins, the range change and the slow, hot and low-supply crossing, is in `build/signoff/thawband/spec/table.md` after a run.
+At code 15 the supply current in the 200 kHz range is 179 uA (supply bench of the same run, tt). In the 40 kHz range at code 8 the settled supply current is 27.2 uA (toggle bench of the same run, tt). The full list of rows, with the project's own rows for the operating-point margins, the range change and the slow, hot and low-supply crossing, is in `build/signoff/thawband/spec/table.md` after a run.
 
 ## Pins
 
