@@ -41,8 +41,9 @@ cbp bp 0 1p
 
 * step limit for the first 40 us
 * This pulse train on a node of its own sets a breakpoint every 40 ns, which keeps
-* the step at 16 ns or less while the OTAs slew after power-up. Larger steps stop
-* ngspice with 'timestep too small' as an OTA comes out of slewing.
+* the step at 16 ns or less while the OTAs slew after power-up. Larger steps stopped
+* ngspice with 'timestep too small' while the mirror units still had drain switches;
+* the limit was kept after they moved to gate switches.
 vsteps steps 0 pulse(0 1 0 40n 40n 40n 160n 250)
 
 .options rshunt=1e12 method=gear reltol=1e-4 noinit

@@ -107,9 +107,9 @@ foreach code 0 8 15
     alterparam on = 0
     reset
 
-    * Keep the step at 10 ns on the 10 us ramp and 250 ns on the 1 ms ramp. The
-    * follower leaves slewing, and the reference comes on, in sharp steps that
-    * stop ngspice with 'timestep too small' at larger steps.
+    * Keep the step at 10 ns on the 10 us ramp and 250 ns on the 1 ms ramp. Larger
+    * steps stopped ngspice with 'timestep too small' as the follower left slewing,
+    * while the mirror units still had drain switches; the limits were kept since.
     let tstop = $ramp + 20u
     let tmax = min($ramp / 1000, 250n)
     set tstopvalue = "$&tstop"

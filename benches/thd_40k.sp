@@ -24,75 +24,8 @@ r1 in motional1 1k noisy=0
 l1 motional1 motional2 79.58m
 cm motional2 drive 198.9p
 
-* tone in series with the ac source
-* The tone's amplitude (V) and frequency (kHz) are node voltages, so that the
-* control block can set them with alter and no reset.
-* The tone rises over five cycles under a raised cosine to soften its start.
-vtoneamp toneamp 0 dc 0
-vtonefreq tonefreq 0 dc 0
-btone drive sig v = v(toneamp) * 0.5 * (1 - cos(3.14159265358979 * min(1, time * 1e3 * v(tonefreq) / 5)))
-+ * sin(2 * 3.14159265358979 * 1e3 * v(tonefreq) * time)
-vsig sig 0 dc 0 ac 1
+* f0 search band and settling time before the kept cycles
+.csparam sweep_start=20k sweep_stop=90k settle_time=0.9e-3
 
-xdut vdd 0 in vcm bp range trim3 trim2 trim1 trim0 thawband
-cbp bp 0 1p
-
-.options method=gear reltol=1e-4
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-
-* find f0 from the in pin
-ac dec 200 20k 90k
-let gain = db(v(bp) / v(in))
-let drive = db(v(bp) / v(drive))
-let points = length(gain)
-let top = 0
-let index = 1
-while index < points
-  if gain[index] > gain[top]
-    let top = index
-  end
-  let index = index + 1
-end
-let found = 1
-if top < 1
-  echo "Error: the 40 kHz peak is at the low end of the sweep"
-  let found = 0
-end
-if top > points - 2
-  echo "Error: the 40 kHz peak is at the high end of the sweep"
-  let found = 0
-end
-
-if found > 0
-  * refine f0 by a parabola in log f, then round it to whole hertz
-  let below = gain[top - 1]
-  let above = gain[top + 1]
-  let shift = 0.5 * (below - above) / (below - 2 * gain[top] + above)
-  let step = ln(real(frequency[top + 1]) / real(frequency[top]))
-  let ftone = floor(real(frequency[top]) * exp(shift * step) + 0.5)
-  let shift = ln(ftone / real(frequency[top])) / step
-  set ftone = "$&ftone"
-
-  * source amplitude for 0.1 V peak at bp, from a parabola through the gain from the drive
-  let slope = (drive[top + 1] - drive[top - 1]) / 2
-  let curve = (drive[top + 1] - 2 * drive[top] + drive[top - 1]) / 2
-  let amplitude = 0.1 / 10 ^ ((drive[top] + slope * shift + curve * shift * shift) / 20)
-  let fkhz = ftone / 1e3
-  alter vtoneamp dc = $&amplitude
-  alter vtonefreq dc = $&fkhz
-
-  * settle through the transducer, then keep the last 12 cycles
-  let tstep = 1 / $ftone / 100
-  let tstart = 0.9e-3
-  let tstop = tstart + 12 / $ftone
-  tran $&tstep $&tstop $&tstart $&tstep
-  wrdata tran.txt v(in) v(bp)
-  echo "frequency" > tone.txt
-  echo "$ftone" >> tone.txt
-end
-.endc
+.include benches/thd_tone.inc
 .end
