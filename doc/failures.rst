@@ -42,3 +42,13 @@ Transient runs stalled as the OTAs left slewing
 -----------------------------------------------
 
 Power-up transients of the whole filter stopped with "timestep too small" at node vcm in 4 of 16 trial runs (maximum steps of 50 ns to 125 ns, both ranges, codes 8 and 15), and a unit OTA follower in 6 of 16. Trial runs with the mirror units' drain switches replaced by 1 Ohm never stalled, and no simulator option cured it. The mirror units of slices 2 to 5 are now switched at their gates instead: a pass device joins each gate pair to the mirror node cl in the 200 kHz range, and a pull-down holds it at vss in the 40 kHz range. The gates sit on a node inside each OTA, not on a bias line, so a range change still loads no bias line. The same 16 power-ups then all finished. The change also took the 40 kHz excess phase from 0.49 to 0.22 degrees (ota bench, tt), because node cl no longer carries the gates of the idle units.
+
+Start-up device leaking at code 0
+---------------------------------
+
+After the input pairs were widened for noise (see the noise section of the README) the reference current fell by about a fifth, and the start-up device still conducted 1.55% of the reference at slow_cold and code 0 (``startup`` bench, row ``startup_residual``, limit 1%). At that corner the sense node sat too high for xmsu to turn fully off, and its leakage held part of the reference current. xmss was widened from 2 um to 4 um so that it sinks twice the reference against the weak pull-up. The residual then read below 1e-25% at every code and ramp, and the on-state current at code 0 fell by 7% to the value that the resistor alone sets.
+
+Power-up transients stalled without internal capacitance
+--------------------------------------------------------
+
+With the estimated wire loads taken off the unit OTA's schematic (the drawn OTA's extraction now supplies them), the ``supply`` bench stopped with "timestep too small" at node vcm 10.4 us into its power-up at tt, while lp was still near vss. A design run with a 20 ns step limit finished, so the stall is numerical, and the same bench on the extracted OTA finishes with the 120 ns limit. The benches therefore run on the extracted OTA, whose wiring capacitance is real, and the schematic without wire loads is used only for LVS.

@@ -4,8 +4,8 @@
 
 * constant-gm core
 * xmr1 is two input-pair fingers at the pair's own density, so 1/R sets the pair's gm.
-xmr1 nref nref vss vss sg13_hv_nmos w=2.4u l=8u ng=2
-xmr2 ptail nref ns vss sg13_hv_nmos w=9.6u l=8u ng=8
+xmr1 nref nref vss vss sg13_hv_nmos w=3.6u l=8u ng=2
+xmr2 ptail nref ns vss sg13_hv_nmos w=14.4u l=8u ng=8
 xmp1 nref ptail vdd vdd sg13_hv_pmos w=6u l=4u ng=1
 xmp2 ptail ptail vdd vdd sg13_hv_pmos w=6u l=4u ng=1
 
@@ -42,8 +42,9 @@ xmnc ncas ncas vss vss sg13_hv_nmos w=1u l=48u ng=1
 
 * start-up, sensing the tail line all the time
 * xmsu pulls the PMOS line down while the tail line is dead and is off once xmss sinks a reference copy.
+* xmss sinks twice the reference, so that sense sits near vss and xmsu leaks nothing at code 0.
 xmspu sense vss vdd vdd sg13_hv_pmos w=0.5u l=100u ng=1
-xmss sense ntail vss vss sg13_hv_nmos w=2u l=4u ng=1
+xmss sense ntail vss vss sg13_hv_nmos w=4u l=4u ng=1
 xmsu ptail sense nref vss sg13_hv_nmos w=1u l=1u ng=1
 
 .ends

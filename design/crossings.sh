@@ -1,0 +1,28 @@
+#!/bin/sh
+# Thawband crossings
+set -u
+cd "$(dirname "$0")/.."
+
+config=design/thawband_design.toml
+out=build/crossings
+mkdir -p "$out"
+
+# run each crossing of one bench in turn
+run_bench() {
+    bench=$1
+    log=$out/$bench.log
+    : > "$log"
+    for crossing in "fast_hot --at vdd=3.0" "fast_hot --at temp=-40" "ss_bcs" "ff_wcs" "slow_cold --at temp=125"; do
+        echo "crossings: $bench at $crossing"
+        # shellcheck disable=SC2086
+        signoff sim $config "$bench" --corner $crossing >> "$log" 2>&1 || echo "crossings: $bench at $crossing did not finish" >> "$log"
+    done
+}
+
+# run the benches side by side, one ngspice thread each
+for bench in ota opmargin startup toggle ac; do
+    run_bench "$bench" &
+done
+wait
+
+grep -h -e "^row" -e "did not finish" -e "rror" "$out"/*.log
