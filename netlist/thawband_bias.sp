@@ -38,7 +38,7 @@ xmpc pcas pcas vdd vdd sg13_hv_pmos w=1u l=11u ng=1
 
 * NMOS cascode gate, 0.1 V above the mirror units' Vdsat
 xmnc_src ncas ptail vdd vdd sg13_hv_pmos w=6u l=4u ng=1
-xmnc ncas ncas vss vss sg13_hv_nmos w=1u l=48u ng=1
+xmnc ncas ncas vss vss sg13_hv_nmos w=1u l=42u ng=1
 
 * start-up, sensing the tail line all the time
 * xmsu pulls the PMOS line down while the tail line is dead and is off once xmss sinks a reference copy.
