@@ -47,8 +47,9 @@ crossings:
 	sh design/crossings.sh
 
 # noise contributors by device group at f0, outside CI
+# It runs on the OTA's schematic, because extraction renumbers the devices.
 noise-groups:
-	signoff sim design/thawband_design.toml noise_groups --corner tt --at temp=27,125
+	signoff sim design/thawband_design.toml noise_groups --corner tt --at temp=27,125 --schematic
 
 # LU.b and wide-metal spacing of the drawn OTA, by the project's own script
 rules: layout

@@ -15,7 +15,8 @@ run_bench() {
     for crossing in "fast_hot --at vdd=3.0" "fast_hot --at temp=-40" "ss_bcs" "ff_wcs" "slow_cold --at temp=125"; do
         echo "crossings: $bench at $crossing"
         # shellcheck disable=SC2086
-        signoff sim $config "$bench" --corner $crossing >> "$log" 2>&1 || echo "crossings: $bench at $crossing did not finish" >> "$log"
+        signoff sim $config "$bench" --corner $crossing >> "$log" 2>&1 ||
+            echo "crossings: $bench at $crossing: signoff sim exited with $?, a row missed or a run failed" >> "$log"
     done
 }
 
@@ -25,4 +26,4 @@ for bench in ota opmargin startup toggle ac; do
 done
 wait
 
-grep -h -e "^row" -e "did not finish" -e "rror" "$out"/*.log
+grep -h -e "^row" -e "exited with" -e "rror" "$out"/*.log

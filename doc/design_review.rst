@@ -93,3 +93,43 @@ Second review
      - moderate
      - The vcm source impedance must be 200 Ohm or less over the signal band, as stated in the pin table of the README. Every testbench drives vcm through 200 Ohm.
      - Every bench of the filter (``ac``, ``noise``, ``thd_40k``, ``thd_200k``, ``burst``, ``supply``, ``toggle``, ``trim``).
+
+Crossings and layout
+--------------------
+
+These findings came from the crossing runs (``make crossings``, recorded in ``doc/crossings.rst``) and from drawing the unit OTA. Rows named here are rows of ``signoff/thawband.toml`` or ``signoff/thawband_ota.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - X1
+     - With slow transistors, fast resistors and capacitors, 3.0 V and 125 C, the NMOS output cascode kept 44 mV above its Vdsat with the output 0.3 V below vcm, against the 50 mV of ``op_saturation``. The 48 um cascode gate diode put ``ncas`` too high at that crossing.
+     - moderate
+     - The diode was shortened to 42 um. The margin there became 114 mV, and the slow_cold margin (set by the folding units) stayed at 66.5 mV.
+     - Corner ``ss_bcs_hot`` in ``signoff/thawband.toml``, where every row runs.
+   * - X2
+     - Widening the pairs for noise raised their gm/ID to about 9, so 100 mV of input steers more of the tail. The smallest summer branch current at slow_cold fell from 31.9% to 12.6% of idle.
+     - moderate
+     - None beyond keeping the row. THD at slow_cold stays at -55 dB or better.
+     - Row ``op_branch`` at every corner, and the crossings (19.4% at fast process, 3.6 V and -40 C).
+   * - X3
+     - The drawn OTA's wiring adds about 0.2 degrees of lag at 200 kHz (1.01 to 1.21 degrees at tt), which lifts the peak gain in the 200 kHz range by about 0.15 dB.
+     - moderate
+     - The Metal3 spines were moved to the centre of the cell and the rail terminals tied straight to the taps, which took a first cut's 1.54 degrees down to 1.20. The zero resistors were left at 1 kOhm.
+     - Rows ``ota_excess_phase`` in both configurations on the extracted OTA, and ``gain_200k`` at every corner and in the mismatch samples.
+   * - X4
+     - Extraction renumbers the OTA's devices, so a deck that reads operating points by device name finds none.
+     - minor
+     - ``opmargin`` runs on the OTA's schematic through ``benches/opmargin_run.py``. A capacitance-only extraction moves no DC operating point.
+     - Rows ``op_saturation``, ``op_tail``, ``op_summer_ratio`` and ``op_branch``.
+   * - X5
+     - The kit's DRC deck judges a wide line only against narrower metal, so two wide lines facing each other at less than the wide space pass, and it measures LU.b to the nearest edge of an N+ area rather than its farthest point.
+     - minor
+     - ``tools/layout_rules.py`` measures both rules itself, wide lines against each other too, and LU.b to the farthest point.
+     - ``tests/test_layout_rules.py`` and ``make rules`` in CI.

@@ -52,3 +52,13 @@ Power-up transients stalled without internal capacitance
 --------------------------------------------------------
 
 With the estimated wire loads taken off the unit OTA's schematic (the drawn OTA's extraction now supplies them), the ``supply`` bench stopped with "timestep too small" at node vcm 10.4 us into its power-up at tt, while lp was still near vss. A design run with a 20 ns step limit finished, so the stall is numerical, and the same bench on the extracted OTA finishes with the 120 ns limit. The benches therefore run on the extracted OTA, whose wiring capacitance is real, and the schematic without wire loads is used only for LVS.
+
+Lag of the first drawn OTA
+--------------------------
+
+The first drawn OTA read 1.54 degrees of excess phase at 200 kHz (ota bench on the extracted layout, tt) against 1.00 degrees on its schematic. Its Metal3 spines sat at one side of the cell, so every Metal2 track ran the full width of its row to reach them, and the fold and mirror nodes carried that wire. With the spines at the centre, the rail terminals tied straight to the taps beside them, and the track pitch widened to 0.8 um, the extracted OTA reads 1.20 degrees. A run with every wiring capacitor removed reads 0.96 degrees, and the mirror gate nodes cl and mg2 carry about 0.13 degrees of what is left.
+
+Cascode margin lost at a crossing
+---------------------------------
+
+The crossing runs showed 44 mV of Vds - Vdsat on the output NMOS cascode, with the output 0.3 V below vcm, at slow transistors with fast resistors and capacitors, 3.0 V and 125 C. The row ``op_saturation`` asks 50 mV. At that crossing the long cascode gate diode put ``ncas`` about 0.1 V higher than the mirror units needed. The diode was shortened from 48 um to 42 um, which gives 114 mV there while slow_cold keeps its 66.5 mV (set by the folding units).

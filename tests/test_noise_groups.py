@@ -100,6 +100,10 @@ class BadInputTest(unittest.TestCase):
         with self.assertRaises(GroupError):
             parse(print_all([("onoise_n.other.xmna1.nsg13_hv_nmos", 1e-9, 0)]))
 
+    def test_extracted_device_name(self):
+        with self.assertRaises(GroupError):
+            parse(print_all([("onoise_n.xdut.xgin.x12.nsg13_hv_nmos", 1e-9, 0)]))
+
     def test_nan_and_negative(self):
         for value in ("nan", "-1.0e-09"):
             text = print_all([(PAIR, 1e-9, 0)]).replace(f"{PAIR} = 1.0000000000e-09", f"{PAIR} = {value}")

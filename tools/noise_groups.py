@@ -41,7 +41,10 @@ def group_of(instance, device):
         return "resistors"
     if instance.startswith("xc"):
         return "capacitors"
-    return OTA_GROUPS.get(re.sub(r"\d+$", "", device), "ota_other")
+    group = OTA_GROUPS.get(re.sub(r"\d+$", "", device))
+    if group is None:
+        raise GroupError(f"{instance}.{device} is no device of the OTA schematic; an extracted OTA loses the names")
+    return group
 
 
 def read(path):

@@ -1,0 +1,188 @@
+Crossings
+=========
+
+Each block's shortest bench was run once at the crossings of the specification's process, supply, temperature and passive corners that the three sign-off corners do not reach. The runs were made with ``make crossings`` on revision 9fa6f62, with the drawn unit OTA extracted (capacitance only) and the bias generator and range buffer as schematics. The configuration ``design/thawband_design.toml`` holds the two passive crossings as corners of its own. Every figure below is the worst over the bench's cases (codes, ramps, ranges and output levels), and the mismatch samples that the ``startup`` and ``ac`` rows carry were run too.
+
+.. list-table:: Crossings
+   :header-rows: 1
+   :widths: 16 14 10 10 10 10 30
+
+   * - name
+     - transistors
+     - supply
+     - temperature
+     - resistors
+     - capacitors
+     - how it was run
+   * - ff_low_hot
+     - ff
+     - 3.0 V
+     - 125 C
+     - bcs
+     - bcs
+     - ``--corner fast_hot --at vdd=3.0``
+   * - ff_high_cold
+     - ff
+     - 3.6 V
+     - -40 C
+     - bcs
+     - bcs
+     - ``--corner fast_hot --at temp=-40``
+   * - ss_bcs
+     - ss
+     - 3.0 V
+     - -40 C
+     - bcs
+     - bcs
+     - ``--corner ss_bcs``
+   * - ff_wcs
+     - ff
+     - 3.6 V
+     - 125 C
+     - wcs
+     - wcs
+     - ``--corner ff_wcs``
+   * - ss_low_hot
+     - ss
+     - 3.0 V
+     - 125 C
+     - wcs
+     - wcs
+     - ``--corner slow_cold --at temp=125``, also held by rows of ``signoff/thawband.toml``
+
+Unit OTA and bias
+-----------------
+
+.. list-table:: ``ota`` and ``startup`` benches
+   :header-rows: 1
+
+   * - crossing
+     - DC gain (dB)
+     - excess phase at 200 kHz (deg)
+     - bias error 20 us after the ramp (%)
+     - start-up residual (%)
+   * - ff_low_hot
+     - 75.9
+     - 1.20
+     - 0.0004
+     - 5e-11
+   * - ff_high_cold
+     - 83.4
+     - 1.06
+     - 0.0003
+     - 5e-23
+   * - ss_bcs
+     - 82.5
+     - 1.05
+     - 0.0003
+     - 3e-27
+   * - ff_wcs
+     - 77.7
+     - 1.39
+     - 0.0004
+     - 3e-10
+   * - ss_low_hot
+     - 76.5
+     - 1.38
+     - 0.0004
+     - 2e-12
+
+Every figure holds its row (60 dB or more, 2 degrees or less, 5% or less, 1% or less).
+
+Operating point and range buffer
+--------------------------------
+
+.. list-table:: ``opmargin`` and ``toggle`` benches
+   :header-rows: 1
+
+   * - crossing
+     - smallest Vds - Vdsat, summer (mV)
+     - smallest tail margin (mV)
+     - smallest steered branch (%)
+     - bias step after a range change (%)
+     - gain after a range change (dB)
+   * - ff_low_hot
+     - 128.6
+     - 202.7
+     - 46.2
+     - 0.009
+     - -0.64
+   * - ff_high_cold
+     - 78.8
+     - 458.4
+     - 19.4
+     - 0.019
+     - -2.37
+   * - ss_bcs
+     - 79.0
+     - 151.3
+     - 21.8
+     - 0.016
+     - -1.80
+   * - ff_wcs
+     - 97.2
+     - 466.1
+     - 40.4
+     - 0.007
+     - -3.23
+   * - ss_low_hot
+     - 108.2
+     - 162.2
+     - 42.9
+     - 0.009
+     - -3.93
+
+The margins hold the project's rows (50 mV, 50 mV and 10%) and the bias step holds ``toggle_bias`` (5%). The gain after a range change is measured with the tone at the nominal f0, so it falls as the untrimmed f0 moves away from it, and ``toggle_gain`` is held at tt alone for that reason. At the crossings it reads -0.6 to -3.9 dB, which is the response of a Q = 2 band-pass 10% to 25% off its centre, not a fault of the range change. The untrimmed and trimmed f0 rows cover those corners.
+
+Before revision 9fa6f62 the summer margin at slow transistors with fast resistors and capacitors, 3.0 V and 125 C read 44 mV against the 50 mV of ``op_saturation``, on the output NMOS cascode with the output 0.3 V below vcm. The NMOS cascode gate diode was shortened from 48 um to 42 um, which gives 114 mV there. That case is now the corner ``ss_bcs_hot`` of ``signoff/thawband.toml``, where every row runs in CI.
+
+Filter
+------
+
+.. list-table:: ``ac`` bench, code 8
+   :header-rows: 1
+
+   * - crossing
+     - f0, 40 kHz range (kHz)
+     - Q
+     - peak gain (dB)
+     - f0, 200 kHz range (kHz)
+     - Q
+     - peak gain (dB)
+   * - ff_low_hot
+     - 44.97
+     - 2.07
+     - 0.29
+     - 222.1
+     - 2.15
+     - 0.63
+   * - ff_high_cold
+     - 49.71
+     - 2.06
+     - 0.28
+     - 246.3
+     - 2.14
+     - 0.59
+   * - ss_bcs
+     - 48.20
+     - 2.06
+     - 0.27
+     - 238.8
+     - 2.13
+     - 0.56
+   * - ff_wcs
+     - 31.35
+     - 2.05
+     - 0.22
+     - 154.8
+     - 2.10
+     - 0.42
+   * - ss_low_hot
+     - 30.03
+     - 2.05
+     - 0.21
+     - 148.9
+     - 2.10
+     - 0.40
+
+The untrimmed f0 stays within 35% of nominal (26 to 54 kHz and 130 to 270 kHz) and Q between 1.6 and 2.5 at every crossing, and the 20 mismatch samples of each crossing keep Q between 2.01 and 2.16. The fast and cold crossing sets the highest f0, 24% above nominal, because f0 follows 1/(R C) through the constant-gm reference, both passives sit at their low corner there, and f0 falls as the temperature rises (49.7 kHz at -40 C against 45.0 kHz at 125 C with fast transistors and passives).

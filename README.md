@@ -2,7 +2,9 @@
 
 Thawband is a band-pass filter IP on IHP SG13G2 for the receive channel of an ultrasonic level and flow sensor. It is a second-order Gm-C biquad with Q = 2 and 0 dB peak gain. A static pin selects a centre frequency of 40 kHz or 200 kHz, and a 4-bit static code trims f0 by about 4% a step. It runs on sg13_hv devices from 3.0 to 3.6 V and from -40 to 125 C, referenced to a mid-rail `vcm` from the chip.
 
-Every transconductor is built from one unit OTA: a folded cascode with complementary NMOS and PMOS input pairs, so that both pairs conduct across the signal swing, and an all-diode-connected summer, so that the output is the only high-impedance node. The pairs, tails, folding and mirror units come in five slices. The `range` pin switches slices 2 to 5 in their drain paths, so the current density and overdrive of every device are the same in both ranges. A constant-gm reference with a trimmed rppd resistor sets every current.
+Every transconductor is built from one unit OTA: a folded cascode with complementary NMOS and PMOS input pairs, so that both pairs conduct across the signal swing, and an all-diode-connected summer, so that the output is the only high-impedance node. The pairs, tails, folding and mirror units come in five slices. The `range` pin switches slices 2 to 5 together in their drain paths, so the current density and overdrive of every device are the same in both ranges, and those four slices share their switched nodes. A constant-gm reference with a trimmed rppd resistor sets every current. The input pairs run near weak inversion (gm/ID about 9 at tt), so that the tail, folding and mirror currents, and with them most of the OTA's own noise, stay small for the gm that f0 needs.
+
+Thawband holds no digital logic. The `range` and trim pins are static, and the range pin is buffered by two transistor inverters while the trim pins drive the resistor switches directly, so no logic bench, Icarus reset test, OpenROAD flow or logic fault applies. There is no register, clock or synthesised gate to test or place.
 
 ## Block diagram
 
@@ -27,31 +29,82 @@ Every transconductor is built from one unit OTA: a folded cascode with complemen
 
 C1 and C2 are 50 pF each, six cap_cmim devices of 74.5 um by 74.5 um per capacitor, each device with a 1 kOhm rppd zero resistor in series. The zero resistors cancel most of the OTAs' excess phase at 200 kHz, which would otherwise lift Q and the peak gain together. Rin is 30 kOhm of rppd from `in` to `vcm`.
 
+## Noise
+
+Noise is the figure that Thawband is built for. The input-referred noise from 20 to 80 kHz in the 40 kHz range is 67.4 uVrms at 27 C and 78.9 uVrms at 125 C (noise bench, `signoff run signoff/thawband.toml` on revision 9fa6f62, extracted OTA), which meets both the 150 uVrms limit and the 80 uVrms stretch.
+
+`make noise-groups` runs `.noise` at f0 on the OTA's schematic and groups each device's share of the output noise power. On revision 9fa6f62 it reads:
+
+| group | share at 27 C | of which flicker | share at 125 C | of which flicker |
+|---|---|---|---|---|
+| NMOS mirror units | 35.8% | 18.0% | 36.2% | 18.7% |
+| PMOS folding units | 26.4% | 3.0% | 26.2% | 3.7% |
+| NMOS input pair | 20.0% | 3.8% | 20.2% | 4.0% |
+| PMOS input pair | 17.8% | 0.4% | 17.3% | 0.5% |
+| everything else | 0.2% | | 0.2% | |
+
+The stretch was missed by the first complete filter (86.9 uVrms at 125 C), and three sizing changes were tried against it. Each was run on the schematic with `signoff sim` (noise at tt, 27 and 125 C, ota and opmargin at the three corners, supply at tt) on revision 57c5f46 with only the named change. Before them the mirror units held 39.2% of the noise power at 125 C (22.2% flicker), the folding units 26.6% and the two pairs 34.0%.
+
+| attempt | change | noise at 27 C | noise at 125 C | excess phase at 200 kHz, tt | smallest summer margin | supply, 200 kHz range | result |
+|---|---|---|---|---|---|---|---|
+| start | | 73.9 uVrms | 86.9 uVrms | 0.84 deg | 76 mV, slow_cold | 110.9 uA | missed |
+| 1 | mirror units 0.5 um by 12 um (from 8 um) for their flicker, NMOS cascode gate diode 72 um (from 48 um) | 68.3 uVrms | 80.3 uVrms | 1.07 deg | -144 mV, slow process at 3.0 V and 125 C | 110.9 uA | missed, and the cascode gate sat too high |
+| 2 | as 1 with a 56 um cascode gate diode | 68.2 uVrms | 80.2 uVrms | 1.08 deg | -12 mV, slow process at 3.0 V and 125 C | 110.9 uA | missed |
+| 3 | input pairs and the reference's pair-density devices 1.5 times wider (NMOS pair 1.8 um, PMOS pair 4.5 um, L 8 um) | 67.4 uVrms | 78.9 uVrms | 1.06 deg | 66.5 mV, slow_cold | 86.8 uA | met, kept |
+
+The longer mirror units of attempts 1 and 2 cut their flicker, but their larger Vdsat and gate area cost headroom and phase, and the noise stayed just above 80 uVrms. Attempt 3 works on every contributor at once. At the same gm the wider pairs need about a fifth less current, so the folding and mirror units, whose noise grows with their current, fall in proportion, and the supply current falls with them. Its costs are more steering of the tail by a large input (the smallest steered branch at slow_cold fell from 31.9% to 12.6% of idle, against the project's 10%) and THD at slow_cold near -55 dB instead of -57 dB, which still meets the -50 dB stretch.
+
+## Layout
+
+The unit OTA is drawn by `layout/thawband_ota.py`, a gdstk script that places the kit's own PCells (nmosHV, pmosHV, ptap1, ntap1, generated one at a time through KLayout) in six rows and wires them on Metal1 to Metal3. `make layout` writes `build/gds/thawband_ota.gds`. The cell is 134.3 um by 87.8 um (11,796 um^2).
+
+![unit OTA layout](doc/thawband_ota_layout.png)
+
+| row, bottom to top | contents |
+|---|---|
+| NMOS tails and switches | tail units in the order 2 3 1 4 5, drain switches, mirror gate switches and the output NMOS cascodes, with dummies at the ends |
+| NMOS mirror units | A and B units of slices 2, 3, 1, 4 and 5 interdigitated in ABBA order, dummies at the ends |
+| NMOS input pair | D A5 B5 A3 B3 A1 B1 B1 A1 B2 A2 B4 A4 D, mirrored about the centre |
+| PMOS input pair | the same pattern in the NWell, gates facing the NMOS pair |
+| PMOS folding units | the mirror units' order |
+| PMOS tails and switches | tail units, drain switches, folding switches and the output PMOS cascodes |
+
+Both input pairs are in common centroid. Each slice-1 device is drawn as two half-width fingers, one on each side of the centre (ng=2 in the netlist), and slices 2 to 5 are mirrored about the same centre, so every slice and both sides share one centroid. A substrate tie strip runs beside every NMOS row and an NWell tie strip beside every PMOS row. Metal2 tracks run in a channel beside each row, and Metal3 spines at the centre of the cell join the channels and carry the ports to the top edge, where each port is labelled on Metal3.
+
+`signoff run signoff/thawband_ota.toml` on revision 9fa6f62 gives zero DRC errors in the kit's deck, an LVS match in Magic and Netgen (82 devices, after 16 shorted dummies are dropped), and the two locked rows on the extracted OTA alone:
+
+| row | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| DC gain, output at vcm - 0.1 V and vcm + 0.1 V | 60 dB or more | 79.7 dB | 82.1 dB | 77.7 dB |
+| excess phase at 200 kHz under 25 pF | 2 deg or less | 1.21 deg | 1.24 deg | 1.19 deg |
+
+The wiring adds about 0.2 degrees of lag at 200 kHz against the schematic without wire loads (1.01 degrees at tt, `signoff sim signoff/thawband.toml ota --corner tt --schematic`). `make rules` measures two of the kit's rules with the project's own script, `tools/layout_rules.py`, and holds them to their limits in CI. On revision 9fa6f62 the farthest point of any N+ area outside the NWell lies 8.3 um from a substrate tie (LU.b, 20 um or less). The drawn OTA has 110 wide Metal1 lines and none on Metal2 to TopMetal2, and no other metal lies within 1 um beyond the wide-line space of any of them, so the script's slack reads its ceiling of 1.0 um. signoff cannot hold these two figures as rows (see `signoff/pending`), so `make rules` stands in for it.
+
 ## Results
 
-All figures below come from `signoff run signoff/thawband.toml` on the schematic netlists, with estimated wire loads and no extracted layout. They were read from the CI run of the revision that added this table, on a clean clone. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 125 C). Mismatch rows use 10 or 20 fixed-seed samples at tt. No figure comes from a model yet.
+The figures below come from `signoff run signoff/thawband.toml` on revision 9fa6f62, in a clean clone. Every filter bench ran with the drawn unit OTA extracted (capacitance only) and the bias generator and range buffer as schematics, which signoff prints as "met on the schematic" because those two blocks are not drawn. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, slow passives), fast_hot (ff, 3.6 V, 125 C, fast passives) and the project's ss_bcs_hot (ss, 3.0 V, 125 C, fast passives). Mismatch rows use 10 or 20 fixed-seed samples at tt. No figure comes from a model yet.
 
-| row | limit | tt | worst over corners | status |
+| row | limit | tt | worst over corners and samples | status |
 |---|---|---|---|---|
-| f0, 40 kHz range, code 8 | 26 to 54 kHz | 37.93 kHz | 32.57 kHz (slow_cold) | met, schematic |
-| f0, 200 kHz range, code 8 | 130 to 270 kHz | 188.0 kHz | 161.6 kHz (slow_cold) | met, schematic |
-| f0 at the best code, 40 kHz range | 38.4 to 41.6 kHz | 40.70 kHz | 39.37 kHz (slow_cold) | met, schematic |
-| f0 at the best code, 200 kHz range | 192 to 208 kHz | 201.7 kHz | 203.8 kHz (slow_cold) | met, schematic |
-| Q, 40 kHz range | 1.6 to 2.5 | 2.04 | 2.00 to 2.08 (mismatch) | met, schematic |
-| Q, 200 kHz range | 1.6 to 2.5 | 2.06 | 2.08 (fast_hot) | met, schematic |
-| gain at f0, 200 mVpp, 40 kHz range | -1 to +1 dB | +0.16 dB | +0.39 dB (mismatch) | met, schematic |
-| gain at f0, 200 mVpp, 200 kHz range | -1 to +1 dB | +0.25 dB | +0.36 dB (fast_hot) | met, schematic |
-| gain of a 40 kHz burst after power-up | -1 to +1 dB | -0.14 dB | tt only | met, schematic |
-| input noise, 20 to 80 kHz, 40 kHz range | 150 uVrms (stretch 80) | 73.9 uVrms | 86.9 uVrms (tt, 125 C) | met, stretch missed, schematic |
-| THD at f0, 200 mVpp, 40 kHz range | -40 dB (stretch -50) | -60.7 dB | -57.1 dB (mismatch) | met, schematic |
-| THD at f0, 200 mVpp, 200 kHz range | -40 dB (stretch -50) | -60.2 dB | -57.3 dB (slow_cold) | met, schematic |
-| unit OTA DC gain, output at vcm +- 0.1 V | 60 dB or more | 80.8 dB | 78.8 dB (fast_hot) | met, schematic |
-| unit OTA excess phase at 200 kHz, 25 pF | 2 deg or less | 0.84 deg | 0.86 deg (slow_cold) | met, schematic |
-| bias error 20 us after the supply ramp | 5% or less | 0.0002% | 0.0004% (mismatch) | met, schematic |
-| supply current, 200 kHz range, code 8 | 120 uA or less | 110.9 uA | tt only | met, schematic |
+| f0, 40 kHz range, code 8 | 26 to 54 kHz | 38.46 kHz | 33.01 kHz (slow_cold) | met, extracted OTA |
+| f0, 200 kHz range, code 8 | 130 to 270 kHz | 190.7 kHz | 163.7 kHz (slow_cold) | met, extracted OTA |
+| f0 at the best code, 40 kHz range | 38.4 to 41.6 kHz | 39.78 kHz (code 9) | 39.66 kHz (ss_bcs_hot, code 5) | met, extracted OTA |
+| f0 at the best code, 200 kHz range | 192 to 208 kHz | 197.3 kHz (code 9) | 202.9 kHz (ss_bcs_hot, code 6) | met, extracted OTA |
+| Q, 40 kHz range | 1.6 to 2.5 | 2.06 | 2.01 to 2.10 (mismatch) | met, extracted OTA |
+| Q, 200 kHz range | 1.6 to 2.5 | 2.11 | 2.15 (fast_hot) | met, extracted OTA |
+| gain at f0, 200 mVpp, 40 kHz range | -1 to +1 dB | +0.21 dB | +0.45 dB (mismatch) | met, extracted OTA |
+| gain at f0, 200 mVpp, 200 kHz range | -1 to +1 dB | +0.45 dB | +0.62 dB (fast_hot) | met, extracted OTA |
+| gain of a 40 kHz burst after power-up | -1 to +1 dB | -0.04 dB | tt only | met, extracted OTA |
+| input noise, 20 to 80 kHz, 40 kHz range | 150 uVrms (stretch 80) | 67.4 uVrms | 78.9 uVrms (tt, 125 C) | met, stretch met, extracted OTA |
+| THD at f0, 200 mVpp, 40 kHz range | -40 dB (stretch -50) | -57.2 dB | -52.3 dB (mismatch) | met, stretch met, extracted OTA |
+| THD at f0, 200 mVpp, 200 kHz range | -40 dB (stretch -50) | -56.0 dB | -54.9 dB (slow_cold) | met, stretch met, extracted OTA |
+| unit OTA DC gain, output at vcm +- 0.1 V | 60 dB or more | 79.7 dB | 75.6 dB (ss_bcs_hot) | met, extracted OTA |
+| unit OTA excess phase at 200 kHz, 25 pF | 2 deg or less | 1.21 deg | 1.24 deg (slow_cold) | met, extracted OTA |
+| bias error 20 us after the supply ramp | 5% or less | 0.0002% | 0.0004% (mismatch) | met, extracted OTA |
+| supply current, 200 kHz range, code 8 | 120 uA or less | 86.9 uA | tt only | met, extracted OTA |
 | model f0 against the transistors | 3% or less | | | not built, pending |
 
-At code 15 the supply current in the 200 kHz range is 179 uA (supply bench of the same run, tt). In the 40 kHz range at code 8 the settled supply current is 27.2 uA (toggle bench of the same run, tt). The full list of rows, with the project's own rows for the operating-point margins, the range change and the slow, hot and low-supply crossing, is in `build/signoff/thawband/spec/table.md` after a run.
+At code 15 the supply current in the 200 kHz range is 137.7 uA (supply bench of the same run, tt). In the 40 kHz range at code 8 the settled supply current is 21.3 uA (toggle bench of the same run, tt). The project's own rows (operating-point margins, the range change, the slow, hot, low-supply case) are met too. The full list is in `build/signoff/thawband/spec/table.md` after a run, and the crossings of the corners that CI does not run are recorded in `doc/crossings.rst`.
 
 ## Pins
 
@@ -70,22 +123,24 @@ The bias resistor follows R_bias = R_nom (1.30 - 0.0375 code), so f0 moves from 
 
 ## Testbenches
 
-Every bench drives `in` from a Butterworth-Van Dyke transducer model (40 kHz range: C0 = 2.4 nF, R1 = 1 kOhm, Qm = 20; 200 kHz range: C0 = 1 nF, R1 = 400 Ohm, Qm = 10), feeds `vcm` from vdd/2 through 200 Ohm and every control pin through 1 kOhm, and loads `bp` with 1 pF. Gains, f0 and Q are taken from the `in` pin to `bp`. The CPU times below are for one run at tt on one thread, measured with `signoff sim` on this revision.
+Every bench drives `in` from a Butterworth-Van Dyke transducer model (40 kHz range: C0 = 2.4 nF, R1 = 1 kOhm, Qm = 20; 200 kHz range: C0 = 1 nF, R1 = 400 Ohm, Qm = 10), feeds `vcm` from vdd/2 through 200 Ohm and every control pin through 1 kOhm, and loads `bp` with 1 pF. Gains, f0 and Q are taken from the `in` pin to `bp`. The CPU times below are for one run at tt on one thread with the extracted OTA, measured with `signoff sim ... --corner tt --samples 0` on revision 9fa6f62 while the other benches ran beside it on the same machine.
 
 | bench | prints | CPU | plan |
 |---|---|---|---|
-| ac | f0, Q and peak gain in both ranges at code 8 | 12 s | 20 s |
-| trim | f0 at the best code in each range, found by bisection, and the codes | 39 s | 120 s |
-| noise | input-referred noise from f0/2 to 2 f0, 40 kHz range | 11 s | 30 s |
-| thd_40k, thd_200k | THD and gain at f0 and 200 mVpp out | 67 s, 55 s | 120 s, 60 s |
-| ota | unit OTA DC gain (output at vcm - 0.1 V and vcm + 0.1 V), excess phase at 200 kHz under 25 pF and at f0 in both ranges | 6 s | 10 s |
-| opmargin | Vds - Vdsat margins, summer current and steered branch current of a unit OTA in both ranges | 17 s | 30 s |
-| startup | unit OTA supply current 20 us after the ramp against its on-state value, codes 0, 8 and 15, ramps of 10 us and 1 ms, and the start-up device's residual current | 44 s | 60 s |
-| supply | supply current after a 10 us ramp, 200 kHz range, codes 8 and 15 | 31 s | 30 s |
-| burst | gain of a 40 kHz burst starting 0.5 ms after the ramp, and v(in) - v(vcm) at its start | 155 s | 180 s |
-| toggle | supply current 20 us after each range change and the gain after it | 42 s | 30 s |
+| ac | f0, Q and peak gain in both ranges at code 8 | 14 s | 20 s |
+| trim | f0 at the best code in each range, found by bisection, and the codes | 59 s | 120 s |
+| noise | input-referred noise from f0/2 to 2 f0, 40 kHz range | 14 s | 30 s |
+| thd_40k, thd_200k | THD and gain at f0 and 200 mVpp out | 84 s, 69 s | 120 s, 60 s |
+| ota | unit OTA DC gain (output at vcm - 0.1 V and vcm + 0.1 V), excess phase at 200 kHz under 25 pF and at f0 in both ranges | 9 s | 10 s |
+| opmargin | Vds - Vdsat margins, summer current and steered branch current of a unit OTA in both ranges, on the OTA's schematic | 19 s | 30 s |
+| startup | unit OTA supply current 20 us after the ramp against its on-state value, codes 0, 8 and 15, ramps of 10 us and 1 ms, and the start-up device's residual current | 46 s | 60 s |
+| supply | supply current after a 10 us ramp, 200 kHz range, codes 8 and 15 | 43 s | 30 s |
+| burst | gain of a 40 kHz burst starting 0.5 ms after the ramp, and v(in) - v(vcm) at its start | 139 s | 180 s |
+| toggle | supply current 20 us after each range change and the gain after it | 51 s | 30 s |
 
-The supply and toggle benches run slightly past the plan's CPU figures. The toggle bench needs 50 points a cycle at 200 kHz for its gain, which sets its step.
+The extracted OTA adds about 330 capacitors and 16 dummy devices to each of the six OTAs, so the transient benches supply, toggle and thd_200k now run past the plan's CPU figures. The toggle bench needs 50 points a cycle at 200 kHz for its gain, which sets its step. The opmargin bench reads device operating points by name, which extraction renumbers, so it runs on the OTA's schematic; a capacitance-only extraction moves no DC point.
+
+Two design runs sit outside CI in `design/thawband_design.toml`: `make crossings` runs each block's shortest bench at the crossings of the corners, and `make noise-groups` prints the noise contributors at f0.
 
 ## Files
 
@@ -95,21 +150,27 @@ The supply and toggle benches run slightly past the plan's CPU figures. The togg
 | netlist/thawband_ota.sp | unit OTA |
 | netlist/thawband_bias.sp | constant-gm bias generator, trim and start-up |
 | netlist/thawband_ctrl.sp | range buffer |
+| layout/thawband_ota.py | the unit OTA's layout script |
+| layout/plot_layout.py | draws doc/thawband_ota_layout.png from the GDS |
 | benches/ | ngspice testbenches and their post scripts |
 | tools/measure.py | f0, Q, gain, THD and noise measurements |
+| tools/noise_groups.py | noise contributors by device group |
+| tools/layout_rules.py | LU.b and wide-metal spacing measured on a GDS |
 | tools/gmid.py | gm/ID sweep that writes sizing/gmid_*.txt and doc/gmid.png |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| signoff/ | sign-off configurations of the filter and of the drawn OTA, the locked limits and the pending list |
+| design/ | design runs outside CI: the crossings and the noise contributors |
 | doc/design_review.rst | review findings and the tests that cover them |
 | doc/failures.rst | design failures with their causes and fixes |
+| doc/crossings.rst | the crossing runs and their figures |
 | tests/ | unit tests of the measurement code, test inputs and planted faults |
 
 ## Running
 
-You need ngspice 45, the IHP SG13G2 PDK under `PDK_ROOT` (default /opt/pdk), Python 3 with NumPy, and the `signoff` sign-off command, which holds every figure to the specification. `make gmid` also needs matplotlib. On a fresh machine with those tools, these two commands set up and run the tests and the whole sign-off run:
+You need ngspice 45, the IHP SG13G2 PDK under `PDK_ROOT` (default /opt/pdk), Python 3 with NumPy, gdstk and the klayout module, a Python with KLayout for the kit's PCells in `PYTHON_EXE` (default /opt/eda/bin/python3), Magic and Netgen for LVS, and the `signoff` sign-off command, which holds every figure to the specification. `make gmid` also needs matplotlib. On a fresh machine with those tools, these two commands set up and run the tests, the layout, both sign-off runs and the rule check:
 
 ```
 make setup
 make check
 ```
 
-`make test` runs the unit tests alone (`python3 -m unittest discover -s tests -v`), and `make sim BENCH=ac CORNER=tt` runs one bench at one corner. `.ci/run` runs the same steps in CI. A figure counts as signed off only when the last line of `signoff run` reads SIGNOFF PASS. Rows and parts that are still open are listed with their reasons in `signoff/pending`, which `make check` prints at the end.
+`make test` runs the unit tests alone (`python3 -m unittest discover -s tests -v`), `make layout` draws the OTA, `make rules` measures its LU.b and wide-metal spacing, and `make sim BENCH=ac CORNER=tt` runs one bench at one corner. `.ci/run` runs the same steps in CI. A figure counts as signed off only when the last line of `signoff run` reads SIGNOFF PASS. Rows and parts that are still open are listed with their reasons in `signoff/pending`, which `make check` prints at the end.
