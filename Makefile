@@ -7,6 +7,8 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: all setup test signoff check pending gmid sim crossings noise-groups clean
 .PHONY: layout layout-png rules
+.PHONY: records record-trim record-noise record-rejection record-response record-thd datasheet-plots
+.PHONY: model
 
 all: check
 
@@ -16,7 +18,7 @@ setup:
 	$(PYTHON) -c 'import gdstk' 2>/dev/null || $(PYTHON) -m pip install --quiet gdstk
 	$(PYTHON) -c 'import klayout.db' 2>/dev/null || $(PYTHON) -m pip install --quiet klayout
 	@$(PYTHON_EXE) -c 'import klayout.db' || { echo "setup: $(PYTHON_EXE) has no klayout module for the kit's PCells"; exit 1; }
-	@for tool in ngspice signoff patch; do \
+	@for tool in ngspice signoff patch openvaf magic netgen; do \
 		command -v $$tool >/dev/null || { echo "setup: $$tool is missing"; exit 1; }; done
 	@test -d "$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" || { echo "setup: the ihp-sg13g2 PDK is missing"; exit 1; }
 	@$(PYTHON) -c 'import numpy, gdstk, klayout.db; print("setup: numpy", numpy.__version__, "gdstk", gdstk.__version__, "klayout", klayout.db.__version__)'
@@ -26,7 +28,7 @@ test:
 	$(PYTHON) -m unittest discover -s tests -v
 
 # the whole sign-off run
-signoff: layout
+signoff: layout model
 	signoff run $(CONFIG)
 	signoff run $(OTA_CONFIG)
 
@@ -55,6 +57,11 @@ noise-groups:
 rules: layout
 	$(PYTHON) tools/layout_rules.py build/gds/thawband_ota.gds --cell thawband_ota --limits
 
+# the Verilog-A model of the biquad
+model:
+	mkdir -p build/osdi
+	openvaf model/thawband.va -o build/osdi/thawband.osdi
+
 # the unit OTA's layout, drawn from the kit's PCells
 layout:
 	$(PYTHON) layout/thawband_ota.py
@@ -68,3 +75,48 @@ gmid:
 
 clean:
 	rm -rf build
+
+# records too long for CI, written to doc/records, failures too
+# Each record runs through signoff sim on the extracted OTA, one ngspice thread a run and at most four runs at once.
+DESIGN_CONFIG := design/thawband_design.toml
+RECORD_CORNERS := tt,slow_cold,fast_hot
+NOISE_TEMPS := -40,0,27,85,125
+RECORD_OUT := build/records
+
+records:
+	@status=0; for record in trim noise rejection response; do \
+		$(MAKE) --no-print-directory record-$$record || status=1; done; exit $$status
+
+# f0 and supply current at every trim code, and the best codes
+record-trim: build/gds/thawband_ota.gds
+	signoff sim $(DESIGN_CONFIG) record_trim --corner $(RECORD_CORNERS) --samples 0 -j 3 --out $(RECORD_OUT)/trim; \
+	$(PYTHON) tools/records.py trim $(RECORD_OUT)/trim --corners $(RECORD_CORNERS) --status $$?
+
+# input-referred noise against temperature, 40 kHz range at tt
+record-noise: build/gds/thawband_ota.gds
+	signoff sim $(DESIGN_CONFIG) record_noise --corner tt --at temp=$(NOISE_TEMPS) --samples 0 -j 4 --out $(RECORD_OUT)/noise; \
+	$(PYTHON) tools/records.py noise $(RECORD_OUT)/noise --corners tt --temps=$(NOISE_TEMPS) --status $$?
+
+# supply and vcm rejection at f0
+record-rejection: build/gds/thawband_ota.gds
+	signoff sim $(DESIGN_CONFIG) record_rejection --corner $(RECORD_CORNERS) --samples 0 -j 3 --out $(RECORD_OUT)/rejection; \
+	$(PYTHON) tools/records.py rejection $(RECORD_OUT)/rejection --corners $(RECORD_CORNERS) --status $$?
+
+# ac response at code 8
+record-response: build/gds/thawband_ota.gds
+	signoff sim $(DESIGN_CONFIG) record_response --corner $(RECORD_CORNERS) --samples 0 -j 3 --out $(RECORD_OUT)/response; \
+	$(PYTHON) tools/records.py response $(RECORD_OUT)/response --corners $(RECORD_CORNERS) --status $$?
+
+# THD against amplitude and the long spectra from the model, with two levels on the transistors
+THD_CORNERS ?= tt
+record-thd: build/gds/thawband_ota.gds
+	signoff sim $(DESIGN_CONFIG) record_thd --corner $(THD_CORNERS) --samples 0 -j 2 --out $(RECORD_OUT)/thd; \
+	$(PYTHON) tools/records.py thd $(RECORD_OUT)/thd --corners $(THD_CORNERS) --status $$?
+
+build/gds/thawband_ota.gds: layout/thawband_ota.py
+	$(PYTHON) layout/thawband_ota.py
+
+# the datasheet's curves, drawn from doc/records
+datasheet-plots:
+	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) tools/datasheet_plots.py

@@ -62,3 +62,18 @@ Cascode margin lost at a crossing
 ---------------------------------
 
 The crossing runs showed 44 mV of Vds - Vdsat on the output NMOS cascode, with the output 0.3 V below vcm, at slow transistors with fast resistors and capacitors, 3.0 V and 125 C. The row ``op_saturation`` asks 50 mV. At that crossing the long cascode gate diode put ``ncas`` about 0.1 V higher than the mirror units needed. The diode was shortened from 48 um to 42 um, which gives 114 mV there while slow_cold keeps its 66.5 mV (set by the folding units).
+
+Model f0 high without the OTA pin capacitance
+---------------------------------------------
+
+With each transconductor drawn as its gm, output conductance and one excess-phase pole alone, the Verilog-A model read f0 2.4% above the transistors in the 40 kHz range and 3.3% above in the 200 kHz range (``model`` bench, row ``model_f0``, limit 3%). The gates of the input pairs were missing. A unit OTA's input reads 0.42 pF in the 40 kHz range and 0.60 pF in the 200 kHz range with the other input held, so the six units add 1.4 to 1.9 pF to bp and 0.9 to 1.3 pF to lp. The model now takes each unit's input and output capacitance from the bench's own runs of the unit OTA and places them on the nodes that the units' pins load. The error fell to 0.11% and 0.09%.
+
+Range change lost in the model bench
+------------------------------------
+
+The first run of the ``model`` bench read 1.69 degrees of excess phase at 198 kHz for the loaded unit OTA, where the ``ota`` bench reads 1.21 degrees, and the model peaked at Q = 2.19 and +0.79 dB in the 200 kHz range against 2.11 and +0.48 dB on the transistors. The loaded OTA had stayed in the 40 kHz range. Braces are not evaluated in ngspice control language, and ``alter vrange dc = {vdd}`` left the range pin at 0 V without a message. The range pin is now driven by a controlled source whose gain (0 or 1) is altered, as in the ``ac`` bench, and the bench fails when the loaded OTA's gm differs from the held OTA's by more than 20%.
+
+Model trim ignored by altermod
+------------------------------
+
+In the model's own test deck, ``altermod filter range=0 trim=15`` left f0 at its code 8 value. ngspice 45 applies only the first parameter of an ``altermod`` line and drops the rest without a message, for OSDI and built-in models alike. Every ``altermod`` line now sets one parameter.

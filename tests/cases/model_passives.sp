@@ -1,0 +1,28 @@
+* biquad passives with known devices
+
+.subckt other a b
+xc1z a b cap_cmim w=10u l=10u
+.ends
+
+.subckt thawband vdd vss in vcm bp range trim3 trim2 trim1 trim0
+xbias trim3 trim2 trim1 trim0 ntail ptail pfold ncas pcas vdd vss thawband_bias
+xgin in vcm bp ntail ptail pfold ncas pcas range_hi range_lo vdd vss thawband_ota
+
+* C1, three devices on bp
+xrl1a bp t1a vss rppd w=1u l=3.71u b=0
+xc1a t1a vss cap_cmim w=60u l=60u
+xrl1b bp t1b vss rppd w=1u l=3.71u b=0
+xc1b t1b vss cap_cmim w=60u l=60u
+xrl1c bp t1c vss rppd w=1u
++ l=3.71u b=0
+xc1c t1c vss cap_cmim w=60u l=60u
+
+* C2, two devices on lp
+xrl2a lp t2a vss rppd w=2u l=5u b=0
+xc2a t2a vss cap_cmim w=40u l=30u
+xrl2b lp t2b vss rppd w=2u l=5u b=0
+xc2b t2b vss cap_cmim w=40u l=30u
+
+xrin in vcm vss rppd w=1u l=50u b=0
+cwbp bp vss 60f
+.ends

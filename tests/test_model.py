@@ -1,0 +1,396 @@
+# model bench tests
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tools"))
+import measure  # noqa: E402
+import model  # noqa: E402
+from measure import MeasureError  # noqa: E402
+from model import ModelError  # noqa: E402
+
+
+def tanh_curve(gm, vlin, offset=0.0, span=0.4, step=0.02):
+    voltage = np.arange(-span, span + step / 2, step)
+    return voltage, offset + gm * vlin * np.tanh(voltage / vlin)
+
+
+def loaded_integrator(freq, gm, go, load, tau):
+    """Output per input volt of an OTA with one excess pole driving go and a capacitor."""
+    s = 2j * np.pi * freq
+    return gm / (go + s * load) / (1 + s * tau)
+
+
+def write_table(path, columns, rows):
+    lines = [" ".join(columns)] + [" ".join(f"{value:.10e}" for value in row) for row in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+class NumberTest(unittest.TestCase):
+
+    def test_suffixes(self):
+        print("checking SPICE numbers and their suffixes")
+        self.assertAlmostEqual(model.spice_number("74.5u"), 74.5e-6)
+        self.assertAlmostEqual(model.spice_number("1meg"), 1e6)
+        self.assertAlmostEqual(model.spice_number("1k"), 1e3)
+        self.assertAlmostEqual(model.spice_number("60f"), 60e-15)
+        self.assertAlmostEqual(model.spice_number("2.5e-6"), 2.5e-6)
+        self.assertAlmostEqual(model.spice_number("3M"), 3e-3)
+
+    def test_garbled_number_fails(self):
+        print("checking that a garbled number fails")
+        for text in ("abc", "1.2.3u", "", "u5"):
+            with self.assertRaises(ModelError):
+                model.spice_number(text)
+
+
+class PassivesTest(unittest.TestCase):
+
+    def test_known_devices(self):
+        print("checking the device lists and sizes of a known netlist")
+        passives = model.read_passives((CASES / "model_passives.sp").read_text())
+        self.assertEqual(sorted(passives.capacitors[1]), ["a", "b", "c"])
+        self.assertEqual(sorted(passives.capacitors[2]), ["a", "b"])
+        self.assertEqual(sorted(passives.zero_resistors[1]), ["a", "b", "c"])
+        self.assertEqual(passives.capacitors[2]["a"].parameters, {"w": "40u", "l": "30u"})
+        self.assertEqual(passives.zero_resistors[1]["c"].parameters, {"w": "1u", "l": "3.71u", "b": "0"})
+        kind, sizes = model.kit_key(passives.capacitors[1]["b"])
+        self.assertEqual((kind, [key for key, _ in sizes]), ("cap_cmim", ["l", "w"]))
+        self.assertAlmostEqual(dict(sizes)["w"], 60e-6, delta=1e-18)
+        self.assertEqual(passives.input_resistor.name, "xrin")
+        self.assertEqual(passives.input_resistor.parameters["l"], "50u")
+        self.assertEqual(len(model.kit_devices(passives)), 5)
+
+    def test_design_netlist(self):
+        print("checking that the design netlist holds six devices in each capacitor")
+        passives = model.read_passives((ROOT / "netlist" / "thawband.sp").read_text())
+        for number in (1, 2):
+            self.assertEqual(len(passives.capacitors[number]), 6)
+            self.assertEqual(len(passives.zero_resistors[number]), 6)
+        self.assertEqual(len(model.kit_devices(passives)), 3)
+
+    def test_planted_fault_keeps_the_count(self):
+        print("checking that the open C2 device still counts in the model")
+        if shutil.which("patch") is None:
+            self.fail("patch is not installed")
+        with tempfile.TemporaryDirectory() as folder:
+            shutil.copytree(ROOT / "netlist", Path(folder) / "netlist")
+            done = subprocess.run(["patch", "-p1", "--batch", "-i", str(ROOT / "tests" / "faults" / "c2_device_open.patch")],
+                                  cwd=folder, capture_output=True, text=True)
+            self.assertEqual(done.returncode, 0, done.stdout + done.stderr)
+            text = (Path(folder) / "netlist" / "thawband.sp").read_text()
+        self.assertIn("xrl2f lp_ t2f", text)
+        self.assertEqual(len(model.read_passives(text).capacitors[2]), 6)
+
+    def test_unpaired_device_fails(self):
+        print("checking that a capacitor without its zero resistor fails")
+        with self.assertRaises(ModelError):
+            model.read_passives((CASES / "model_unpaired.sp").read_text())
+
+    def test_wrong_kind_fails(self):
+        print("checking that a capacitor of another kind fails")
+        text = (CASES / "model_passives.sp").read_text().replace("xc1b t1b vss cap_cmim", "xc1b t1b vss cap_rfcmim")
+        with self.assertRaises(ModelError):
+            model.read_passives(text)
+
+    def test_missing_parts_fail(self):
+        print("checking that a netlist without Rin, C2 or .ends fails")
+        text = (CASES / "model_passives.sp").read_text()
+        for broken in (text.replace("xrin ", "xrbias "),
+                       "\n".join(line for line in text.splitlines() if not line.startswith(("xc2", "xrl2"))),
+                       text.replace(".ends\n", "", 2)[:-1],
+                       ""):
+            with self.assertRaises(ModelError):
+                model.read_passives(broken)
+
+    def test_combined_values(self):
+        print("checking C, the parallel zero resistors and Rin from device values")
+        passives = model.read_passives((CASES / "model_passives.sp").read_text())
+        values = {}
+        for key in model.kit_devices(passives):
+            parameters = dict(key[1])
+            if key[0] == "cap_cmim":
+                values[key] = 1.5e-3 * parameters["w"] * parameters["l"]
+            else:
+                values[key] = 260 * parameters["l"] / parameters["w"]
+
+        # Give C2's branches the time constant of C1's so that they combine
+        first = model.kit_key(passives.zero_resistors[1]["a"]), model.kit_key(passives.capacitors[1]["a"])
+        second = model.kit_key(passives.zero_resistors[2]["a"]), model.kit_key(passives.capacitors[2]["a"])
+        values[second[0]] = values[first[0]] * values[first[1]] / values[second[1]]
+        result = model.combine(passives, values)
+        self.assertAlmostEqual(result["c1"], 3 * 5.4e-12, delta=1e-17)
+        self.assertAlmostEqual(result["c2"], 2 * 1.8e-12, delta=1e-17)
+        self.assertAlmostEqual(result["rz1"], 964.6 / 3, delta=0.01)
+        self.assertAlmostEqual(result["rz2"], 3 * 964.6 / 2, delta=0.01)
+        self.assertAlmostEqual(result["rin"], 13e3, delta=0.01)
+
+    def test_garbled_size_fails(self):
+        print("checking that a garbled device size fails")
+        text = (CASES / "model_passives.sp").read_text().replace("w=40u l=30u", "w=40u l=3o0u", 1)
+        with self.assertRaises(ModelError):
+            model.kit_devices(model.read_passives(text))
+
+    def test_unequal_branches_fail(self):
+        print("checking that branches of unequal time constant fail")
+        text = (CASES / "model_passives.sp").read_text().replace("xrl2b lp t2b vss rppd w=2u", "xrl2b lp t2b vss rppd w=3u")
+        passives = model.read_passives(text)
+        values = {key: (8e-12 if key[0] == "cap_cmim" else 1e3) for key in model.kit_devices(passives)}
+        self.assertEqual(model.combine(passives, values)["rz2"], 500)
+        values[model.kit_key(passives.zero_resistors[2]["b"])] = 2e3
+        with self.assertRaises(ModelError):
+            model.combine(passives, values)
+
+
+class CurveTest(unittest.TestCase):
+
+    def test_known_tanh(self):
+        print("checking that a known tanh is fitted back")
+        for gm, vlin in ((6.28e-6, 0.2), (31.4e-6, 0.1)):
+            imax, fitted, offset = model.fit_tanh(*tanh_curve(gm, vlin, offset=3e-8))
+            self.assertAlmostEqual(fitted / vlin, 1, delta=0.01)
+            self.assertAlmostEqual(imax / fitted / gm, 1, delta=0.01)
+            self.assertAlmostEqual(offset, 3e-8, delta=1e-10)
+
+    def test_wrong_sign_fails(self):
+        print("checking that a falling curve fails")
+        voltage, current = tanh_curve(6.28e-6, 0.2)
+        with self.assertRaises(ModelError):
+            model.fit_tanh(voltage, -current)
+
+    def test_narrow_sweep_fails(self):
+        print("checking that a sweep inside +-0.3 V fails")
+        with self.assertRaises(ModelError):
+            model.fit_tanh(*tanh_curve(6.28e-6, 0.2, span=0.2, step=0.01))
+
+    def test_straight_line_fails(self):
+        print("checking that a curve with no saturation in reach fails")
+        voltage = np.linspace(-0.4, 0.4, 41)
+        with self.assertRaises(ModelError):
+            model.fit_tanh(voltage, 6.28e-6 * voltage)
+
+    def test_garbled_curve_fails(self):
+        print("checking that a curve with NaN or unequal lengths fails")
+        voltage, current = tanh_curve(6.28e-6, 0.2)
+        current[5] = float("nan")
+        with self.assertRaises(MeasureError):
+            model.fit_tanh(voltage, current)
+        with self.assertRaises(MeasureError):
+            model.fit_tanh(voltage, current[:-1])
+
+
+class SmallSignalTest(unittest.TestCase):
+
+    def test_known_admittance(self):
+        print("checking gm and a capacitance from known admittances")
+        freq = np.logspace(1, 6, 51)
+        admittance = 3e-9 + 2j * np.pi * freq * 0.42e-12
+        self.assertAlmostEqual(model.transconductance(freq, admittance), 3e-9, delta=1e-15)
+        self.assertAlmostEqual(model.capacitance(freq, admittance, 4e4), 0.42e-12, delta=1e-18)
+        with self.assertRaises(ModelError):
+            model.capacitance(freq, admittance, 2e6)
+        with self.assertRaises(ModelError):
+            model.transconductance(freq[11:], admittance[11:])
+
+    def test_known_pole(self):
+        print("checking the pole of a known phase")
+        self.assertAlmostEqual(model.pole(math.pi / 4, 1 / (2 * math.pi * 1e-6)), 1e-6, delta=1e-15)
+        self.assertAlmostEqual(model.pole(math.radians(1.2), 2e5), math.tan(math.radians(1.2)) / (4e5 * math.pi),
+                               delta=1e-18)
+        for phase in (-0.01, 0.0, math.pi / 2):
+            with self.assertRaises(ModelError):
+                model.pole(phase, 2e5)
+
+    def test_known_excess_phase(self):
+        print("checking the excess phase of an integrator with a known pole")
+        freq = np.logspace(3, 6, 61)
+        for at, tau in ((2e5, 16.8e-9), (4e4, 23.5e-9)):
+            gain = loaded_integrator(freq, 31.4e-6, 3e-9, 25e-12, tau)
+            phase = model.excess_phase(freq, gain, at, 3e-9, 25e-12)
+            self.assertAlmostEqual(phase, math.atan(2 * math.pi * at * tau), delta=2e-5)
+            self.assertAlmostEqual(model.pole(phase, at) / tau, 1, delta=0.002)
+
+    def test_phase_lead_fails(self):
+        print("checking that a phase lead fails")
+        freq = np.logspace(3, 6, 61)
+        gain = 31.4e-6 / (3e-9 + 2j * np.pi * freq * 25e-12) * (1 + 2j * np.pi * freq * 16.8e-9)
+        with self.assertRaises(ModelError):
+            model.excess_phase(freq, gain, 2e5, 3e-9, 25e-12)
+
+    def test_doubled_go_reads_wrong(self):
+        print("checking that a doubled go leaves a visible phase error")
+        freq = np.logspace(3, 6, 61)
+        gain = loaded_integrator(freq, 6.28e-6, 1e-6, 25e-12, 20e-9)
+        right = model.excess_phase(freq, gain, 4e4, 1e-6, 25e-12)
+        self.assertAlmostEqual(right, math.atan(2 * math.pi * 4e4 * 20e-9), delta=2e-5)
+        self.assertGreater(model.excess_phase(freq, gain, 4e4, 2e-6, 25e-12) - right, 0.1)
+
+
+class BiquadTest(unittest.TestCase):
+
+    def test_known_biquad(self):
+        print("checking f0 and Q of known biquads")
+        f0, q = model.biquad(2 * math.pi * 50e-12 * 40e3 / 2, 50e-12, 50e-12)
+        self.assertAlmostEqual(f0, 40e3, delta=1e-6)
+        self.assertAlmostEqual(q, 2, delta=1e-12)
+        f0, q = model.biquad(6.28e-6, 100e-12, 25e-12)
+        self.assertAlmostEqual(f0, 2 * 6.28e-6 / (2 * math.pi * 50e-12), delta=1e-6)
+        self.assertAlmostEqual(q, 4, delta=1e-12)
+
+    def test_error_is_against_the_transistors(self):
+        print("checking the f0 error against the transistors' f0, in both orders")
+        self.assertAlmostEqual(model.f0_error_pct(103e3, 100e3), 3.0, delta=1e-12)
+        self.assertAlmostEqual(model.f0_error_pct(100e3, 103e3), 300 / 103, delta=1e-12)
+        self.assertAlmostEqual(model.f0_error_pct(97e3, 100e3), 3.0, delta=1e-12)
+
+    def test_missing_f0_fails(self):
+        print("checking that a zero or missing f0 fails")
+        for first, second in ((0.0, 1e5), (1e5, 0.0), (float("nan"), 1e5), (1e5, -1e5)):
+            with self.assertRaises(ModelError):
+                model.f0_error_pct(first, second)
+
+
+class BlockResultTest(unittest.TestCase):
+
+    def files(self, folder):
+        freq = np.logspace(1, 6, 51)
+        s = 2j * np.pi * freq
+        names = {kind: Path(folder) / f"{kind}.txt" for kind in ("inp", "inn", "out", "curve", "load")}
+        cin = -(s * 0.42e-12)
+        write_table(names["inp"], ("frequency", "i(vout)", "i(vout)", "i(vinp)", "i(vinp)"),
+                    [(f, 6.28e-6, 0.0, c.real, c.imag) for f, c in zip(freq, cin)])
+        write_table(names["inn"], ("frequency", "i(vinn)", "i(vinn)"), [(f, c.real, c.imag) for f, c in zip(freq, cin)])
+        out = -(0.3e-9 + s * 0.03e-12)
+        write_table(names["out"], ("frequency", "i(vout)", "i(vout)"), [(f, c.real, c.imag) for f, c in zip(freq, out)])
+        voltage, current = tanh_curve(6.28e-6, 0.2)
+        write_table(names["curve"], ("v-sweep", "i(vout)"), zip(voltage, current))
+        load_freq = np.logspace(3, 6, 61)
+        gain = loaded_integrator(load_freq, 6.28e-6, 0.3e-9, 25.03e-12, 20e-9)
+        write_table(names["load"], ("frequency", "v(out)", "v(out)", "v(inp)", "v(inp)"),
+                    [(f, g.real, g.imag, 1.0, 0.0) for f, g in zip(load_freq, gain)])
+        return names
+
+    def test_known_unit(self):
+        print("checking every unit figure from known block results")
+        with tempfile.TemporaryDirectory() as folder:
+            unit = model.unit_figures(self.files(folder), 50e-12, 50e-12, 25e-12)
+        self.assertAlmostEqual(unit.gm, 6.28e-6, delta=1e-12)
+        self.assertAlmostEqual(unit.go, 0.3e-9, delta=1e-15)
+        self.assertAlmostEqual(unit.cin, 0.42e-12, delta=1e-17)
+        self.assertAlmostEqual(unit.cout, 0.03e-12, delta=1e-17)
+        self.assertAlmostEqual(unit.vlin, 0.2, delta=0.002)
+        self.assertAlmostEqual(unit.tau / 20e-9, 1, delta=0.002)
+
+    def test_missing_result_fails(self):
+        print("checking that a missing block result fails")
+        with tempfile.TemporaryDirectory() as folder:
+            names = self.files(folder)
+            names["curve"].unlink()
+            with self.assertRaises(MeasureError):
+                model.unit_figures(names, 50e-12, 50e-12, 25e-12)
+
+    def test_garbled_result_fails(self):
+        print("checking that a garbled block result fails")
+        with tempfile.TemporaryDirectory() as folder:
+            names = self.files(folder)
+            names["inp"] = CASES / "model_ota_garbled.txt"
+            with self.assertRaises(MeasureError):
+                model.unit_figures(names, 50e-12, 50e-12, 25e-12)
+
+    def test_other_range_fails(self):
+        print("checking that a loaded run of the other range fails")
+        with tempfile.TemporaryDirectory() as folder:
+            names = self.files(folder)
+            load_freq = np.logspace(3, 6, 61)
+            gain = loaded_integrator(load_freq, 31.4e-6, 0.3e-9, 25.03e-12, 20e-9)
+            write_table(names["load"], ("frequency", "v(out)", "v(out)", "v(inp)", "v(inp)"),
+                        [(f, g.real, g.imag, 1.0, 0.0) for f, g in zip(load_freq, gain)])
+            with self.assertRaises(ModelError):
+                model.unit_figures(names, 50e-12, 50e-12, 25e-12)
+
+    def test_inverted_output_fails(self):
+        print("checking that an OTA whose output falls with inp fails")
+        with tempfile.TemporaryDirectory() as folder:
+            names = self.files(folder)
+            freq = np.logspace(1, 6, 51)
+            write_table(names["inp"], ("frequency", "i(vout)", "i(vout)", "i(vinp)", "i(vinp)"),
+                        [(f, -6.28e-6, 0.0, 0.0, -2 * np.pi * f * 0.42e-12) for f in freq])
+            with self.assertRaises(ModelError):
+                model.unit_figures(names, 50e-12, 50e-12, 25e-12)
+
+
+class CommandTest(unittest.TestCase):
+
+    def test_outside_signoff_fails(self):
+        print("checking that the bench fails without its signoff environment")
+        environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+        done = subprocess.run([sys.executable, str(ROOT / "benches" / "model.py")], capture_output=True, text=True,
+                              env=environment)
+        self.assertEqual(done.returncode, 1)
+        self.assertIn("SIGNOFF_HEADER", done.stderr)
+        self.assertNotIn("f0_error_pct", done.stdout)
+
+    def test_missing_cells_fail(self):
+        print("checking that the bench fails when the cells netlist is missing")
+        with tempfile.TemporaryDirectory() as folder:
+            environment = {**os.environ, "SIGNOFF_HEADER": str(Path(folder) / "header.spice"),
+                           "SIGNOFF_NETLIST": str(Path(folder) / "cells.spice"), "SIGNOFF_DIR": folder}
+            done = subprocess.run([sys.executable, str(ROOT / "benches" / "model.py")], capture_output=True,
+                                  text=True, env=environment)
+        self.assertEqual(done.returncode, 1)
+        self.assertIn("cells.spice", done.stderr)
+
+
+class SimulationTest(unittest.TestCase):
+
+    def setUp(self):
+        for tool in ("openvaf", "ngspice"):
+            if shutil.which(tool) is None:
+                self.fail(f"{tool} is not installed")
+
+    def test_failed_deck_fails(self):
+        print("checking that an ngspice error fails the run")
+        with tempfile.TemporaryDirectory() as folder:
+            deck = Path(folder) / "broken.sp"
+            with self.assertRaises(ModelError):
+                model.simulate(deck, ["broken deck", "x1 a b missing_cell", ".control", "op", ".endc", ".end"],
+                               [Path(folder) / "never.txt"])
+
+    def test_model_gives_known_f0(self):
+        print("checking that the compiled model gives the f0, Q and gain of its parameters")
+        with tempfile.TemporaryDirectory() as folder:
+            folder = Path(folder)
+            osdi = model.compile_model(folder)
+            gm = 2 * math.pi * 50e-12 * 40e3 / 2
+            card = (f".model filter thawband gm_40k={gm} gm_200k={5 * gm} c1=50p c2=50p rz1=1m rz2=1m "
+                    f"vlin_40k=0.2 vlin_200k=0.2")
+            # ngspice drops every parameter of an altermod line after the first.
+            runs = {"40k": "ac dec 100 10k 200k", "200k": "altermod filter range=1\nac dec 100 50k 1meg",
+                    "trim15": "altermod filter range=0\naltermod filter trim=15\nac dec 100 10k 200k"}
+            lines = ["Thawband model known answer", "vcm vcm 0 dc 1.65", "vin in vcm dc 0 ac 1",
+                     "ndut in vcm bp 0 filter", card, ".control", f"pre_osdi {osdi}", "set num_threads=1",
+                     "set wr_singlescale", "set wr_vecnames"]
+            for label, run in runs.items():
+                lines += [run, f"wrdata {label}.txt v(bp) v(in)"]
+            lines += [".endc", ".end"]
+            model.simulate(folder / "known.sp", lines, [folder / f"{label}.txt" for label in runs])
+            found = {label: measure.peak(*measure.read_ac(folder / f"{label}.txt")) for label in runs}
+        for label, f0 in (("40k", 40e3), ("200k", 200e3), ("trim15", 40e3 / (1.30 - 0.0375 * 15))):
+            self.assertAlmostEqual(found[label].f0 / f0, 1, delta=0.002)
+            self.assertAlmostEqual(found[label].q, 2, delta=0.02)
+            self.assertAlmostEqual(found[label].gain_db, 0, delta=0.02)
+
+
+if __name__ == "__main__":
+    unittest.main()
