@@ -133,3 +133,38 @@ These findings came from the crossing runs (``make crossings``, recorded in ``do
      - minor
      - ``tools/layout_rules.py`` measures both rules itself, wide lines against each other too, and LU.b to the farthest point.
      - ``tests/test_layout_rules.py`` and ``make rules`` in CI.
+
+Records
+-------
+
+These findings came from the records that are too long for CI (``make records``, ``make record-thd``), whose files in ``doc/records`` name the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - A disturbance on the vcm source appears at ``bp`` about 9 dB larger than itself at f0, in both ranges and at every corner. The integrating capacitors return to vss while every transconductor is referenced to vcm, and the transducer holds ``in`` near ground at f0, so a vcm movement enters the filter as a signal.
+     - moderate
+     - None in the circuit. The datasheet states that vcm must be kept free of disturbances in the signal band.
+     - ``make record-rejection`` (``doc/records/rejection.csv``).
+   * - R2
+     - At the fast and hot corners the supply current at code 8 in the 200 kHz range is 125 to 128 uA, above the 120 uA that the specification sets at typical, and 199 uA at code 15.
+     - minor
+     - None. The limit applies at typical process, where it is 86.9 uA, and the datasheet gives the spread.
+     - ``supply`` and ``toggle`` benches, ``make record-trim``.
+   * - R3
+     - Six of 96 power-up transients in the trim sweep stopped with "timestep too small" at the supply bench's 120 ns step limit, at node vcm or in the reference, and ran again at 60 ns or 20 ns with the same current to 0.01%. At slow_cold in the 40 kHz range at codes 0 to 3 the current still moves by 1% between 20 and 36 us.
+     - minor
+     - The sweep reads the current from 44 to 60 us and retries a stalled run at a smaller step, and says so in its file. The CI benches at codes 8 and 15 finish at 120 ns.
+     - ``make record-trim`` (``doc/records/trim_sweep.csv``).
+   * - R4
+     - Near clipping the transistor filter distorts 6 dB more than the model at 600 mVpp in, mostly in its second harmonic, because the output clips unevenly on its two sides while the model's tanh is symmetric.
+     - minor
+     - None. The datasheet gives the model's THD curve with the two transistor points beside it.
+     - ``make record-thd`` (``doc/records/thd_check.csv``).

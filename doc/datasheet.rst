@@ -1,0 +1,351 @@
+Thawband band-pass filter
+=========================
+
+Thawband is a second-order band-pass filter for the receive channel of an ultrasonic level and flow sensor on IHP SG13G2. It takes the transducer's signal at ``in``, passes a band around 40 kHz or 200 kHz with a Q of 2 and 0 dB of gain at its centre, and gives the result at ``bp`` about the mid-rail reference ``vcm``. You choose the range with the static pin ``range`` and trim the centre frequency with the static code ``trim3..trim0``. The filter runs from 3.0 to 3.6 V and from -40 to 125 C on sg13_hv devices, and its input-referred noise in the 40 kHz range is 67 uVrms at 27 C.
+
+Every figure in this datasheet names the run that made it and whether it comes from the transistors with the drawn unit OTA extracted (capacitance only), from the schematic, or from the Verilog-A model. Unless a section says otherwise, figures come from ``signoff run signoff/thawband.toml`` on revision 9fa6f62, in which every filter bench ran on the transistors with the extracted OTA and with the bias generator and range buffer as schematics.
+
+Operation
+---------
+
+The filter is a Gm-C biquad of six identical transconductors and two 50 pF MIM capacitors:
+
+.. code-block:: text
+
+    in --+------------> [Gm_in  1 unit] --+
+         |                                |
+        Rin  vcm --> [Gm_Q 1 unit] -------+--> bp --+--> pin bp
+         |                                |   C1    |
+        vcm  vcm --> [Gm_f 2 units] ------+         +--> [Gm2 2 units] --> lp --+
+                          ^                                       C2          |
+                          +---------------------------------------------------+
+
+The band-pass response from ``in`` to ``bp`` is
+
+.. math::
+
+   \frac{V_{bp}}{V_{in}} = \frac{G_{m,in} s C_2}{s^2 C_1 C_2 + s C_2 G_{m,Q} + G_{m,f} G_{m,2}}
+
+so that f0 = 2 G_u / (2 pi C), Q = 2 and the peak gain is G_in / G_Q = 1 with equal capacitors C and a unit transconductance G_u. The unit transconductance is set by a constant-gm reference whose rppd resistor the trim code switches, so f0 follows 1/(R C) of the kit's resistor and capacitor and moves with their process corners. The two ranges differ only in how many of the unit OTA's five slices conduct, so the current density, overdrive and linearity are the same in both.
+
+Rin (30 kOhm of rppd) biases ``in`` to ``vcm``, so an AC-coupled transducer needs nothing else, and ``in`` settles to within 3 mV of ``vcm`` 0.5 ms after the supply ramp (burst bench, tt). The node ``bp`` is an integrator node and is not buffered.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - level
+     - function
+   * - vdd, vss
+     - supply
+     - 3.0 to 3.6 V
+     -
+   * - in
+     - input
+     - vcm +- 100 mV for 200 mVpp at bp
+     - filter input, biased to vcm through Rin
+   * - vcm
+     - input
+     - vdd/2, source impedance 200 Ohm or less over the signal band
+     - mid-rail reference, which also carries the signal current of Rin
+   * - bp
+     - output
+     - vcm +- 100 mV
+     - band-pass output, capacitive load of 2 pF or less
+   * - range
+     - input, static
+     - vdd CMOS
+     - 0 selects 40 kHz, 1 selects 200 kHz
+   * - trim3..trim0
+     - input, static
+     - vdd CMOS
+     - code 8 is nominal, a higher code raises f0
+
+The vcm source impedance matters because Rin returns its signal current through the same pin that every OTA uses as its reference. At 200 Ohm the gain error is about 0.1 dB, and a 5 kOhm source would lift the gain at f0 by about 2.4 dB.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - min
+     - typ
+     - max
+     - unit
+   * - supply, vdd to vss
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - junction temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - vcm
+     -
+     - vdd/2
+     -
+     -
+   * - vcm source impedance over the signal band
+     -
+     -
+     - 200
+     - Ohm
+   * - load on bp, capacitive
+     -
+     - 1
+     - 2
+     - pF
+   * - signal at bp
+     -
+     - 200
+     -
+     - mVpp
+
+The testbenches drive ``in`` from a Butterworth-Van Dyke model of the transducer (40 kHz range: C0 = 2.4 nF, R1 = 1 kOhm, Qm = 20; 200 kHz range: C0 = 1 nF, R1 = 400 Ohm, Qm = 10), feed ``vcm`` from vdd/2 through 200 Ohm and every control pin through 1 kOhm, and load ``bp`` with 1 pF. Every gain, f0 and Q is taken from the ``in`` pin to ``bp``.
+
+Electrical characteristics
+--------------------------
+
+The corners are tt (3.3 V, 27 C), slow_cold (slow transistors, 3.0 V, -40 C, slow resistors and capacitors), fast_hot (fast transistors, 3.6 V, 125 C, fast resistors and capacitors) and ss_bcs_hot (slow transistors, 3.0 V, 125 C, fast resistors and capacitors). Mismatch figures come from 10 or 20 fixed-seed samples at tt. Min and max are taken over the corners and the samples, and every figure is from the transistors with the extracted OTA (``signoff run signoff/thawband.toml``, revision 9fa6f62) unless the source column names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 10 10 8 28
+
+   * - parameter
+     - min
+     - typ
+     - max
+     - unit
+     - limit, source
+   * - f0, 40 kHz range, code 8
+     - 33.0
+     - 38.5
+     - 45.6
+     - kHz
+     - 26 to 54
+   * - f0, 200 kHz range, code 8
+     - 163.7
+     - 190.7
+     - 225.0
+     - kHz
+     - 130 to 270
+   * - f0 at the best code, 40 kHz range
+     - 39.66
+     - 39.78
+     - 40.18
+     - kHz
+     - 38.4 to 41.6, trim bench
+   * - f0 at the best code, 200 kHz range
+     - 197.3
+     - 197.3
+     - 202.9
+     - kHz
+     - 192 to 208, trim bench
+   * - Q, 40 kHz range
+     - 2.01
+     - 2.06
+     - 2.10
+     -
+     - 1.6 to 2.5
+   * - Q, 200 kHz range
+     - 2.09
+     - 2.11
+     - 2.15
+     -
+     - 1.6 to 2.5
+   * - gain at f0, 200 mVpp, 40 kHz range
+     - -0.05
+     - +0.21
+     - +0.45
+     - dB
+     - -1 to +1
+   * - gain at f0, 200 mVpp, 200 kHz range
+     - +0.30
+     - +0.45
+     - +0.62
+     - dB
+     - -1 to +1
+   * - THD at f0, 200 mVpp, 40 kHz range
+     - -62.6
+     - -57.2
+     - -52.3
+     - dB
+     - -40 or better
+   * - THD at f0, 200 mVpp, 200 kHz range
+     - -59.8
+     - -56.0
+     - -54.9
+     - dB
+     - -40 or better
+   * - input noise, f0/2 to 2 f0, 40 kHz range, 27 C
+     -
+     - 67.4
+     -
+     - uVrms
+     - 150, tt only
+   * - input noise, f0/2 to 2 f0, 40 kHz range, 125 C
+     -
+     - 78.9
+     -
+     - uVrms
+     - 150, tt only
+   * - input noise density at f0, 40 kHz range, 27 C
+     -
+     - 280
+     -
+     - nV/sqrt(Hz)
+     - ``make record-noise``
+   * - supply current, 200 kHz range, code 8
+     - 66.4
+     - 86.9
+     - 127.6
+     - uA
+     - 120 at tt
+   * - supply current, 40 kHz range, code 8
+     - 16.4
+     - 21.3
+     - 31.1
+     - uA
+     - toggle bench
+   * - supply current, 200 kHz range, code 15
+     - 105.5
+     - 137.7
+     - 199.1
+     - uA
+     - ``make record-trim``, three corners
+   * - supply rejection at f0
+     - 27.9
+     - 29.0
+     - 29.8
+     - dB
+     - ``make record-rejection``, three corners
+   * - bias error 20 us after the supply ramp
+     -
+     - 0.0002
+     - 0.0004
+     - %
+     - 5 or less
+   * - input offset from vcm 0.5 ms after the ramp
+     -
+     - -2.6
+     -
+     - mV
+     - burst bench, tt
+
+The supply current at code 8 in the 200 kHz range exceeds 120 uA at the fast and hot corners (125.0 uA at fast_hot, 127.6 uA at ss_bcs_hot), where the constant-gm reference raises every current as the resistor falls. The limit applies at typical process, where it is 86.9 uA.
+
+Centre frequency and trim
+-------------------------
+
+The untrimmed f0 follows the product of the kit's rppd resistance and cap_cmim capacitance, so it spreads from 17% below to 14% above nominal over the sign-off corners, and to 24% above at the fast and cold crossing of the corners. The trim code sets the bias resistor to R_nom (1.30 - 0.0375 code), so f0 moves from 0.79 times its code-8 value at code 0 to 1.32 times at code 15, about 4% a step. You find the best code at production test by measuring f0 at code 8 and choosing the code whose f0 lies nearest the target. Because the reference holds gm R constant, the supply current moves further than f0, from about 0.68 to 1.59 times its code-8 value.
+
+.. image:: f0_trim.png
+
+``make record-trim`` on revision 35540b1 plus the uncommitted record scripts (transistors, extracted OTA, no change to any circuit) gives these best codes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 40 kHz range
+     - 200 kHz range
+   * - tt
+     - code 9, 39.78 kHz
+     - code 9, 197.3 kHz
+   * - slow_cold
+     - code 13, 39.90 kHz
+     - code 13, 197.9 kHz
+   * - fast_hot
+     - code 4, 40.18 kHz
+     - code 4, 198.3 kHz
+
+.. image:: supply_trim.png
+
+Response
+--------
+
+.. image:: response.png
+
+The response at code 8 (``make record-response``, transistors, extracted OTA) keeps its shape over the corners, and only its centre moves. Away from f0 the gain falls at 20 dB a decade on either side, as a second-order band-pass does.
+
+Noise
+-----
+
+.. image:: noise_density.png
+
+.. image:: noise_temperature.png
+
+The input-referred noise is set by the six unit OTAs. At f0 the NMOS mirror units give about 36% of the noise power, the PMOS folding units 26% and the two input pairs 38% (``make noise-groups``, OTA schematic, tt). The integrated noise from f0/2 to 2 f0 rises from 58.8 uVrms at -40 C to 78.9 uVrms at 125 C (``make record-noise``, tt, transistors, extracted OTA), because the constant-gm reference holds the transconductance while kT grows.
+
+Rejection of supply and vcm disturbances
+----------------------------------------
+
+A disturbance on vdd reaches ``bp`` about 28 to 30 dB below a signal of the same size at ``in``, at f0 in both ranges (``make record-rejection``, transistors, extracted OTA). A disturbance on the vcm source is not rejected in the signal band: at f0 it appears at ``bp`` about 9 dB larger than itself, in both ranges and at every corner, and still about 7 dB larger when ``bp`` is read against ``vcm``. The integrating capacitors return to vss while every transconductor is referenced to vcm, and the transducer holds ``in`` near ground at f0, so a vcm movement enters the filter as a signal. You must keep vcm free of disturbances in the signal band, for example with a low-pass filter in its source, to well below the noise floor of 280 nV/sqrt(Hz).
+
+Start-up and range changes
+--------------------------
+
+After a supply ramp of 10 us to 1 ms the bias current is within 0.0004% of its final value 20 us after the ramp, at codes 0, 8 and 15 and at every corner (``startup`` bench), and ``in`` lies within 3 mV of ``vcm`` 0.5 ms after the ramp, so that a tone burst started then is passed with -0.04 dB of gain error (``burst`` bench, tt). A change of ``range`` while powered moves the supply current by less than 0.02% 20 us after the edge, and at tt the filter passes a tone at the new range's nominal f0 within 0.1 dB right after the edge (``toggle`` bench).
+
+Layout
+------
+
+The unit OTA is drawn and extracted. Each OTA is 134.3 um by 87.8 um, with both input pairs in common centroid. The two integrating capacitors use twelve cap_cmim devices of 74.5 um by 74.5 um, 66,700 um^2 in all, which is 38% of the total MIM area that the kit's layout rules recommend for a whole chip. You must budget for that area when you place the filter.
+
+.. image:: thawband_ota_layout.png
+
+Distortion
+----------
+
+At 200 mVpp and f0 the THD is -57.2 dB in the 40 kHz range and -56.0 dB in the 200 kHz range at tt, and no worse than -52.3 dB over the corners and mismatch samples (``thd_40k`` and ``thd_200k`` benches). The third harmonic dominates, because both input pairs conduct across the swing and their curves are odd, and the inputs of Gm_in and Gm_Q are equal and opposite at f0, so most of their third harmonics cancel.
+
+.. image:: thd_amplitude.png
+
+The curve comes from the Verilog-A model at tt (``make record-thd``), with two points of the transistor filter beside it. THD stays below -50 dB up to about 250 mVpp at ``bp``, reaches -40 dB near 340 mVpp, and the output stops growing near 480 mVpp, where each transconductor's current saturates. At 200 mVpp at the input the model reads -54.7 dB and the transistors -56.9 dB. At 600 mVpp at the input the transistors read -27.2 dB against the model's -33.4 dB, mostly in the second harmonic, because the transistor output clips unevenly on its two sides while the model's curve is symmetric. The model's long spectrum at 200 mVpp gives -54.6 dBc at the third harmonic and -84.7 dBc at the fifth in the 40 kHz range (``doc/records/thd_spectrum.csv``).
+
+Behavioural model
+-----------------
+
+``model/thawband.va`` is a Verilog-A model of the filter for system simulation. Each transconductor is a current source of gm vlin tanh(v/vlin) in its differential input v, lagged by one pole of time constant tau, with an output conductance go and its pins' capacitance. C1 and C2 sit behind their zero resistors, and Rin joins ``in`` to ``vcm``. The parameters ``range`` and ``trim`` select the range and the code, and the trim scales gm by the bias resistor's law. Compile it with ``make model`` (OpenVAF) and load it in ngspice with ``pre_osdi build/osdi/thawband.osdi``. Its ports are ``in``, ``vcm``, ``bp`` and ``vss``.
+
+The ``model`` bench takes every parameter from runs of the unit OTA and of single kit devices at the corner it runs at, and compares the model's response with the transistors' with the extracted OTA. At tt and code 8, ``signoff sim signoff/thawband.toml model --corner tt`` on revision ebc2813 reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - 40 kHz range, model
+     - transistors
+     - 200 kHz range, model
+     - transistors
+   * - f0 (kHz)
+     - 38.50
+     - 38.46
+     - 190.88
+     - 190.71
+   * - Q
+     - 2.057
+     - 2.057
+     - 2.116
+     - 2.114
+   * - peak gain (dB)
+     - 0.243
+     - 0.243
+     - 0.482
+     - 0.482
+
+The f0 error is 0.11% and 0.09% at tt (the specification asks 3% or less). Design runs of the same bench at slow_cold and fast_hot, made with the same files before that revision, read at most 0.13%. The model is checked only at code 8, and its large-signal curve only at the two points above. It has no supply, no start-up and no noise.
+
+Verification status
+-------------------
+
+Every binding row of the specification is met on the transistors with the extracted OTA at the three sign-off corners and in the mismatch samples (``signoff run signoff/thawband.toml`` on revision 9fa6f62), and the model row is met at tt on revision ebc2813. The drawn OTA passes the kit's DRC with no error and matches its schematic in LVS (``signoff run signoff/thawband_ota.toml``). Two figures of the project's own, the LU.b distance and the wide-metal spacing slack, are held by ``make rules`` because signoff takes a command's figures only from a simulation, and they stand open in ``signoff/pending`` for that reason. Only a ``signoff run`` whose last line reads SIGNOFF PASS is signed off.

@@ -4,6 +4,8 @@ Thawband is a band-pass filter IP on IHP SG13G2 for the receive channel of an ul
 
 Every transconductor is built from one unit OTA: a folded cascode with complementary NMOS and PMOS input pairs, so that both pairs conduct across the signal swing, and an all-diode-connected summer, so that the output is the only high-impedance node. The pairs, tails, folding and mirror units come in five slices. The `range` pin switches slices 2 to 5 together in their drain paths, so the current density and overdrive of every device are the same in both ranges, and those four slices share their switched nodes. A constant-gm reference with a trimmed rppd resistor sets every current. The input pairs run near weak inversion (gm/ID about 9 at tt), so that the tail, folding and mirror currents, and with them most of the OTA's own noise, stay small for the gm that f0 needs.
 
+The datasheet, `doc/datasheet.rst`, describes how you use the filter and gives its characteristics and curves. A Verilog-A model of the biquad, `model/thawband.va`, serves system simulation.
+
 Thawband holds no digital logic. The `range` and trim pins are static, and the range pin is buffered by two transistor inverters while the trim pins drive the resistor switches directly, so no logic bench, Icarus reset test, OpenROAD flow or logic fault applies. There is no register, clock or synthesised gate to test or place.
 
 ## Block diagram
@@ -82,7 +84,7 @@ The wiring adds about 0.2 degrees of lag at 200 kHz against the schematic withou
 
 ## Results
 
-The figures below come from `signoff run signoff/thawband.toml` on revision 9fa6f62, in a clean clone. Every filter bench ran with the drawn unit OTA extracted (capacitance only) and the bias generator and range buffer as schematics, which signoff prints as "met on the schematic" because those two blocks are not drawn. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, slow passives), fast_hot (ff, 3.6 V, 125 C, fast passives) and the project's ss_bcs_hot (ss, 3.0 V, 125 C, fast passives). Mismatch rows use 10 or 20 fixed-seed samples at tt. No figure comes from a model yet.
+The figures below come from `signoff run signoff/thawband.toml` on revision 9fa6f62, in a clean clone. Every filter bench ran with the drawn unit OTA extracted (capacitance only) and the bias generator and range buffer as schematics, which signoff prints as "met on the schematic" because those two blocks are not drawn. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, slow passives), fast_hot (ff, 3.6 V, 125 C, fast passives) and the project's ss_bcs_hot (ss, 3.0 V, 125 C, fast passives). Mismatch rows use 10 or 20 fixed-seed samples at tt. The model row comes from `signoff sim signoff/thawband.toml model --corner tt` on revision ebc2813, which compares the Verilog-A model with the transistors (extracted OTA) at code 8.
 
 | row | limit | tt | worst over corners and samples | status |
 |---|---|---|---|---|
@@ -102,7 +104,7 @@ The figures below come from `signoff run signoff/thawband.toml` on revision 9fa6
 | unit OTA excess phase at 200 kHz, 25 pF | 2 deg or less | 1.21 deg | 1.24 deg (slow_cold) | met, extracted OTA |
 | bias error 20 us after the supply ramp | 5% or less | 0.0002% | 0.0004% (mismatch) | met, extracted OTA |
 | supply current, 200 kHz range, code 8 | 120 uA or less | 86.9 uA | tt only | met, extracted OTA |
-| model f0 against the transistors | 3% or less | | | not built, pending |
+| model f0 against the transistors | 3% or less | 0.11% (40 kHz), 0.09% (200 kHz) | tt only | met, model against extracted OTA |
 
 At code 15 the supply current in the 200 kHz range is 137.7 uA (supply bench of the same run, tt). In the 40 kHz range at code 8 the settled supply current is 21.3 uA (toggle bench of the same run, tt). The project's own rows (operating-point margins, the range change, the slow, hot, low-supply case) are met too. The full list is in `build/signoff/thawband/spec/table.md` after a run, and the crossings of the corners that CI does not run are recorded in `doc/crossings.rst`.
 
@@ -137,10 +139,11 @@ Every bench drives `in` from a Butterworth-Van Dyke transducer model (40 kHz ran
 | supply | supply current after a 10 us ramp, 200 kHz range, codes 8 and 15 | 43 s | 30 s |
 | burst | gain of a 40 kHz burst starting 0.5 ms after the ramp, and v(in) - v(vcm) at its start | 139 s | 180 s |
 | toggle | supply current 20 us after each range change and the gain after it | 51 s | 30 s |
+| model | the Verilog-A model's f0, Q and gain against the transistors' in both ranges, with the unit OTA's parameters from the bench's own runs | 19 s | 60 s |
 
-The extracted OTA adds about 330 capacitors and 16 dummy devices to each of the six OTAs, so the transient benches supply, toggle and thd_200k now run past the plan's CPU figures. The toggle bench needs 50 points a cycle at 200 kHz for its gain, which sets its step. The opmargin bench reads device operating points by name, which extraction renumbers, so it runs on the OTA's schematic; a capacitance-only extraction moves no DC point.
+The model bench's time was measured alone, on revision ebc2813. The extracted OTA adds about 330 capacitors and 16 dummy devices to each of the six OTAs, so the transient benches supply, toggle and thd_200k now run past the plan's CPU figures. The toggle bench needs 50 points a cycle at 200 kHz for its gain, which sets its step. The opmargin bench reads device operating points by name, which extraction renumbers, so it runs on the OTA's schematic; a capacitance-only extraction moves no DC point.
 
-Two design runs sit outside CI in `design/thawband_design.toml`: `make crossings` runs each block's shortest bench at the crossings of the corners, and `make noise-groups` prints the noise contributors at f0.
+Design runs and records too long for CI sit in `design/thawband_design.toml`. `make crossings` runs each block's shortest bench at the crossings of the corners, and `make noise-groups` prints the noise contributors at f0. `make records` writes the trim sweep (f0 and supply current at every code, three corners), noise against temperature, supply and vcm rejection at f0 and the response curves to `doc/records/`, `make record-thd` writes the model's THD against amplitude with two transistor checks, and `make datasheet-plots` draws the datasheet's curves from those files. Each record file names its target, revision, netlist view and any failed run.
 
 ## Files
 
@@ -157,16 +160,21 @@ Two design runs sit outside CI in `design/thawband_design.toml`: `make crossings
 | tools/noise_groups.py | noise contributors by device group |
 | tools/layout_rules.py | LU.b and wide-metal spacing measured on a GDS |
 | tools/gmid.py | gm/ID sweep that writes sizing/gmid_*.txt and doc/gmid.png |
+| tools/records.py | writes the record files from the design runs |
+| tools/datasheet_plots.py | draws the datasheet's curves from doc/records |
+| model/thawband.va | Verilog-A model of the biquad |
 | signoff/ | sign-off configurations of the filter and of the drawn OTA, the locked limits and the pending list |
 | design/ | design runs outside CI: the crossings and the noise contributors |
 | doc/design_review.rst | review findings and the tests that cover them |
 | doc/failures.rst | design failures with their causes and fixes |
 | doc/crossings.rst | the crossing runs and their figures |
+| doc/datasheet.rst | the datasheet |
+| doc/records/ | records too long for CI, generated with their commands |
 | tests/ | unit tests of the measurement code, test inputs and planted faults |
 
 ## Running
 
-You need ngspice 45, the IHP SG13G2 PDK under `PDK_ROOT` (default /opt/pdk), Python 3 with NumPy, gdstk and the klayout module, a Python with KLayout for the kit's PCells in `PYTHON_EXE` (default /opt/eda/bin/python3), Magic and Netgen for LVS, and the `signoff` sign-off command, which holds every figure to the specification. `make gmid` also needs matplotlib. On a fresh machine with those tools, these two commands set up and run the tests, the layout, both sign-off runs and the rule check:
+You need ngspice 45, the IHP SG13G2 PDK under `PDK_ROOT` (default /opt/pdk), Python 3 with NumPy, gdstk and the klayout module, a Python with KLayout for the kit's PCells in `PYTHON_EXE` (default /opt/eda/bin/python3), Magic and Netgen for LVS, OpenVAF for the model, and the `signoff` sign-off command, which holds every figure to the specification. `make gmid` and `make datasheet-plots` also need matplotlib. On a fresh machine with those tools, these two commands set up and run the tests, the layout, both sign-off runs and the rule check:
 
 ```
 make setup
