@@ -289,7 +289,7 @@ The input-referred noise is set by the six unit OTAs. At f0 the NMOS mirror unit
 Rejection of supply and vcm disturbances
 ----------------------------------------
 
-A disturbance on vdd reaches ``bp`` about 28 to 30 dB below a signal of the same size at ``in``, at f0 in both ranges (``make record-rejection``, transistors, extracted OTA). A disturbance on the vcm source is not rejected in the signal band: at f0 it appears at ``bp`` about 9 dB larger than itself, in both ranges and at every corner, and still about 7 dB larger when ``bp`` is read against ``vcm``. The integrating capacitors return to vss while every transconductor is referenced to vcm, and the transducer holds ``in`` near ground at f0, so a vcm movement enters the filter as a signal. You must keep vcm free of disturbances in the signal band, for example with a low-pass filter in its source, to well below the noise floor of 280 nV/sqrt(Hz).
+A disturbance on vdd reaches ``bp`` about 28 to 30 dB below a signal of the same size at ``in``, at f0 in both ranges (``make record-rejection``, transistors, extracted OTA). A disturbance on the vcm source is not rejected in the signal band. At f0 it appears at ``bp`` about 9 dB larger than itself, in both ranges and at every corner, and still about 7 dB larger when ``bp`` is read against ``vcm``. The integrating capacitors return to vss while every transconductor is referenced to vcm, and the transducer holds ``in`` near ground at f0, so a vcm movement enters the filter as a signal. You must keep vcm free of disturbances in the signal band, for example with a low-pass filter in its source, to well below the noise floor of 280 nV/sqrt(Hz).
 
 Start-up and range changes
 --------------------------

@@ -319,7 +319,7 @@ class InputTest(RulesCase):
 
     def test_garbled_file_fails(self):
         print("checking that a garbled file fails")
-        self.assertIn("not a readable layout", self.fails(CASES / "garbled.gds"))
+        self.assertIn("not a readable layout", self.fails(CASES / "layout_rules_garbled.txt"))
 
     def test_truncated_and_empty_files_fail(self):
         print("checking that a cut-off stream and an empty file fail")

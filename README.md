@@ -106,7 +106,7 @@ The figures below come from `signoff run signoff/thawband.toml` on revision 9fa6
 | supply current, 200 kHz range, code 8 | 120 uA or less | 86.9 uA | tt only | met, extracted OTA |
 | model f0 against the transistors | 3% or less | 0.11% (40 kHz), 0.09% (200 kHz) | tt only | met, model against extracted OTA |
 
-At code 15 the supply current in the 200 kHz range is 137.7 uA (supply bench of the same run, tt). In the 40 kHz range at code 8 the settled supply current is 21.3 uA (toggle bench of the same run, tt). The project's own rows (operating-point margins, the range change, the slow, hot, low-supply case) are met too. The full list is in `build/signoff/thawband/spec/table.md` after a run, and the crossings of the corners that CI does not run are recorded in `doc/crossings.rst`.
+At code 15 the supply current in the 200 kHz range is 137.7 uA (supply bench of the same run, tt). In the 40 kHz range at code 8 the settled supply current is 21.3 uA (toggle bench of the same run, tt). The project's own rows (operating-point margins, the range change, the slow, hot, low-supply case) are met too. On revision 6dacd6f, which adds the model bench and its fault without changing a circuit, `signoff run signoff/thawband.toml` in a clean clone reads SIGNOFF PASS (39 of 39 rows and both planted faults caught), and `signoff run signoff/thawband_ota.toml` reads SIGNOFF OPEN, with only the two rule rows of `signoff/pending` open. The full list is in `build/signoff/thawband/spec/table.md` after a run, and the crossings of the corners that CI does not run are recorded in `doc/crossings.rst`.
 
 ## Pins
 
