@@ -49,21 +49,6 @@ vsig sig 0 dc 0 ac 1
 cbp bp 0 1p
 """
 
-PINS = """\
-* range and trim pins, code 8
-erange rangeset 0 vdd 0 0
-rrange rangeset range 1k
-etrim3 trimset3 0 vdd 0 1
-rtrim3 trimset3 trim3 1k
-etrim2 trimset2 0 vdd 0 0
-rtrim2 trimset2 trim2 1k
-etrim1 trimset1 0 vdd 0 0
-rtrim1 trimset1 trim1 1k
-etrim0 trimset0 0 vdd 0 0
-rtrim0 trimset0 trim0 1k
-xdut vdd 0 in vcm bp range trim3 trim2 trim1 trim0 thawband
-"""
-
 OTA_SUPPLY = """\
 * supply, bias and range buffer, code 8
 vdd vdd 0 {vdd}
@@ -504,7 +489,7 @@ def run_model(osdi, card, header, folder):
 def run_transistors(header, cells, parent, folder):
     control, files = sweeps("transistors", folder)
     lines = ["Thawband transistor ac response", f'.include "{header}"', f'.include "{cells}"',
-             f'.include "{parent}"', SOURCES, PINS,
+             f'.include "{parent}"', trim.BENCH,
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end"]
     simulate(folder / "model_transistors.sp", lines, list(files.values()))
     return {label: measure.peak(*measure.read_ac(path)) for label, path in files.items()}
