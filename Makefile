@@ -88,33 +88,30 @@ records:
 		$(MAKE) --no-print-directory record-$$record || status=1; done; exit $$status
 
 # f0 and supply current at every trim code, and the best codes
-record-trim: build/gds/thawband_ota.gds
+record-trim: layout
 	signoff sim $(DESIGN_CONFIG) record_trim --corner $(RECORD_CORNERS) --samples 0 -j 3 --out $(RECORD_OUT)/trim; \
 	$(PYTHON) tools/records.py trim $(RECORD_OUT)/trim --corners $(RECORD_CORNERS) --status $$?
 
 # input-referred noise against temperature, 40 kHz range at tt
-record-noise: build/gds/thawband_ota.gds
+record-noise: layout
 	signoff sim $(DESIGN_CONFIG) record_noise --corner tt --at temp=$(NOISE_TEMPS) --samples 0 -j 4 --out $(RECORD_OUT)/noise; \
 	$(PYTHON) tools/records.py noise $(RECORD_OUT)/noise --corners tt --temps=$(NOISE_TEMPS) --status $$?
 
 # supply and vcm rejection at f0
-record-rejection: build/gds/thawband_ota.gds
+record-rejection: layout
 	signoff sim $(DESIGN_CONFIG) record_rejection --corner $(RECORD_CORNERS) --samples 0 -j 3 --out $(RECORD_OUT)/rejection; \
 	$(PYTHON) tools/records.py rejection $(RECORD_OUT)/rejection --corners $(RECORD_CORNERS) --status $$?
 
 # ac response at code 8
-record-response: build/gds/thawband_ota.gds
+record-response: layout
 	signoff sim $(DESIGN_CONFIG) record_response --corner $(RECORD_CORNERS) --samples 0 -j 3 --out $(RECORD_OUT)/response; \
 	$(PYTHON) tools/records.py response $(RECORD_OUT)/response --corners $(RECORD_CORNERS) --status $$?
 
 # THD against amplitude and the long spectra from the model, with two levels on the transistors
 THD_CORNERS ?= tt
-record-thd: build/gds/thawband_ota.gds
+record-thd: layout
 	signoff sim $(DESIGN_CONFIG) record_thd --corner $(THD_CORNERS) --samples 0 -j 2 --out $(RECORD_OUT)/thd; \
 	$(PYTHON) tools/records.py thd $(RECORD_OUT)/thd --corners $(THD_CORNERS) --status $$?
-
-build/gds/thawband_ota.gds: layout/thawband_ota.py
-	$(PYTHON) layout/thawband_ota.py
 
 # the datasheet's curves, drawn from doc/records
 datasheet-plots:
