@@ -1,6 +1,8 @@
 # thawband
 
-PYTHON ?= python3
+SYSTEM_PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
 CONFIG := signoff/thawband.toml
 OTA_CONFIG := signoff/thawband_ota.toml
 PYTHON_EXE ?= /opt/eda/bin/python3
@@ -10,10 +12,19 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 .PHONY: records record-trim record-noise record-rejection record-response record-thd datasheet-plots
 .PHONY: model
 
+# Put the venv first on PATH for every recipe, since signoff starts the benches' scripts as plain python3.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 all: check
 
+# make the venv from the system Python
+# A failed venv is removed, because a rerun would otherwise find its python3 and skip it.
+$(PYTHON):
+	$(SYSTEM_PYTHON) -m venv $(VENV) || { rm -rf $(VENV); \
+		echo "setup: $(SYSTEM_PYTHON) cannot make a venv, install python3-venv"; exit 1; }
+
 # install what the tests and benches use
-setup:
+setup: $(PYTHON)
 	$(PYTHON) -c 'import numpy' 2>/dev/null || $(PYTHON) -m pip install --quiet numpy
 	$(PYTHON) -c 'import gdstk' 2>/dev/null || $(PYTHON) -m pip install --quiet gdstk
 	$(PYTHON) -c 'import klayout.db' 2>/dev/null || $(PYTHON) -m pip install --quiet klayout
@@ -25,7 +36,7 @@ setup:
 
 # unit tests of the measurement code
 test:
-	$(PYTHON) -m unittest discover -s tests -v
+	$(PYTHON) -m unittest discover -s tests -t . -v
 
 # the whole sign-off run
 signoff: layout model
@@ -55,7 +66,7 @@ noise-groups:
 
 # LU.b and wide-metal spacing of the drawn OTA, by the project's own script
 rules: layout
-	$(PYTHON) tools/layout_rules.py build/gds/thawband_ota.gds --cell thawband_ota --limits
+	$(PYTHON) -m tools.layout_rules build/gds/thawband_ota.gds --cell thawband_ota --limits
 
 # the Verilog-A model of the biquad
 model:
@@ -71,7 +82,8 @@ layout-png: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/gds/thawband_ota.gds doc/thawband_ota_layout.png
 
 gmid:
-	$(PYTHON) tools/gmid.py
+	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) -m tools.gmid
 
 clean:
 	rm -rf build
@@ -90,30 +102,30 @@ records:
 # f0 and supply current at every trim code, and the best codes
 record-trim: layout
 	signoff sim $(DESIGN_CONFIG) record_trim --corner $(RECORD_CORNERS) --samples 0 -j 3 --out $(RECORD_OUT)/trim; \
-	$(PYTHON) tools/records.py trim $(RECORD_OUT)/trim --corners $(RECORD_CORNERS) --status $$?
+	$(PYTHON) -m tools.records trim $(RECORD_OUT)/trim --corners $(RECORD_CORNERS) --status $$?
 
 # input-referred noise against temperature, 40 kHz range at tt
 record-noise: layout
 	signoff sim $(DESIGN_CONFIG) record_noise --corner tt --at temp=$(NOISE_TEMPS) --samples 0 -j 4 --out $(RECORD_OUT)/noise; \
-	$(PYTHON) tools/records.py noise $(RECORD_OUT)/noise --corners tt --temps=$(NOISE_TEMPS) --status $$?
+	$(PYTHON) -m tools.records noise $(RECORD_OUT)/noise --corners tt --temps=$(NOISE_TEMPS) --status $$?
 
 # supply and vcm rejection at f0
 record-rejection: layout
 	signoff sim $(DESIGN_CONFIG) record_rejection --corner $(RECORD_CORNERS) --samples 0 -j 3 --out $(RECORD_OUT)/rejection; \
-	$(PYTHON) tools/records.py rejection $(RECORD_OUT)/rejection --corners $(RECORD_CORNERS) --status $$?
+	$(PYTHON) -m tools.records rejection $(RECORD_OUT)/rejection --corners $(RECORD_CORNERS) --status $$?
 
 # ac response at code 8
 record-response: layout
 	signoff sim $(DESIGN_CONFIG) record_response --corner $(RECORD_CORNERS) --samples 0 -j 3 --out $(RECORD_OUT)/response; \
-	$(PYTHON) tools/records.py response $(RECORD_OUT)/response --corners $(RECORD_CORNERS) --status $$?
+	$(PYTHON) -m tools.records response $(RECORD_OUT)/response --corners $(RECORD_CORNERS) --status $$?
 
 # THD against amplitude and the long spectra from the model, with two levels on the transistors
 THD_CORNERS ?= tt
 record-thd: layout
 	signoff sim $(DESIGN_CONFIG) record_thd --corner $(THD_CORNERS) --samples 0 -j 2 --out $(RECORD_OUT)/thd; \
-	$(PYTHON) tools/records.py thd $(RECORD_OUT)/thd --corners $(THD_CORNERS) --status $$?
+	$(PYTHON) -m tools.records thd $(RECORD_OUT)/thd --corners $(THD_CORNERS) --status $$?
 
 # the datasheet's curves, drawn from doc/records
 datasheet-plots:
 	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
-	$(PYTHON) tools/datasheet_plots.py
+	$(PYTHON) -m tools.datasheet_plots

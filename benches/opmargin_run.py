@@ -4,10 +4,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+from benches import opmargin, trim
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-import opmargin  # noqa: E402
-import trim  # noqa: E402
 
 DECK = ROOT / "benches" / "opmargin.sp"
 OTA = ROOT / "netlist" / "thawband_ota.sp"

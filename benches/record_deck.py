@@ -7,12 +7,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+from benches import trim
+from tools import records
+from tools.records import RecordError
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "tools"))
-import records  # noqa: E402
-import trim  # noqa: E402
-from records import RecordError  # noqa: E402
 
 
 def signoff_files():

@@ -5,13 +5,11 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import record_deck
+from tools import measure, records
+from tools.records import RecordError
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "tools"))
-import measure  # noqa: E402
-import record_deck  # noqa: E402
-import records  # noqa: E402
-from records import RecordError  # noqa: E402
 
 NOISE_BENCH = ROOT / "benches" / "noise.sp"
 START, STOP = "1k", "1meg"

@@ -3,14 +3,11 @@
 import sys
 from pathlib import Path
 
+from benches import record_deck, trim
+from tools import measure, records
+from tools.records import RecordError
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "tools"))
-import measure  # noqa: E402
-import record_deck  # noqa: E402
-import records  # noqa: E402
-import trim  # noqa: E402
-from records import RecordError  # noqa: E402
 
 AC_BENCH = ROOT / "benches" / "ac.sp"
 POINTS_PER_DECADE = 100

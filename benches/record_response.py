@@ -5,12 +5,11 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import record_deck
+from tools import measure
+from tools.records import RecordError
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "tools"))
-import measure  # noqa: E402
-import record_deck  # noqa: E402
-from records import RecordError  # noqa: E402
 
 AC_BENCH = ROOT / "benches" / "ac.sp"
 START, STOP = "1k", "2meg"

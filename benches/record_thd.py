@@ -6,16 +6,12 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import model, record_deck, trim
+from benches.model import ModelError
+from tools import measure, records
+from tools.records import RecordError
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "tools"))
-import measure  # noqa: E402
-import model  # noqa: E402
-import record_deck  # noqa: E402
-import records  # noqa: E402
-import trim  # noqa: E402
-from model import ModelError  # noqa: E402
-from records import RecordError  # noqa: E402
 
 THD_BENCHES = {"40k": ROOT / "benches" / "thd_40k.sp", "200k": ROOT / "benches" / "thd_200k.sp"}
 INPUT_LEVELS_MVPP = (50, 100, 200, 400, 600, 800, 1000, 1400, 2000)

@@ -6,8 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
-import measure  # noqa: E402
+from tools import measure
 
 STEP_DELAY = 20e-6
 STEP_SPAN = 5e-6

@@ -7,9 +7,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+from tools import measure
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "tools"))
-import measure  # noqa: E402
 
 CODES = range(16)
 RANGES = (

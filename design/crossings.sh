@@ -3,6 +3,10 @@
 set -u
 cd "$(dirname "$0")/.."
 
+# Put the venv first, since signoff starts the post scripts as plain python3.
+PATH="$(pwd)/build/venv/bin:$PATH"
+export PATH
+
 config=design/thawband_design.toml
 out=build/crossings
 mkdir -p "$out"

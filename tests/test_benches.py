@@ -10,19 +10,17 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import burst, toggle
+from tools.measure import MeasureError
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "tools"))
-import burst  # noqa: E402
-import toggle  # noqa: E402
-from measure import MeasureError  # noqa: E402
 
 
 def run_script(name, folder):
     environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
     arguments = [str(folder)] if folder else []
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / name), *arguments],
-                          capture_output=True, text=True, env=environment)
+    done = subprocess.run([sys.executable, "-m", f"benches.{name}", *arguments],
+                          capture_output=True, text=True, env=environment, cwd=ROOT)
     figures = {}
     for line in done.stdout.splitlines():
         if " = " in line:
@@ -86,11 +84,11 @@ class BurstTest(unittest.TestCase):
 
     def test_script_reports_missing_input(self):
         with tempfile.TemporaryDirectory() as folder:
-            code, figures, message = run_script("burst.py", folder)
+            code, figures, message = run_script("burst", folder)
             self.assertEqual(code, 1)
             self.assertEqual(figures, {})
             self.assertIn("burst_timing.txt", message)
-        code, figures, message = run_script("burst.py", None)
+        code, figures, message = run_script("burst", None)
         self.assertEqual(code, 2)
         self.assertIn("SIGNOFF_DIR", message)
 
@@ -101,7 +99,7 @@ class BurstTest(unittest.TestCase):
             rows += [f" {t:.12e} {a:.12e} {b:.12e} {c:.12e}" for t, a, b, c in zip(time, v_in, v_vcm, v_bp)]
             (Path(folder) / "burst_tran.txt").write_text("\n".join(rows) + "\n")
             (Path(folder) / "burst_timing.txt").write_text(f"start stop frequency\n{start} {stop} {freq}\n")
-            code, figures, _ = run_script("burst.py", folder)
+            code, figures, _ = run_script("burst", folder)
         self.assertEqual(code, 0)
         self.assertAlmostEqual(figures["gain_db"][0], -6.0206, places=3)
         self.assertAlmostEqual(figures["in_offset_mv"][0], 5.0, places=3)
@@ -173,7 +171,7 @@ class ToggleTest(unittest.TestCase):
 
     def test_script_reports_missing_input(self):
         with tempfile.TemporaryDirectory() as folder:
-            code, figures, message = run_script("toggle.py", folder)
+            code, figures, message = run_script("toggle", folder)
             self.assertEqual(code, 1)
             self.assertEqual(figures, {})
             self.assertIn("toggle_timing.txt", message)

@@ -9,11 +9,10 @@ from pathlib import Path
 
 import klayout.db as db
 
+from tools.layout_rules import SLACK_CAP_UM
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-SCRIPT = ROOT / "tools" / "layout_rules.py"
-sys.path.insert(0, str(ROOT / "tools"))
-from layout_rules import SLACK_CAP_UM  # noqa: E402
 
 # Layers typed in again from the kit's layer table, to catch a wrong number
 ACTIV = (1, 0)
@@ -51,8 +50,8 @@ class Sketch:
 
 
 def run_rules(*arguments):
-    done = subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)],
-                          capture_output=True, text=True)
+    done = subprocess.run([sys.executable, "-m", "tools.layout_rules", *map(str, arguments)],
+                          capture_output=True, text=True, cwd=ROOT)
     figures = {}
     for line in done.stdout.splitlines():
         if " = " in line:

@@ -11,11 +11,11 @@ from pathlib import Path
 
 import numpy as np
 
+from tools import measure
+from tools.measure import MeasureError
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-sys.path.insert(0, str(ROOT / "tools"))
-import measure  # noqa: E402
-from measure import MeasureError  # noqa: E402
 
 
 def biquad(freq, f0, q, gain):
@@ -54,8 +54,8 @@ def run_cli(*arguments, folder=None):
     environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
     if folder:
         environment["SIGNOFF_DIR"] = str(folder)
-    done = subprocess.run([sys.executable, str(ROOT / "tools" / "measure.py"), *arguments],
-                          capture_output=True, text=True, env=environment)
+    done = subprocess.run([sys.executable, "-m", "tools.measure", *arguments],
+                          capture_output=True, text=True, env=environment, cwd=ROOT)
     figures = {}
     for line in done.stdout.splitlines():
         if " = " in line:

@@ -7,10 +7,10 @@ import tempfile
 import unittest
 from pathlib import Path
 
+from tools import noise_groups
+from tools.noise_groups import GroupError
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "tools"))
-import noise_groups  # noqa: E402
-from noise_groups import GroupError  # noqa: E402
 
 PAIR = "onoise_n.xdut.xgin.xmna1.nsg13_hv_nmos"
 MIRROR = "onoise_n.xdut.xgq.xmkb3.nsg13_hv_nmos"
@@ -48,8 +48,8 @@ def run_cli(text=None):
         path = Path(folder) / "noise_groups.txt"
         if text is not None:
             path.write_text(text)
-        done = subprocess.run([sys.executable, str(ROOT / "tools" / "noise_groups.py"), str(path)],
-                              capture_output=True, text=True)
+        done = subprocess.run([sys.executable, "-m", "tools.noise_groups", str(path)],
+                              capture_output=True, text=True, cwd=ROOT)
     return done
 
 

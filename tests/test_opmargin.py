@@ -1,13 +1,11 @@
 # operating-point margin tests
 
 import os
-import sys
 import unittest
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+from benches import opmargin
 
-import opmargin  # noqa: E402
+HERE = os.path.dirname(os.path.abspath(__file__))
 
 
 def log(low=None, branch=0.8e-6, steered=0.3e-6):

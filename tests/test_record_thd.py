@@ -1,7 +1,6 @@
 # Tests of the THD record
 
 import math
-import sys
 import tempfile
 import unittest
 from pathlib import Path
@@ -9,14 +8,12 @@ from unittest import mock
 
 import numpy as np
 
+from benches import record_thd
+from tools import measure, records
+from tools.measure import MeasureError
+from tools.records import RecordError
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "tools"))
-import measure  # noqa: E402
-import record_thd  # noqa: E402
-import records  # noqa: E402
-from measure import MeasureError  # noqa: E402
-from records import RecordError  # noqa: E402
 
 ENVIRONMENT = {"SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "3.3", "SIGNOFF_TEMP": "27",
                "SIGNOFF_SEED": "1"}

@@ -2,7 +2,6 @@
 
 import json
 import math
-import sys
 import tempfile
 import unittest
 from pathlib import Path
@@ -10,15 +9,12 @@ from unittest import mock
 
 import numpy as np
 
+from benches import record_deck, record_rejection, record_trim
+from tools import records
+from tools.measure import MeasureError
+from tools.records import RecordError
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "tools"))
-import record_deck  # noqa: E402
-import record_rejection  # noqa: E402
-import record_trim  # noqa: E402
-import records  # noqa: E402
-from measure import MeasureError  # noqa: E402
-from records import RecordError  # noqa: E402
 
 CELLS = """* The cells of bench record
 * thawband_ota, extracted by Magic

@@ -1,13 +1,8 @@
 # trim search tests
 
-import os
-import sys
 import unittest
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, os.path.join(HERE, "..", "benches"))
-
-import trim  # noqa: E402
+from benches import trim
 
 
 def law(code, f_code8=37.9e3):

@@ -12,10 +12,10 @@ from PIL import Image
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from tools import records  # noqa: E402
+from tools.records import RecordError  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "tools"))
-import records  # noqa: E402
-from records import RecordError  # noqa: E402
 
 CORNERS = {"tt": ("tt", "tab:blue"), "slow_cold": ("slow_cold", "tab:orange"), "fast_hot": ("fast_hot", "tab:red")}
 RANGE_STYLE = {"40k": "-", "200k": "--"}

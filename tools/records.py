@@ -10,10 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
+from tools import measure
+from tools.measure import MeasureError
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "tools"))
-import measure  # noqa: E402
-from measure import MeasureError  # noqa: E402
 
 RUN_FILE = "record.json"
 RECORDS = ROOT / "doc" / "records"

@@ -174,11 +174,13 @@ Design runs and records too long for CI sit in `design/thawband_design.toml`. `m
 
 ## Running
 
-You need ngspice 45, the IHP SG13G2 PDK under `PDK_ROOT` (default /opt/pdk), Python 3 with NumPy, gdstk and the klayout module, a Python with KLayout for the kit's PCells in `PYTHON_EXE` (default /opt/eda/bin/python3), Magic and Netgen for LVS, OpenVAF for the model, and the `signoff` sign-off command, which holds every figure to the specification. `make gmid` and `make datasheet-plots` also need matplotlib. On a fresh machine with those tools, these two commands set up and run the tests, the layout, both sign-off runs and the rule check:
+You need ngspice 45, the IHP SG13G2 PDK under `PDK_ROOT` (default /opt/pdk), Python 3 with its venv module (python3-venv on Debian), a Python with KLayout for the kit's PCells in `PYTHON_EXE` (default /opt/eda/bin/python3), Magic and Netgen for LVS, OpenVAF for the model, and the `signoff` sign-off command, which holds every figure to the specification. On a fresh machine with those tools, these two commands set up and run the tests, the layout, both sign-off runs and the rule check:
 
 ```
 make setup
 make check
 ```
 
-`make test` runs the unit tests alone (`python3 -m unittest discover -s tests -v`), `make layout` draws the OTA, `make rules` measures its LU.b and wide-metal spacing, and `make sim BENCH=ac CORNER=tt` runs one bench at one corner. `.ci/run` runs the same steps in CI. A figure counts as signed off only when the last line of `signoff run` reads SIGNOFF PASS. Rows and parts that are still open are listed with their reasons in `signoff/pending`, which `make check` prints at the end.
+`make setup` makes a virtual environment in `build/venv` from the system's `python3`, or reuses the one that is there, and installs NumPy, gdstk and the klayout module into it. Every target runs the project's Python from the venv and puts `build/venv/bin` first on `PATH`, so the bench scripts that `signoff` starts as `python3` import the same packages. `make gmid` and `make datasheet-plots` add matplotlib to the venv when they first run.
+
+The scripts in `tools/` and `benches/` are Python packages and run as modules from the project's root, for example `build/venv/bin/python3 -m tools.records trim build/records/trim`. `make test` runs the unit tests alone (`build/venv/bin/python3 -m unittest discover -s tests -t . -v`), `make layout` draws the OTA, `make rules` measures its LU.b and wide-metal spacing, and `make sim BENCH=ac CORNER=tt` runs one bench at one corner. `.ci/run` runs the same steps in CI. A figure counts as signed off only when the last line of `signoff run` reads SIGNOFF PASS. Rows and parts that are still open are listed with their reasons in `signoff/pending`, which `make check` prints at the end.
