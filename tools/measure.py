@@ -23,6 +23,7 @@ AC_COLUMNS = ("frequency", "v(bp)", "v(bp)", "v(in)", "v(in)")
 NOISE_COLUMNS = ("frequency", "onoise_spectrum")
 TRAN_COLUMNS = ("time", "v(in)", "v(bp)")
 TONE_COLUMNS = ("frequency",)
+WINDOW_COLUMNS = ("end", "frequency", "cycles", "reference_db")
 
 
 class MeasureError(Exception):
@@ -325,15 +326,69 @@ def report_thd(folder):
     _show("bp_mvpp", (np.max(v_bp[window]) - np.min(v_bp[window])) * 1e3)
 
 
-COMMANDS = {"ac": report_ac, "noise": report_noise, "thd": report_thd}
+def chain_shift(bypassed, amplified):
+    """f0 shift in percent and Q shift of the amplified chain against the bypassed filter."""
+    return 100 * (amplified.f0 / bypassed.f0 - 1), amplified.q - bypassed.q
+
+
+def report_chain(folder):
+    for label in ("40k", "200k"):
+        found = {}
+        for setting in ("bypass", "gain24"):
+            path = folder / f"chain_{label}_{setting}.txt"
+            print(f"reading {path}", flush=True)
+            found[setting] = peak(*read_ac(path))
+        f0_shift, q_shift = chain_shift(found["bypass"], found["gain24"])
+        _show(f"f0_{label}_bypass_khz", found["bypass"].f0 / 1e3)
+        _show(f"q_{label}_bypass", found["bypass"].q)
+        _show(f"f0_{label}_gain24_khz", found["gain24"].f0 / 1e3)
+        _show(f"q_{label}_gain24", found["gain24"].q)
+        _show("f0_shift_pct", f0_shift)
+        _show("q_shift", q_shift)
+
+
+def window_gains(time, v_in, v_out, windows):
+    """Gain of each window (end, frequency, cycles, reference dB) less its reference, in dB."""
+    errors = []
+    for end, freq, cycles, reference_db in windows:
+        if not (time[0] < end <= time[-1] * (1 + 1e-9)):
+            raise MeasureError(f"window ending at {end:.6g} s lies outside the data from {time[0]:.6g} "
+                               f"to {time[-1]:.6g} s")
+        if not math.isfinite(reference_db):
+            raise MeasureError(f"reference gain {reference_db} is not a number")
+        gain_db, _ = tone_gain_until(time, v_in, v_out, min(end, time[-1]), freq, cycles)
+        errors.append(gain_db - reference_db)
+    return errors
+
+
+def report_windows(folder, name):
+    if not name.isidentifier():
+        raise MeasureError(f"figure name {name!r} is not a plain word")
+    print(f"reading {folder / 'windows.txt'} and {folder / 'tran.txt'}", flush=True)
+    windows = read_table(folder / "windows.txt", WINDOW_COLUMNS)
+    table = read_table(folder / "tran.txt", TRAN_COLUMNS)
+    time, v_in, v_bp = table[:, 0], table[:, 1], table[:, 2]
+    _increasing("time", time)
+    for error in window_gains(time, v_in, v_bp, windows):
+        _show(name, error)
+
+
+COMMANDS = {"ac": report_ac, "noise": report_noise, "thd": report_thd, "chain": report_chain,
+            "windows": report_windows}
+ARGUMENTS = {"windows": ("figure name",)}
 
 
 def main(arguments):
     if not arguments or arguments[0] not in COMMANDS:
-        print(f"usage: measure.py {{{','.join(COMMANDS)}}} [folder]", file=sys.stderr)
+        print(f"usage: measure.py {{{','.join(COMMANDS)}}} [name] [folder]", file=sys.stderr)
+        return 2
+    command, rest = arguments[0], arguments[1:]
+    needed = ARGUMENTS.get(command, ())
+    if len(rest) < len(needed):
+        print(f"usage: measure.py {command} {' '.join(needed)} [folder]", file=sys.stderr)
         return 2
     try:
-        COMMANDS[arguments[0]](_folder(arguments[1:]))
+        COMMANDS[command](_folder(rest[len(needed):]), *rest[:len(needed)])
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
