@@ -26,6 +26,12 @@ rtrim1 trimset1 trim1 1k
 vtrim0 trimset0 0 0
 rtrim0 trimset0 trim0 1k
 
+* gain pins, stage bypassed
+vgain1 gainset1 0 0
+rgain1 gainset1 gain1 1k
+vgain0 gainset0 0 0
+rgain0 gainset0 gain0 1k
+
 * transducer, 40 kHz values
 c0 in 0 2.4n
 r1 in motional1 1k
@@ -36,7 +42,7 @@ cm motional2 drive 198.9p
 vsig drive stop sin(0 {amplitude} {ftone} {tstart})
 vsigstop stop 0 sin(0 {-amplitude} {ftone} {tstop})
 
-xdut vdd 0 in vcm bp range trim3 trim2 trim1 trim0 thawband
+xdut vdd 0 in vcm bp range trim3 trim2 trim1 trim0 gain1 gain0 thawband
 cbp bp 0 1p
 
 * step limit for the first 40 us

@@ -1,48 +1,6 @@
 Thawband input-referred noise in the 40 kHz range
-.include netlist/thawband.sp
 
-* supply and common mode
-vdd vdd 0 {vdd}
-vmid mid 0 {vdd/2}
-rvcm mid vcm 200
-
-* range and trim pins, 40 kHz range at code 8
-vrange rangeset 0 0
-rrange rangeset range 1k
-vtrim3 trimset3 0 {vdd}
-rtrim3 trimset3 trim3 1k
-vtrim2 trimset2 0 0
-rtrim2 trimset2 trim2 1k
-vtrim1 trimset1 0 0
-rtrim1 trimset1 trim1 1k
-vtrim0 trimset0 0 0
-rtrim0 trimset0 trim0 1k
-
-* transducer, 40 kHz values, resistors noiseless
-c0 in 0 2.4n
-r1 in motional1 1k noisy=0
-l1 motional1 motional2 79.58m
-cm motional2 sig 198.9p
-vsig sig 0 dc 0 ac 1
-
-xdut vdd 0 in vcm bp range trim3 trim2 trim1 trim0 thawband
-cbp bp 0 1p
-
-.options method=gear reltol=1e-4
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-
-* gain from the in pin on the noise grid
-ac dec 100 10k 100k
-wrdata noise_h.txt v(bp) v(in)
-
-* output noise density
-* Keep the default solver here, because KLU breaks .noise.
-noise v(bp) vsig dec 100 10k 100k
-setplot noise1
-wrdata noise_out.txt onoise_spectrum
-.endc
+* gain stage bypassed
+.param gainbit=0
+.include benches/noise.inc
 .end

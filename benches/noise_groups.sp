@@ -18,6 +18,12 @@ rtrim1 trimset1 trim1 1k
 vtrim0 trimset0 0 0
 rtrim0 trimset0 trim0 1k
 
+* gain pins, stage bypassed
+vgain1 gainset1 0 0
+rgain1 gainset1 gain1 1k
+vgain0 gainset0 0 0
+rgain0 gainset0 gain0 1k
+
 * transducer, 40 kHz values, resistors noiseless
 c0 in 0 2.4n
 r1 in motional1 1k noisy=0
@@ -25,7 +31,7 @@ l1 motional1 motional2 79.58m
 cm motional2 sig 198.9p
 vsig sig 0 dc 0 ac 1
 
-xdut vdd 0 in vcm bp range trim3 trim2 trim1 trim0 thawband
+xdut vdd 0 in vcm bp range trim3 trim2 trim1 trim0 gain1 gain0 thawband
 cbp bp 0 1p
 
 .options method=gear reltol=1e-4

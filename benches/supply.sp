@@ -1,9 +1,10 @@
 Thawband supply current
 .include netlist/thawband.sp
 
-* range, trim code bits and transducer, set by the control block
+* range, trim code bits, gain bits and transducer, set by the control block
 .param rangebit=1
 .param bit3=1 bit2=0 bit1=0 bit0=0
+.param gainbit1=0 gainbit0=0
 .param c0value=1n r1value=400 l1value=3.183m
 
 * supply and common mode, ramped from zero in 10 us
@@ -23,6 +24,12 @@ rtrim1 trimset1 trim1 1k
 vtrim0 trimset0 0 pwl(0 0 10u {vdd*bit0})
 rtrim0 trimset0 trim0 1k
 
+* gain pins
+vgain1 gainset1 0 pwl(0 0 10u {vdd*gainbit1})
+rgain1 gainset1 gain1 1k
+vgain0 gainset0 0 pwl(0 0 10u {vdd*gainbit0})
+rgain0 gainset0 gain0 1k
+
 * transducer with the source at rest
 c0 in 0 {c0value}
 r1 in motional1 {r1value}
@@ -30,8 +37,13 @@ l1 motional1 motional2 {l1value}
 cm motional2 sig 198.9p
 vsig sig 0 dc 0
 
-xdut vdd 0 in vcm bp range trim3 trim2 trim1 trim0 thawband
+xdut vdd 0 in vcm bp range trim3 trim2 trim1 trim0 gain1 gain0 thawband
 cbp bp 0 1p
+
+* step limit for the first 40 us
+* This pulse train on a node of its own sets a breakpoint every 40 ns. Without it
+* the power-up with the gain stage on stopped with 'timestep too small' at vcm.
+vsteps steps 0 pulse(0 1 0 40n 40n 40n 160n 250)
 
 .options rshunt=1e12 method=gear reltol=1e-4 noinit
 .save i(vdd)
@@ -40,7 +52,7 @@ cbp bp 0 1p
 set num_threads=1
 set failed = 0
 
-foreach case 1 2
+foreach case 1 2 3
   * set the range, code and transducer of each case
   if $case eq 1
     set figure = idd_200k_ua
@@ -53,6 +65,14 @@ foreach case 1 2
     alterparam bit0 = 1
     alterparam bit1 = 1
     alterparam bit2 = 1
+  end
+  if $case eq 3
+    set figure = idd_200k_gain24_ua
+    alterparam bit0 = 0
+    alterparam bit1 = 0
+    alterparam bit2 = 0
+    alterparam gainbit1 = 1
+    alterparam gainbit0 = 1
   end
   reset
 

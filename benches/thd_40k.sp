@@ -1,31 +1,6 @@
 Thawband distortion at f0 in the 40 kHz range
-.include netlist/thawband.sp
 
-* supply and common mode
-vdd vdd 0 {vdd}
-vmid mid 0 {vdd/2}
-rvcm mid vcm 200
-
-* range and trim pins, 40 kHz range at code 8
-vrange rangeset 0 0
-rrange rangeset range 1k
-vtrim3 trimset3 0 {vdd}
-rtrim3 trimset3 trim3 1k
-vtrim2 trimset2 0 0
-rtrim2 trimset2 trim2 1k
-vtrim1 trimset1 0 0
-rtrim1 trimset1 trim1 1k
-vtrim0 trimset0 0 0
-rtrim0 trimset0 trim0 1k
-
-* transducer, 40 kHz values
-c0 in 0 2.4n
-r1 in motional1 1k noisy=0
-l1 motional1 motional2 79.58m
-cm motional2 drive 198.9p
-
-* f0 search band and settling time before the kept cycles
-.csparam sweep_start=20k sweep_stop=90k settle_time=0.9e-3
-
-.include benches/thd_tone.inc
+* gain stage bypassed
+.param gainbit=0
+.include benches/thd_40k.inc
 .end

@@ -21,6 +21,12 @@ rtrim1 trimset1 trim1 1k
 vtrim0 trimset0 0 0
 rtrim0 trimset0 trim0 1k
 
+* gain pins, stage bypassed
+vgain1 gainset1 0 0
+rgain1 gainset1 gain1 1k
+vgain0 gainset0 0 0
+rgain0 gainset0 gain0 1k
+
 * one transducer, 200 kHz values, for both ranges
 c0 in 0 1n
 r1 in motional1 400
@@ -33,7 +39,7 @@ cm motional2 drive 198.9p
 vtonelow drive tonemid sin(0 0.29 40k 0)
 vtonehigh tonemid 0 sin(0 0.057 200k 0)
 
-xdut vdd 0 in vcm bp range trim3 trim2 trim1 trim0 thawband
+xdut vdd 0 in vcm bp range trim3 trim2 trim1 trim0 gain1 gain0 thawband
 cbp bp 0 1p
 
 .options rshunt=1e12 method=gear reltol=1e-4 noinit

@@ -25,7 +25,7 @@ run_bench() {
 }
 
 # run the benches side by side, one ngspice thread each
-for bench in ota opmargin startup toggle ac; do
+for bench in ota opmargin startup toggle ac lna_loop lna_gain; do
     run_bench "$bench" &
 done
 wait

@@ -59,12 +59,12 @@ First review
      - The trim law moves the currents by 0.59 to 1.84 times, not by +-30%.
      - moderate
      - The law is stated in the README, and the supply current is printed at code 15 too.
-     - ``supply`` prints ``idd_200k_code15_ua`` beside ``idd_200k_ua``. The sweep over every code for the datasheet is not built yet and is listed in ``signoff/pending``.
+     - ``supply`` prints ``idd_200k_code15_ua`` beside ``idd_200k_ua``. ``make record-trim`` sweeps every code at three corners for the datasheet (``doc/records/trim_sweep.csv``).
    * - DR10
      - The drawn OTA needs a locked limits file of its own before its configuration of kind analog can run.
      - moderate
-     - The drawn OTA, its configuration and its lock come together in the layout step.
-     - Not built yet, listed in ``signoff/pending``.
+     - The drawn OTA, its configuration and its lock came together in the layout step.
+     - ``signoff/thawband_ota.toml``, of kind analog, with its locked rows ``ota_gain`` and ``ota_excess_phase`` on the extracted OTA.
 
 Second review
 -------------
@@ -93,6 +93,31 @@ Second review
      - moderate
      - The vcm source impedance must be 200 Ohm or less over the signal band, as stated in the pin table of the README. Every testbench drives vcm through 200 Ohm.
      - Every bench of the filter (``ac``, ``noise``, ``thd_40k``, ``thd_200k``, ``burst``, ``supply``, ``toggle``, ``trim``).
+
+Gain stage and every mode
+-------------------------
+
+These findings came from reading the plan for the gain stage, the notch output and power-down against the requirements. The ones that concern later blocks (power-down, the notch, the bias generator's layout) are kept for the steps that build those blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DR11
+     - With every mode on, the 200 kHz range would draw about 155 uA at tt and code 8, against the 120 uA of the specification's supply row, which names no mode.
+     - serious
+     - The supply row holds in every mode. The gain stage is budgeted at 20 uA and held to 22 uA, and the notch summer's units will run on slice 1 alone.
+     - ``supply`` prints ``idd_200k_gain24_ua`` (200 kHz range, code 8, 24 dB). Row ``supply_gain24`` needs 120 uA or less at tt, and row ``lna_current`` holds the stage's own supply to 22 uA (``lna_supply``).
+   * - DR14
+     - With the DC path R from ``amp`` to the feedback node, the gain is (1 + s R (Cf + Cg)) / (1 + s R Cf), so full gain is reached only above 1/(2 pi R Cf). Sized on R Cg, the 24 dB setting would read 22.2 dB at 40 kHz.
+     - serious
+     - The corner 1/(2 pi R Cf) is held at 2 kHz or less at every corner, and Cf at least four times the feedback node's parasitic capacitance, which adds to Cg.
+     - ``lna_gain`` prints ``lowcorner_db``, the gain at 20 kHz against the gain at 40 kHz at 24 dB. Row ``lna_low_corner`` needs 0.5 dB or less at every corner, fast_hot included, where a MOS DC path is lowest. The gain rows ``lna_gain_12``, ``lna_gain_18`` and ``lna_gain_24`` catch a parasitic that adds to Cg.
 
 Crossings and layout
 --------------------

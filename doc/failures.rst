@@ -77,3 +77,90 @@ Model trim ignored by altermod
 ------------------------------
 
 In the model's own test deck, ``altermod filter range=0 trim=15`` left f0 at its code 8 value. ngspice 45 applies only the first parameter of an ``altermod`` line and drops the rest without a message, for OSDI and built-in models alike. Every ``altermod`` line now sets one parameter.
+
+Gain stage: idle gain units on the feedback node
+------------------------------------------------
+
+The first gain network left the gain units that a setting does not use on fb with their bottom plates at vcm. At 12 dB the stage then read 0.45 dB low (``lna_gain`` bench, tt), because the idle units added to the feedback node's capacitance and lowered the loop's feedback factor. An idle unit is now switched to ``in``, which fb follows, so it carries no charge and its bottom-plate parasitic loads ``in`` instead of fb.
+
+Gain stage: no operating point
+------------------------------
+
+The stage's DC point is held only by the sub-nA servo that feeds fb, inside a loop of the amplifier's full gain, and Newton did not find it unaided. The block benches first got nodesets at the stage's own values. On the whole chain that was not enough: the 24 dB operating point was not found at tt with the ``in`` pin driven from a source (``gainstep`` and ``overload`` read 16.3 dB for a 24 dB gain, from a transient operating point that had not settled), nor at slow_cold with the transducer (``chain``). A full nodeset of every node, taken from a converged run, worked at tt with errors of 100 mV but not of 200 mV, and its tt values failed at slow_cold. A resistor from fb to amp in the benches gives Newton a DC path round the servo. 1 TOhm was enough at tt and slow_cold but not at fast_hot, and 10 GOhm converged at every sign-off corner. At 40 kHz it carries 1/2500 of the current of Cf. In trial runs a MOS pseudo-resistor sized for about 10 GOhm failed at tt, and a back-to-back diode pair failed at slow_cold.
+
+Gain stage: servo wells on its sources
+--------------------------------------
+
+With the servo pair's wells on their common source, a railed amp pulled that source below fb during power-up, and the drain junction of the fb-side device drew tens of nA from fb. The wells are now on vdd.
+
+Gain stage: mirror headroom at ss_bcs_hot
+-----------------------------------------
+
+With the amplifier's mirror at 4 um by 24 um, its diode rose to 2.0 V at ss_bcs_hot and left the input pair no headroom. The mirror is now 6 um by 12 um.
+
+Gain stage: charge left on fb at power-up
+-----------------------------------------
+
+When the hold switches opened together with the stage's enable, the pair's gate charge, which changes as its source and wells rise from vss, was left on fb and put 0.4 V on amp after a change from 00 to 11, which the servo took 1 ms to clear. The hold and bypass switches now open about 45 us after the enable (tt), once the amplifier has started.
+
+Gain stage: output stage against the bypass switch
+--------------------------------------------------
+
+In bypass the output stage stayed on and fought the bypass switch, and dragged ``in`` and amp by 1 V. The output stage is now held off by the same hold signal that closes the bypass switch.
+
+Gain stage: distortion of the servo
+-----------------------------------
+
+With a single servo pair the chain's THD at 24 dB read -47.7 dB at slow_cold, because the pair clipped on the 200 mVpp output. Two pairs skewed 4:1 in opposite senses widened the servo's linear range, but the chain still read -39.8 dB at slow_cold in the 200 kHz range (``thd_chain_200k``, limit -40 dB). A fit of the harmonics showed that ``amp`` itself was clean (-56.8 dB) while ``bp`` carried a second harmonic at -40.1 dB. The tone pulled the DC level of ``amp`` 23 mV above vcm through the servo, and Gm_in, driven off its centre, made the second harmonic. Three changes were tried on that case:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - DC shift of amp
+     - THD at bp
+     - result
+   * - 1
+     - servo wells on the pairs' sources instead of vdd
+     - 9.4 mV
+     - -47.6 dB
+     - THD met, but after power-up amp stayed railed for more than 2 ms at fast_hot and ss_bcs_hot, and the run at tt stalled, so it was dropped
+   * - 2
+     - as 1, with a PMOS cascode between the fb-side devices and fb
+     - not run
+     - -45.9 dB
+     - amp still railed after power-up at fast_hot, dropped
+   * - 3
+     - wells on vdd, skew 8:1
+     - 22.7 mV
+     - -40.5 dB, then -40.2 dB over the sign-off corners
+     - kept
+
+Attempt 3 lowered the servo's slope at zero, and with it the servo's tolerance to mismatch between its two tails and in its mirror. The stage's offset in the mismatch samples rose to 26.2 mV at tt (``lna_dc``, row ``lna_offset_mismatch``, limit 20 mV), so the tails were made four times wider and longer (3 um by 80 um) and the mirror twice (1 um by 20 um).
+
+Gain stage: phase margin at the cold crossings
+----------------------------------------------
+
+The crossing runs read a phase margin of 59.6 degrees at slow transistors, fast passives, 3.0 V and -40 C, and 59.9 degrees at fast_hot at -40 C (``lna_loop``, limit 60 degrees). The zero resistor was lengthened from 150 um to 180 um, and the margin there became 63.1 and 63.5 degrees.
+
+Gain stage: power-up runs that stalled
+--------------------------------------
+
+The gain stage's power-up runs stopped with "timestep too small" while the bias generator started. A pulse train on a node of its own now sets a breakpoint every 40 ns for the first 40 us of those runs (``lna_supply``, ``lna_dc`` and the third case of ``supply``). In ``lna_supply`` the bypass run also stalled when it followed the 24 dB run after a reset, and the gain pins are now set by controlled sources whose gain is altered between the runs. Holding the pair's source at vss in bypass had been tried first for that stall, but the extra device broke the 24 dB operating point of the chain decks and was taken out.
+
+Gain stage: a variable named bypass
+-----------------------------------
+
+The ``gainstep`` bench stopped with "bad type given for option bypass" because its control block kept the bypassed gain in a variable called ``bypass``, which is also an ngspice option. The variable is now ``bypassed``.
+
+Gain stage: overload burst edge
+-------------------------------
+
+The ``overload`` bench stopped with "timestep too small" at 0.2 ms at slow_cold, where its burst began. The burst was a sine gated by steps in a B source, which sets no breakpoint. It is now a sine source delayed to 0.2 ms less the same sine delayed to 0.7 ms.
+With that change the slow_cold run still stopped, at 0.29 ms during the burst, and the step limit was lowered from 0.25 us to 0.1 us.
+
+Gain stage: slow settling after power-up at slow_cold
+----------------------------------------------------
+
+With the 8:1 servo, the ``lna_dc`` bench at slow_cold found amp still moving by 7.7 mV between 1.5 and 2 ms after the supply ramp, on its way to about 9 mV, and two of ten mismatch samples at tt stopped with "timestep too small" near 0.13 ms at its 2 us step limit. The bench now runs for 3 ms with a step limit of 0.5 us.

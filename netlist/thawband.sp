@@ -1,13 +1,18 @@
 * thawband band-pass biquad
 
-.subckt thawband vdd vss in vcm bp range trim3 trim2 trim1 trim0
+.include thawband_lna.sp
+
+.subckt thawband vdd vss in vcm bp range trim3 trim2 trim1 trim0 gain1 gain0
 
 * bias and range buffer
 xbias trim3 trim2 trim1 trim0 ntail ptail pfold ncas pcas vdd vss thawband_bias
 xctrl range range_hi range_lo vdd vss thawband_ctrl
 
+* gain stage, or the bypass switch from in to amp
+xlna in amp vcm ntail gain1 gain0 vdd vss thawband_lna
+
 * input transconductor, Gm_in
-xgin in vcm bp ntail ptail pfold ncas pcas range_hi range_lo vdd vss thawband_ota
+xgin amp vcm bp ntail ptail pfold ncas pcas range_hi range_lo vdd vss thawband_ota
 
 * damping, Gm_Q
 xgq vcm bp bp ntail ptail pfold ncas pcas range_hi range_lo vdd vss thawband_ota

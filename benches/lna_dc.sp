@@ -1,0 +1,87 @@
+Thawband gain stage output offset after power-up at 24 dB
+.include netlist/thawband.sp
+
+* supply and common mode, ramped from zero in 10 us
+vdd vdd 0 pwl(0 0 10u {vdd})
+vmid mid 0 pwl(0 0 10u {vdd/2})
+rvcm mid vcm 200
+
+* range, trim and gain pins, 40 kHz range at code 8 and 24 dB
+vrange rangeset 0 0
+rrange rangeset range 1k
+vtrim3 trimset3 0 pwl(0 0 10u {vdd})
+rtrim3 trimset3 trim3 1k
+vtrim2 trimset2 0 0
+rtrim2 trimset2 trim2 1k
+vtrim1 trimset1 0 0
+rtrim1 trimset1 trim1 1k
+vtrim0 trimset0 0 0
+rtrim0 trimset0 trim0 1k
+vgain1 gainset1 0 pwl(0 0 10u {vdd})
+rgain1 gainset1 gain1 1k
+vgain0 gainset0 0 pwl(0 0 10u {vdd})
+rgain0 gainset0 gain0 1k
+
+* transducer, 40 kHz values, with the source at rest
+c0 in 0 2.4n
+r1 in motional1 1k
+l1 motional1 motional2 79.58m
+cm motional2 sig 198.9p
+vsig sig 0 dc 0
+
+xdut vdd 0 in vcm bp range trim3 trim2 trim1 trim0 gain1 gain0 thawband
+cbp bp 0 1p
+
+* step limit for the first 40 us
+* This pulse train on a node of its own sets a breakpoint every 40 ns, which keeps
+* the step small while the bias generator starts, where a power-up run could stop
+* with 'timestep too small'.
+vsteps steps 0 pulse(0 1 0 40n 40n 40n 160n 250)
+
+.options rshunt=1e12 method=gear reltol=1e-4 noinit
+.save v(xdut.amp) v(vcm) v(in)
+
+.control
+set num_threads=1
+
+* power up and wait for the DC path to settle
+* The run lasts 3 ms because at slow_cold amp still moved by 7.7 mV between 1.5 and
+* 2 ms, on its way to 9 mV.
+* The step limit is 0.5 us. At 2 us, two of ten mismatch samples stopped with
+* 'timestep too small' near 0.13 ms, as amp left the rail.
+tran 1u 3m 0 0.5u
+let last = length(time) - 1
+let tlast = time[last]
+if abs(tlast - 3m) > 1n
+  echo "Error: the power-up run stopped at $&tlast s"
+  quit 1
+end
+
+* average amp and in against vcm over the last 0.1 ms, and amp 0.5 ms earlier
+let output = v(xdut.amp) - v(vcm)
+let source = v(in) - v(vcm)
+let late = 1
+let early = 1
+let input = 1
+meas tran late avg output from=2.9m to=3m
+meas tran early avg output from=2.4m to=2.5m
+meas tran input avg source from=2.9m to=3m
+if late eq 1 or early eq 1 or input eq 1
+  echo "Error: an average of the power-up run was not taken"
+  quit 1
+end
+
+* The offset counts only once the DC path has stopped moving.
+let drift = abs(late - early)
+if drift > 2m
+  echo "Error: amp moved by $&drift V between 2.4 to 2.5 ms and 2.9 to 3 ms"
+  quit 1
+end
+let offset_mv = late * 1e3
+let input_mv = input * 1e3
+let drift_mv = drift * 1e3
+echo "amp_offset_mv = $&offset_mv"
+echo "amp_drift_mv = $&drift_mv"
+echo "in_offset_mv = $&input_mv"
+.endc
+.end
