@@ -10,11 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import trim
+from tools import measure
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "tools"))
-sys.path.insert(0, str(ROOT / "benches"))
-import measure  # noqa: E402
-import trim  # noqa: E402
 
 SOURCE = ROOT / "model" / "thawband.va"
 PARENT = "thawband"
@@ -34,6 +33,17 @@ LARGEST_VLIN = 5.0
 GM_AGREEMENT = 0.2
 BRANCH_AGREEMENT = 0.01
 
+# trim law, with the specific current searched as a multiple of the code 8 reference current
+NOMINAL_CODE = 8
+CODES = range(16)
+COMPARED_CODES = (8, 0, 15)
+LAW_CODES = (0, 4, 12, 15)
+LAW_AGREEMENT_PCT = 0.5
+SPECIFIC_CURRENT_SPAN = (1e-3, 1e4)
+
+# The tail line's diode in the bias generator carries the current that every NMOS tail unit copies.
+REFERENCE_CURRENT = "@n.xbias.xmnt.nsg13_hv_nmos[ids]"
+
 SOURCES = """\
 * supply and common mode
 vdd vdd 0 {vdd}
@@ -49,15 +59,32 @@ vsig sig 0 dc 0 ac 1
 cbp bp 0 1p
 """
 
+TRIM_PINS = """\
+* trim pins at code 8
+* Each pin level is vdd times its source's gain, which alter moves.
+etrim3 trim3 0 vdd 0 1
+etrim2 trim2 0 vdd 0 0
+etrim1 trim1 0 vdd 0 0
+etrim0 trim0 0 vdd 0 0
+"""
+
 OTA_SUPPLY = """\
-* supply, bias and range buffer, code 8
+* supply, bias and range buffer
 vdd vdd 0 {vdd}
 erange range 0 vdd 0 1
-vtrim3 trim3 0 {vdd}
-xbias trim3 0 0 0 ntail ptail pfold ncas pcas vdd 0 thawband_bias
+xbias trim3 trim2 trim1 trim0 ntail ptail pfold ncas pcas vdd 0 thawband_bias
 xctrl range range_hi range_lo vdd 0 thawband_ctrl
 vcm cm 0 dc {vdd/2}
-"""
+""" + TRIM_PINS
+
+BIAS_ALONE = """\
+* bias generator alone
+vdd vdd 0 {vdd}
+xbias trim3 trim2 trim1 trim0 ntail ptail pfold ncas pcas vdd 0 thawband_bias
+
+* code of each written row
+vcode code 0 dc 0
+""" + TRIM_PINS
 
 OTA_HELD = """\
 * unit OTA with its output held at vcm
@@ -96,6 +123,13 @@ class Passives:
     capacitors: dict
     zero_resistors: dict
     input_resistor: Device
+
+
+@dataclass
+class Law:
+    currents: dict
+    ispec: dict
+    errors: dict
 
 
 @dataclass
@@ -243,6 +277,18 @@ def capacitance(freq, admittance, at):
     return float(np.interp(math.log10(at), np.log10(freq), admittance.imag / (2 * np.pi * freq)))
 
 
+def golden_section(cost, low, high, steps=60):
+    """The point between low and high where a cost with one minimum there is least."""
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(steps):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if cost(left) < cost(right):
+            high = right
+        else:
+            low = left
+    return (low + high) / 2
+
+
 def fit_tanh(voltage, current):
     """i0 + imax tanh(v / vlin) through a swept curve, as (imax, vlin, i0)."""
     voltage = measure._real_vector("input voltage", voltage)
@@ -263,15 +309,8 @@ def fit_tanh(voltage, current):
     best = int(np.argmin([solve(each)[0] for each in grid]))
     if best in (0, grid.size - 1):
         raise ModelError(f"no tanh fits the curve between {SMALLEST_VLIN} and {LARGEST_VLIN} V of linear range")
-    low, high = math.log(grid[best - 1]), math.log(grid[best + 1])
-    ratio = (math.sqrt(5) - 1) / 2
-    for _ in range(60):
-        left, right = high - ratio * (high - low), low + ratio * (high - low)
-        if solve(math.exp(left))[0] < solve(math.exp(right))[0]:
-            high = right
-        else:
-            low = left
-    vlin = math.exp((low + high) / 2)
+    vlin = math.exp(golden_section(lambda each: solve(math.exp(each))[0], math.log(grid[best - 1]),
+                                   math.log(grid[best + 1])))
     _, imax, offset = solve(vlin)
     if imax <= 0:
         raise ModelError("the output current falls as the input rises, so the curve has the wrong sign")
@@ -312,6 +351,94 @@ def f0_error_pct(model, transistors):
         if not (math.isfinite(value) and value > 0):
             raise ModelError(f"{name} is {value}, not a positive frequency")
     return 100 * abs(model - transistors) / transistors
+
+
+# Take the trim law from the bias generator
+
+def trim_alters(code):
+    """alter lines that set the trim pins to a code."""
+    if code not in CODES:
+        raise ModelError(f"trim code {code} lies outside {CODES[0]} to {CODES[-1]}")
+    return [f"alter etrim{bit} gain = {code >> bit & 1}" for bit in (3, 2, 1, 0)]
+
+
+def read_law(path):
+    """The reference current at every code, from the rows that the bias generator's runs wrote."""
+    table = measure.read_table(path, ("v-sweep", REFERENCE_CURRENT))
+    codes, currents = table[:, 0], table[:, 1]
+    if codes.size != len(CODES) or np.any(np.abs(codes - np.arange(len(CODES))) > 1e-9):
+        raise ModelError(f"{path}: rows for codes {' '.join(f'{code:g}' for code in codes)}, "
+                         f"expected {CODES[0]} to {CODES[-1]} in order")
+    if np.any(currents <= 0):
+        raise ModelError(f"{path}: the reference current is not positive at every code")
+    if np.any(np.diff(currents) <= 0):
+        raise ModelError(f"{path}: the reference current does not rise with the code")
+    return {code: float(current) for code, current in zip(CODES, currents)}
+
+
+def pair_gm(current, ispec):
+    """gm n UT of a pair at a current, from the EKV interpolation between weak and strong inversion."""
+    return 2 * current / (1 + math.sqrt(1 + 4 * current / ispec))
+
+
+def trim_scale(currents, ispec, code):
+    """The unit gm at a code over its gm at code 8, as the model computes it."""
+    return pair_gm(currents[code], ispec) / pair_gm(currents[NOMINAL_CODE], ispec)
+
+
+def fit_inversion(currents, gms):
+    """The pairs' specific current that carries the reference current over to the unit gm.
+
+    gms holds the unit OTA's gm at code 8 and at other codes. Returns the specific current and the
+    law's error at each of those codes, in percent of the measured gm.
+    """
+    if NOMINAL_CODE not in gms or len(gms) < 2:
+        raise ModelError(f"the unit gm at code {NOMINAL_CODE} and at one other code at least is needed")
+    for code, gm in gms.items():
+        if code not in currents:
+            raise ModelError(f"no reference current at code {code}")
+        if not (math.isfinite(gm) and gm > 0):
+            raise ModelError(f"the unit gm at code {code} is {gm}, not a positive number")
+    others = sorted(code for code in gms if code != NOMINAL_CODE)
+    measured = np.log([gms[code] / gms[NOMINAL_CODE] for code in others])
+    nominal = currents[NOMINAL_CODE]
+
+    def cost(log_ratio):
+        ispec = nominal * math.exp(log_ratio)
+        return float(np.sum((np.log([trim_scale(currents, ispec, code) for code in others]) - measured) ** 2))
+
+    # Search log ispec on a grid, then by golden section
+    # The top of the grid is weak inversion, where gm follows the current, so a best point there stands.
+    grid = np.linspace(math.log(SPECIFIC_CURRENT_SPAN[0]), math.log(SPECIFIC_CURRENT_SPAN[1]), 200)
+    best = int(np.argmin([cost(each) for each in grid]))
+    if best == 0:
+        raise ModelError("the unit gm grows more slowly with the reference current than a pair's can")
+    ispec = nominal * math.exp(golden_section(cost, grid[best - 1], grid[min(best + 1, grid.size - 1)]))
+
+    # Check the law at every measured code
+    errors = {code: 100 * (trim_scale(currents, ispec, code) * gms[NOMINAL_CODE] / gms[code] - 1) for code in gms}
+    worst, error = worst_law_error(errors)
+    if abs(error) > LAW_AGREEMENT_PCT:
+        raise ModelError(f"the trim law misses the unit gm at code {worst} by {error:.3g}%, "
+                         f"more than {LAW_AGREEMENT_PCT}%")
+    return ispec, errors
+
+
+def worst_law_error(errors):
+    """The code whose law error is largest in size, and that error."""
+    if not errors:
+        raise ModelError("no law errors to compare")
+    worst = max(errors, key=lambda code: abs(errors[code]))
+    return worst, errors[worst]
+
+
+def law_gms(files, gm):
+    """The unit gm at code 8 and at each code of the law's check runs."""
+    gms = {NOMINAL_CODE: gm}
+    for code, path in sorted(files["trim"].items()):
+        table = measure.read_table(path, ("frequency", "i(vout)", "i(vout)"))
+        gms[code] = transconductance(table[:, 0], complex_columns(table, 1))
+    return gms
 
 
 # Run ngspice
@@ -369,20 +496,41 @@ def measure_devices(passives, header, folder):
     return values
 
 
+def measure_law(header, cells, folder):
+    """The bias generator alone at every code, one operating point each."""
+    result = folder / "model_law.txt"
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set appendwrite",
+               f"save {REFERENCE_CURRENT}"]
+    for code in CODES:
+        control += [*trim_alters(code), f"dc vcode {code} {code} 1", f"wrdata {result.name} {REFERENCE_CURRENT}"]
+
+        # Drop the column names after the first row, which appendwrite would repeat on every row
+        if code == CODES[0]:
+            control.append("unset wr_vecnames")
+    lines = ["Thawband model, bias generator at every code", f'.include "{header}"', f'.include "{cells}"',
+             BIAS_ALONE, *control, ".endc", ".end"]
+    simulate(folder / "model_law.sp", lines, [result])
+    return result
+
+
 def measure_unit(header, cells, folder, load):
     """Sweeps of the unit OTA in both ranges: held output, then integrator load."""
     controls = {"held": [], "loaded": []}
     files = {}
     for label, high, *_ in RANGES:
         names = {kind: folder / f"model_ota_{kind}_{label}.txt" for kind in ("inp", "inn", "out", "curve", "load")}
+        names["trim"] = {code: folder / f"model_ota_gm_{label}_code{code}.txt" for code in LAW_CODES}
         files[label] = names
         controls["held"] += [
-            f"alter erange gain = {int(high)}",
+            f"alter erange gain = {int(high)}", *trim_alters(NOMINAL_CODE),
             "alter vinp ac = 1", "ac dec 10 10 1meg", f"wrdata {names['inp'].name} i(vout) i(vinp)",
             "alter vinp ac = 0", "alter vinn ac = 1", "ac dec 10 10 1meg", f"wrdata {names['inn'].name} i(vinn)",
             "alter vinn ac = 0", "alter vout ac = 1", "ac dec 10 10 1meg", f"wrdata {names['out'].name} i(vout)",
             "alter vout ac = 0", f"dc vinp {-CURVE_SPAN} {CURVE_SPAN} {CURVE_STEP}",
-            f"wrdata {names['curve'].name} i(vout)"]
+            f"wrdata {names['curve'].name} i(vout)", "alter vinp ac = 1"]
+        for code, path in names["trim"].items():
+            controls["held"] += [*trim_alters(code), "ac lin 1 10 10", f"wrdata {path.name} i(vout)"]
+        controls["held"] += ["alter vinp ac = 0", *trim_alters(NOMINAL_CODE)]
         controls["loaded"] += [f"alter erange gain = {int(high)}", "ac dec 20 1k 1meg",
                                f"wrdata {names['load'].name} v(out) v(inp)"]
     start = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
@@ -391,7 +539,10 @@ def measure_unit(header, cells, folder, load):
             ("loaded", "unit OTA under load", OTA_LOADED.replace("{load}", f"{load:.6g}"), ("load",))):
         lines = [f"Thawband model, {title}", f'.include "{header}"', f'.include "{cells}"', OTA_SUPPLY, body,
                  *start, *controls[kind], ".endc", ".end"]
-        simulate(folder / f"model_ota_{kind}.sp", lines, [files[label][name] for label, *_ in RANGES for name in outputs])
+        expected = [files[label][name] for label, *_ in RANGES for name in outputs]
+        if kind == "held":
+            expected += [path for label, *_ in RANGES for path in files[label]["trim"].values()]
+        simulate(folder / f"model_ota_{kind}.sp", lines, expected)
     return files
 
 
@@ -447,11 +598,15 @@ def compile_model(folder):
     return target
 
 
-def model_card(values, units):
-    settings = {"trim": 8, **{name: f"{value:.6g}" for name, value in values.items()}}
+def model_card(values, units, law=None):
+    """The model's card at code 8; without a law the model keeps its ideal resistor law."""
+    settings = {"trim": NOMINAL_CODE, **{name: f"{value:.6g}" for name, value in values.items()}}
     for label, unit in units.items():
         for name in ("gm", "go", "tau", "vlin", "cin", "cout"):
             settings[f"{name}_{label}"] = f"{getattr(unit, name):.6g}"
+    if law is not None:
+        settings.update({f"iref_{code}": f"{current:.7g}" for code, current in sorted(law.currents.items())})
+        settings.update({f"ispec_{label}": f"{value:.7g}" for label, value in law.ispec.items()})
     return ".model thawband_filter thawband " + " ".join(f"{key}={value}" for key, value in settings.items())
 
 
@@ -462,36 +617,37 @@ def transducer(label):
     raise ModelError(f"no transducer for the {label} range")
 
 
-def sweeps(kind, folder):
-    """Control lines of the ac runs in both ranges and their files."""
+def sweeps(kind, folder, code=NOMINAL_CODE):
+    """Control lines of the ac runs in both ranges at one code, and their files."""
     lines, files = [], {}
     for label, high, start, stop in RANGES:
-        files[label] = folder / f"model_{kind}_{label}.txt"
+        files[label] = folder / f"model_{kind}_{label}_code{code}.txt"
         if kind == "model":
-            lines.append(f"altermod thawband_filter range={int(high)}")
+            # ngspice drops every parameter of an altermod line after the first.
+            lines += [f"altermod thawband_filter range={int(high)}", f"altermod thawband_filter trim={code}"]
         else:
-            lines.append(f"alter erange gain = {int(high)}")
+            lines += [f"alter erange gain = {int(high)}", *trim_alters(code)]
         lines += [*transducer(label), f"ac dec {POINTS_PER_DECADE} {start} {stop}",
                   f"wrdata {files[label].name} v(bp) v(in)"]
     return lines, files
 
 
-def run_model(osdi, card, header, folder):
-    control, files = sweeps("model", folder)
-    lines = ["Thawband model ac response", f'.include "{header}"', SOURCES,
+def run_model(osdi, card, header, folder, code=NOMINAL_CODE):
+    control, files = sweeps("model", folder, code)
+    lines = [f"Thawband model ac response, code {code}", f'.include "{header}"', SOURCES,
              "ndut in vcm bp 0 thawband_filter", card, "",
              ".control", f"pre_osdi {osdi}", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              *control, ".endc", ".end"]
-    simulate(folder / "model_ac.sp", lines, list(files.values()))
+    simulate(folder / f"model_ac_code{code}.sp", lines, list(files.values()))
     return {label: measure.peak(*measure.read_ac(path)) for label, path in files.items()}
 
 
-def run_transistors(header, cells, parent, folder):
-    control, files = sweeps("transistors", folder)
-    lines = ["Thawband transistor ac response", f'.include "{header}"', f'.include "{cells}"',
+def run_transistors(header, cells, parent, folder, code=NOMINAL_CODE):
+    control, files = sweeps("transistors", folder, code)
+    lines = [f"Thawband transistor ac response, code {code}", f'.include "{header}"', f'.include "{cells}"',
              f'.include "{parent}"', trim.BENCH,
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end"]
-    simulate(folder / "model_transistors.sp", lines, list(files.values()))
+    simulate(folder / f"model_transistors_code{code}.sp", lines, list(files.values()))
     return {label: measure.peak(*measure.read_ac(path)) for label, path in files.items()}
 
 
@@ -543,26 +699,48 @@ def main(arguments):
         show(f"cin_{label}_pf", unit.cin * 1e12)
         show(f"cout_{label}_pf", unit.cout * 1e12)
 
+    # Take the trim law from the bias generator
+    print("simulating the bias generator at every code", flush=True)
+    law = Law(read_law(measure_law(header, cells, folder)), {}, {})
+    for code in CODES:
+        show(f"iref_code{code}_ua", law.currents[code] * 1e6)
+    for label, *_ in RANGES:
+        gms = law_gms(files[label], units[label].gm)
+        law.ispec[label], law.errors[label] = fit_inversion(law.currents, gms)
+        for code in LAW_CODES:
+            show(f"gm_{label}_code{code}_us", gms[code] * 1e6)
+        show(f"ispec_{label}_ua", law.ispec[label] * 1e6)
+        show(f"gm_law_error_{label}_pct", worst_law_error(law.errors[label])[1])
+
     # Run the model
     print(f"compiling {SOURCE}", flush=True)
     osdi = compile_model(folder)
-    print("simulating the model in both ranges", flush=True)
-    model = run_model(osdi, model_card(values, units), header, folder)
+    card = model_card(values, units, law)
+    model = {}
+    for code in COMPARED_CODES:
+        print(f"simulating the model in both ranges at code {code}", flush=True)
+        model[code] = run_model(osdi, card, header, folder, code)
 
     # Run the transistors
-    print("simulating the transistor filter in both ranges", flush=True)
-    transistors = run_transistors(header, cells, parent, folder)
+    transistors = {}
+    for code in COMPARED_CODES:
+        print(f"simulating the transistor filter in both ranges at code {code}", flush=True)
+        transistors[code] = run_transistors(header, cells, parent, folder, code)
 
     # Compare
-    for label, *_ in RANGES:
-        show(f"model_f0_{label}_khz", model[label].f0 * 1e-3)
-        show(f"model_q_{label}", model[label].q)
-        show(f"model_gain_{label}_db", model[label].gain_db)
-        show(f"transistor_f0_{label}_khz", transistors[label].f0 * 1e-3)
-        show(f"transistor_q_{label}", transistors[label].q)
-        show(f"transistor_gain_{label}_db", transistors[label].gain_db)
-    for label, *_ in RANGES:
-        show("f0_error_pct", f0_error_pct(model[label].f0, transistors[label].f0))
+    for code in COMPARED_CODES:
+        suffix = "" if code == NOMINAL_CODE else f"_code{code}"
+        for label, *_ in RANGES:
+            show(f"model_f0_{label}{suffix}_khz", model[code][label].f0 * 1e-3)
+            show(f"model_q_{label}{suffix}", model[code][label].q)
+            show(f"model_gain_{label}{suffix}_db", model[code][label].gain_db)
+            show(f"transistor_f0_{label}{suffix}_khz", transistors[code][label].f0 * 1e-3)
+            show(f"transistor_q_{label}{suffix}", transistors[code][label].q)
+            show(f"transistor_gain_{label}{suffix}_db", transistors[code][label].gain_db)
+    for code in COMPARED_CODES:
+        name = "f0_error_pct" if code == NOMINAL_CODE else f"f0_error_code{code}_pct"
+        for label, *_ in RANGES:
+            show(name, f0_error_pct(model[code][label].f0, transistors[code][label].f0))
     return 0
 
 

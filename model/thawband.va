@@ -27,6 +27,30 @@ module thawband(in, vcm, bp, vss);
     parameter real cout_40k = 0.0 from [0:inf);
     parameter real cout_200k = 0.0 from [0:inf);
 
+    // reference current at each code, as one OTA tail unit carries it
+    // The defaults follow the ideal resistor law, R_nom (1.30 - 0.0375 code).
+    parameter real iref_0 = 0.74e-6 / (1.30 - 0.0375 * 0) from (0:inf);
+    parameter real iref_1 = 0.74e-6 / (1.30 - 0.0375 * 1) from (0:inf);
+    parameter real iref_2 = 0.74e-6 / (1.30 - 0.0375 * 2) from (0:inf);
+    parameter real iref_3 = 0.74e-6 / (1.30 - 0.0375 * 3) from (0:inf);
+    parameter real iref_4 = 0.74e-6 / (1.30 - 0.0375 * 4) from (0:inf);
+    parameter real iref_5 = 0.74e-6 / (1.30 - 0.0375 * 5) from (0:inf);
+    parameter real iref_6 = 0.74e-6 / (1.30 - 0.0375 * 6) from (0:inf);
+    parameter real iref_7 = 0.74e-6 / (1.30 - 0.0375 * 7) from (0:inf);
+    parameter real iref_8 = 0.74e-6 / (1.30 - 0.0375 * 8) from (0:inf);
+    parameter real iref_9 = 0.74e-6 / (1.30 - 0.0375 * 9) from (0:inf);
+    parameter real iref_10 = 0.74e-6 / (1.30 - 0.0375 * 10) from (0:inf);
+    parameter real iref_11 = 0.74e-6 / (1.30 - 0.0375 * 11) from (0:inf);
+    parameter real iref_12 = 0.74e-6 / (1.30 - 0.0375 * 12) from (0:inf);
+    parameter real iref_13 = 0.74e-6 / (1.30 - 0.0375 * 13) from (0:inf);
+    parameter real iref_14 = 0.74e-6 / (1.30 - 0.0375 * 14) from (0:inf);
+    parameter real iref_15 = 0.74e-6 / (1.30 - 0.0375 * 15) from (0:inf);
+
+    // specific current of the input pairs
+    // The large default keeps the pairs in weak inversion, where gm follows the current.
+    parameter real ispec_40k = 1.0 from (0:inf);
+    parameter real ispec_200k = 1.0 from (0:inf);
+
     // capacitors, zero resistors and input resistor
     parameter real c1 = 50e-12 from (0:inf);
     parameter real c2 = 50e-12 from (0:inf);
@@ -34,13 +58,34 @@ module thawband(in, vcm, bp, vss);
     parameter real rz2 = 166.7 from (0:inf);
     parameter real rin = 30e3 from (0:inf);
 
-    real scale, gm, go, tau, vlin, cin, cout;
+    real iref, ispec, scale, gm, go, tau, vlin, cin, cout;
 
     analog begin
-        // select the range and apply the trim law
-        // The reference holds gm R with R = R_nom (1.30 - 0.0375 code), so gm follows 1/R.
-        // The other unit figures keep the code 8 values that they were measured at.
-        scale = (1.30 - 0.0375 * 8) / (1.30 - 0.0375 * trim);
+        // look up the reference current of the code
+        case (trim)
+            0: iref = iref_0;
+            1: iref = iref_1;
+            2: iref = iref_2;
+            3: iref = iref_3;
+            4: iref = iref_4;
+            5: iref = iref_5;
+            6: iref = iref_6;
+            7: iref = iref_7;
+            8: iref = iref_8;
+            9: iref = iref_9;
+            10: iref = iref_10;
+            11: iref = iref_11;
+            12: iref = iref_12;
+            13: iref = iref_13;
+            14: iref = iref_14;
+            15: iref = iref_15;
+        endcase
+
+        // scale gm from code 8 by the pairs' inversion level
+        // A pair's gm is proportional to I / (1 + sqrt(1 + 4 I / ispec)), so it grows more
+        // slowly than the reference current. The other unit figures keep their code 8 values.
+        ispec = range ? ispec_200k : ispec_40k;
+        scale = iref / (1 + sqrt(1 + 4 * iref / ispec)) * (1 + sqrt(1 + 4 * iref_8 / ispec)) / iref_8;
         gm = scale * (range ? gm_200k : gm_40k);
         go = range ? go_200k : go_40k;
         tau = range ? tau_200k : tau_40k;

@@ -11,14 +11,13 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import model
+from benches.model import ModelError
+from tools import measure
+from tools.measure import MeasureError
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "tools"))
-import measure  # noqa: E402
-import model  # noqa: E402
-from measure import MeasureError  # noqa: E402
-from model import ModelError  # noqa: E402
 
 
 def tanh_curve(gm, vlin, offset=0.0, span=0.4, step=0.02):
@@ -35,6 +34,15 @@ def loaded_integrator(freq, gm, go, load, tau):
 def write_table(path, columns, rows):
     lines = [" ".join(columns)] + [" ".join(f"{value:.10e}" for value in row) for row in rows]
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def ideal_currents(nominal=0.74e-6):
+    return {code: nominal / (1.30 - 0.0375 * code) for code in model.CODES}
+
+
+def unit_gms(currents, ispec, codes, gm=6.28e-6):
+    """Unit gm at each code for pairs of a known specific current, gm at code 8."""
+    return {code: gm * model.pair_gm(currents[code], ispec) / model.pair_gm(currents[8], ispec) for code in codes}
 
 
 class NumberTest(unittest.TestCase):
@@ -261,6 +269,130 @@ class BiquadTest(unittest.TestCase):
                 model.f0_error_pct(first, second)
 
 
+class LawTest(unittest.TestCase):
+
+    def law_file(self, folder, currents):
+        path = Path(folder) / "law.txt"
+        write_table(path, ("v-sweep", model.REFERENCE_CURRENT), [(code, current) for code, current in currents])
+        return path
+
+    def test_known_law(self):
+        print("checking that the reference current of every code is read back")
+        currents = ideal_currents()
+        with tempfile.TemporaryDirectory() as folder:
+            found = model.read_law(self.law_file(folder, currents.items()))
+        self.assertEqual(sorted(found), list(range(16)))
+        for code in (0, 8, 15):
+            self.assertAlmostEqual(found[code] / currents[code], 1, delta=1e-9)
+
+    def test_broken_law_fails(self):
+        print("checking that a law with a missing, misplaced, negative or falling row fails")
+        currents = list(ideal_currents().items())
+        swapped = currents[:3] + [(3, currents[4][1]), (4, currents[3][1])] + currents[5:]
+        for rows in (currents[:-1], currents[1:] + currents[:1], [(0, -currents[0][1])] + currents[1:],
+                     [(code, -current) for code, current in currents], swapped):
+            with tempfile.TemporaryDirectory() as folder:
+                with self.assertRaises(ModelError):
+                    model.read_law(self.law_file(folder, rows))
+
+    def test_garbled_law_fails(self):
+        print("checking that a garbled or missing law file fails")
+        with self.assertRaises(MeasureError):
+            model.read_law(CASES / "model_law_garbled.txt")
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(MeasureError):
+                model.read_law(Path(folder) / "law.txt")
+
+    def test_trim_pins(self):
+        print("checking the trim pin levels of a code")
+        self.assertEqual(model.trim_alters(9), ["alter etrim3 gain = 1", "alter etrim2 gain = 0",
+                                                "alter etrim1 gain = 0", "alter etrim0 gain = 1"])
+        self.assertEqual(model.trim_alters(6), ["alter etrim3 gain = 0", "alter etrim2 gain = 1",
+                                                "alter etrim1 gain = 1", "alter etrim0 gain = 0"])
+        for code in (-1, 16):
+            with self.assertRaises(ModelError):
+                model.trim_alters(code)
+
+    def test_known_pair_gm(self):
+        print("checking a pair's gm in weak, moderate and strong inversion")
+        self.assertAlmostEqual(model.pair_gm(1e-6, 1.0) / 1e-6, 1, delta=1e-5)
+        self.assertAlmostEqual(model.pair_gm(1e-6, 1e-6) / 1e-6, 2 / (1 + math.sqrt(5)), delta=1e-12)
+        self.assertAlmostEqual(model.pair_gm(1e-6, 1e-12) / math.sqrt(1e-6 * 1e-12), 1, delta=2e-3)
+        currents = ideal_currents()
+        self.assertEqual(model.trim_scale(currents, 1e-7, 8), 1.0)
+        self.assertAlmostEqual(model.trim_scale(currents, 1.0, 15), 1 / (1.30 - 0.0375 * 15), delta=1e-5)
+
+    def test_known_inversion(self):
+        print("checking that a known specific current is fitted back")
+        currents = ideal_currents()
+        for ispec in (0.11e-6, 1.2e-6):
+            found, errors = model.fit_inversion(currents, unit_gms(currents, ispec, (8, *model.LAW_CODES)))
+            self.assertAlmostEqual(found / ispec, 1, delta=0.01)
+            self.assertEqual(sorted(errors), [0, 4, 8, 12, 15])
+            self.assertLess(max(abs(error) for error in errors.values()), 1e-4)
+
+    def test_weak_inversion_stands(self):
+        print("checking that a gm proportional to the current fits at the top of the search")
+        currents = ideal_currents()
+        gms = {code: 8.5 * currents[code] for code in (8, 0, 15)}
+        found, errors = model.fit_inversion(currents, gms)
+        self.assertGreater(found, 100 * currents[8])
+        self.assertLess(max(abs(error) for error in errors.values()), 0.01)
+
+    def test_wrong_gm_fails(self):
+        print("checking that a doubled, halved, falling or missing gm fails")
+        currents = ideal_currents()
+        gms = unit_gms(currents, 0.11e-6, (8, 0, 15))
+        for code, factor in ((15, 2), (0, 2), (15, 0.5), (0, 0.5)):
+            with self.assertRaises(ModelError):
+                model.fit_inversion(currents, {**gms, code: gms[code] * factor})
+        with self.assertRaises(ModelError):
+            model.fit_inversion(currents, {8: gms[8], 0: gms[15], 15: gms[0]})
+        for broken in ({**gms, 15: -gms[15]}, {**gms, 0: float("nan")}, {0: gms[0], 15: gms[15]}, {8: gms[8]},
+                       {**gms, 16: gms[15]}):
+            with self.assertRaises(ModelError):
+                model.fit_inversion(currents, broken)
+
+    def test_worst_error(self):
+        print("checking that the largest law error is picked in both orders")
+        self.assertEqual(model.worst_law_error({0: 0.2, 8: 0.0, 15: -0.3}), (15, -0.3))
+        self.assertEqual(model.worst_law_error({0: -0.3, 8: 0.0, 15: 0.2}), (0, -0.3))
+        self.assertEqual(model.worst_law_error({0: 0.1, 15: 0.4}), (15, 0.4))
+        with self.assertRaises(ModelError):
+            model.worst_law_error({})
+
+    def test_law_gms(self):
+        print("checking the unit gm of each check code from its file")
+        with tempfile.TemporaryDirectory() as folder:
+            files = {"trim": {}}
+            for code, gm in ((0, 4.9e-6), (15, 8.2e-6)):
+                files["trim"][code] = Path(folder) / f"gm_code{code}.txt"
+                write_table(files["trim"][code], ("frequency", "i(vout)", "i(vout)"), [(10.0, gm, 1e-12)])
+            self.assertEqual(model.law_gms(files, 6.2e-6), {8: 6.2e-6, 0: 4.9e-6, 15: 8.2e-6})
+            files["trim"][4] = Path(folder) / "gm_code4.txt"
+            with self.assertRaises(MeasureError):
+                model.law_gms(files, 6.2e-6)
+
+    def test_card_and_sweeps(self):
+        print("checking the law's card entries and the trim lines of each sweep")
+        unit = model.Unit(gm=6.28e-6, go=0.3e-9, tau=20e-9, vlin=0.2, cin=0.42e-12, cout=0.03e-12, phase=0.01,
+                          curve_gm=6.7e-6)
+        law = model.Law(ideal_currents(), {"40k": 0.11e-6, "200k": 0.12e-6}, {})
+        card = model.model_card({"c1": 50e-12}, {"40k": unit}, law).split()
+        self.assertIn("trim=8", card)
+        self.assertIn("iref_15=1.00339e-06", card)
+        self.assertIn("ispec_200k=1.2e-07", card)
+        self.assertEqual(len([word for word in card if word.startswith("iref_")]), 16)
+        self.assertFalse(any(word.startswith("iref_") for word in model.model_card({}, {"40k": unit}).split()))
+        with tempfile.TemporaryDirectory() as folder:
+            lines, files = model.sweeps("transistors", Path(folder), 15)
+            self.assertEqual(lines.count("alter etrim0 gain = 1"), 2)
+            self.assertEqual(files["200k"].name, "model_transistors_200k_code15.txt")
+            lines, files = model.sweeps("model", Path(folder), 0)
+            self.assertEqual(lines.count("altermod thawband_filter trim=0"), 2)
+            self.assertEqual(files["40k"].name, "model_model_40k_code0.txt")
+
+
 class BlockResultTest(unittest.TestCase):
 
     def files(self, folder):
@@ -335,7 +467,7 @@ class CommandTest(unittest.TestCase):
     def test_outside_signoff_fails(self):
         print("checking that the bench fails without its signoff environment")
         environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-        done = subprocess.run([sys.executable, str(ROOT / "benches" / "model.py")], capture_output=True, text=True,
+        done = subprocess.run([sys.executable, "-m", "benches.model"], capture_output=True, text=True, cwd=ROOT,
                               env=environment)
         self.assertEqual(done.returncode, 1)
         self.assertIn("SIGNOFF_HEADER", done.stderr)
@@ -346,8 +478,8 @@ class CommandTest(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             environment = {**os.environ, "SIGNOFF_HEADER": str(Path(folder) / "header.spice"),
                            "SIGNOFF_NETLIST": str(Path(folder) / "cells.spice"), "SIGNOFF_DIR": folder}
-            done = subprocess.run([sys.executable, str(ROOT / "benches" / "model.py")], capture_output=True,
-                                  text=True, env=environment)
+            done = subprocess.run([sys.executable, "-m", "benches.model"], capture_output=True, text=True,
+                                  cwd=ROOT, env=environment)
         self.assertEqual(done.returncode, 1)
         self.assertIn("cells.spice", done.stderr)
 
@@ -390,6 +522,35 @@ class SimulationTest(unittest.TestCase):
             self.assertAlmostEqual(found[label].f0 / f0, 1, delta=0.002)
             self.assertAlmostEqual(found[label].q, 2, delta=0.02)
             self.assertAlmostEqual(found[label].gain_db, 0, delta=0.02)
+
+    def test_model_follows_its_law(self):
+        print("checking that the compiled model scales gm by the law of its parameters")
+        currents = {code: 0.5e-6 * 1.03 ** code for code in model.CODES}
+        law = model.Law(currents, {"40k": 0.11e-6, "200k": 1.0}, {})
+        gm = 2 * math.pi * 50e-12 * 40e3 / 2
+        unit = model.Unit(gm=gm, go=0.0, tau=0.0, vlin=0.2, cin=0.0, cout=0.0, phase=0.0, curve_gm=gm)
+        card = model.model_card({"c1": 50e-12, "c2": 50e-12, "rz1": 1e-3, "rz2": 1e-3, "rin": 30e3},
+                                {"40k": unit, "200k": model.Unit(**{**unit.__dict__, "gm": 5 * gm})}, law)
+        runs = {"40k_code0": (0, 0), "40k_code15": (0, 15), "200k_code15": (1, 15)}
+        with tempfile.TemporaryDirectory() as folder:
+            folder = Path(folder)
+            osdi = model.compile_model(folder)
+            lines = ["Thawband model law", "vcm vcm 0 dc 1.65", "vin in vcm dc 0 ac 1",
+                     "ndut in vcm bp 0 thawband_filter", card, ".control", f"pre_osdi {osdi}", "set num_threads=1",
+                     "set wr_singlescale", "set wr_vecnames"]
+            for label, (high, code) in runs.items():
+                lines += [f"altermod thawband_filter range={high}", f"altermod thawband_filter trim={code}",
+                          "ac dec 100 10k 2meg", f"wrdata {label}.txt v(bp) v(in)"]
+            lines += [".endc", ".end"]
+            model.simulate(folder / "law.sp", lines, [folder / f"{label}.txt" for label in runs])
+            found = {label: measure.peak(*measure.read_ac(folder / f"{label}.txt")) for label in runs}
+        expected = {"40k_code0": 40e3 * model.trim_scale(currents, 0.11e-6, 0),
+                    "40k_code15": 40e3 * model.trim_scale(currents, 0.11e-6, 15),
+                    "200k_code15": 200e3 * model.trim_scale(currents, 1.0, 15)}
+        self.assertLess(expected["40k_code15"] / 40e3, 0.95 * 1.03 ** 7)
+        for label, f0 in expected.items():
+            self.assertAlmostEqual(found[label].f0 / f0, 1, delta=0.002)
+            self.assertAlmostEqual(found[label].q, 2, delta=0.02)
 
 
 if __name__ == "__main__":
