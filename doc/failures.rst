@@ -164,3 +164,8 @@ Gain stage: slow settling after power-up at slow_cold
 ----------------------------------------------------
 
 With the 8:1 servo, the ``lna_dc`` bench at slow_cold found amp still moving by 7.7 mV between 1.5 and 2 ms after the supply ramp, on its way to about 9 mV, and two of ten mismatch samples at tt stopped with "timestep too small" near 0.13 ms at its 2 us step limit. The bench now runs for 3 ms with a step limit of 0.5 us.
+
+Records named as uncommitted
+----------------------------
+
+The first ``make records`` on a clean revision labelled every record after the first file as made on the revision "plus uncommitted changes", because each record written into ``doc/records`` left the tree changed for the next one. The collector now leaves the records' own folder out when it asks git whether the tree is changed.

@@ -298,6 +298,11 @@ class ProvenanceTest(unittest.TestCase):
         self.assertEqual(records.describe_revision("35540b1", "?? tools/records.py\n"), "35540b1")
         self.assertEqual(records.describe_revision("35540b1", " M Makefile\n?? tools/records.py\n"),
                          "35540b1 plus uncommitted changes")
+        self.assertEqual(records.describe_revision("35540b1", " M doc/records/trim_sweep.csv\n"), "35540b1")
+        self.assertEqual(records.describe_revision("35540b1", " M doc/records/trim_sweep.csv\n M netlist/thawband.sp\n"),
+                         "35540b1 plus uncommitted changes")
+        self.assertEqual(records.describe_revision("35540b1", " M doc/records.rst\n"),
+                         "35540b1 plus uncommitted changes")
 
     def test_seed_from_the_header(self):
         print("checking the seed read from a corner header")

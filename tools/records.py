@@ -212,8 +212,11 @@ def describe_views(views):
 
 
 def describe_revision(short, porcelain):
-    """The short revision, marked when git lists changes to tracked files."""
-    tracked = [line for line in porcelain.splitlines() if line.strip() and not line.startswith("??")]
+    """The short revision, marked when git lists changes to tracked files outside doc/records."""
+    # The records themselves change as `make records` writes them one after another, and
+    # they must not mark the later ones.
+    tracked = [line for line in porcelain.splitlines()
+               if line.strip() and not line.startswith("??") and not line[3:].startswith("doc/records/")]
     return f"{short} plus uncommitted changes" if tracked else short
 
 
