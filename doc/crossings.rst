@@ -186,3 +186,57 @@ Filter
      - 0.40
 
 The untrimmed f0 stays within 35% of nominal (26 to 54 kHz and 130 to 270 kHz) and Q between 1.6 and 2.5 at every crossing, and the 20 mismatch samples of each crossing keep Q between 2.01 and 2.16. The fast and cold crossing sets the highest f0, 24% above nominal, because f0 follows 1/(R C) through the constant-gm reference, both passives sit at their low corner there, and f0 falls as the temperature rises (49.7 kHz at -40 C against 45.0 kHz at 125 C with fast transistors and passives).
+
+Gain stage
+----------
+
+The gain stage's two short benches were run at the same crossings with ``signoff sim design/thawband_design.toml BENCH --corner ... --samples 0`` on the files of revision 9d566dd, on the stage's schematic. Each figure is the worst over the gain settings and both ranges.
+
+.. list-table:: ``lna_loop`` and ``lna_gain`` benches
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - crossing
+     - phase margin (deg)
+     - gain error 12 dB (dB)
+     - gain error 18 dB (dB)
+     - gain error 24 dB (dB)
+     - low corner (dB)
+     - bandwidth (dB)
+   * - ff_low_hot
+     - 66.7
+     - 0.19
+     - 0.08
+     - 0.03
+     - 0.02
+     - -0.03
+   * - ff_high_cold
+     - 63.5
+     - 0.18
+     - 0.08
+     - 0.03
+     - 0.03
+     - 0.01
+   * - ss_bcs
+     - 63.1
+     - 0.18
+     - 0.09
+     - 0.04
+     - 0.03
+     - 0.02
+   * - ff_wcs
+     - 69.1
+     - 0.14
+     - 0.06
+     - -0.04
+     - 0.02
+     - -0.11
+   * - ss_low_hot
+     - 67.9
+     - 0.14
+     - -0.08
+     - 0.02
+     - 0.02
+     - -0.07
+
+Every figure holds its row (60 degrees or more, 0.5 dB, 0.5 dB and 1 dB). The first runs read 59.6 degrees at ss_bcs and 59.9 degrees at ff_high_cold, and the zero resistor of the stage's amplifier was lengthened from 150 um to 180 um for that.

@@ -1,30 +1,30 @@
 Thawband band-pass filter
 =========================
 
-Thawband is a second-order band-pass filter for the receive channel of an ultrasonic level and flow sensor on IHP SG13G2. It takes the transducer's signal at ``in``, passes a band around 40 kHz or 200 kHz with a Q of 2 and 0 dB of gain at its centre, and gives the result at ``bp`` about the mid-rail reference ``vcm``. You choose the range with the static pin ``range`` and trim the centre frequency with the static code ``trim3..trim0``. The filter runs from 3.0 to 3.6 V and from -40 to 125 C on sg13_hv devices, and its input-referred noise in the 40 kHz range is 67 uVrms at 27 C.
+Thawband is a second-order band-pass filter for the receive channel of an ultrasonic level and flow sensor on IHP SG13G2. It takes the transducer's signal at ``in``, passes a band around 40 kHz or 200 kHz with a Q of 2 and 0 dB of gain at its centre, and gives the result at ``bp`` about the mid-rail reference ``vcm``. You choose the range with the static pin ``range`` and trim the centre frequency with the static code ``trim3..trim0``. The filter runs from 3.0 to 3.6 V and from -40 to 125 C on sg13_hv devices, and its input-referred noise in the 40 kHz range is 67 uVrms at 27 C. A low-noise gain stage ahead of the filter gives 12, 18 or 24 dB, chosen by the static pins ``gain1 gain0``, and at 24 dB the whole chain's input noise is about 6 uVrms. With ``gain1 gain0`` at 00 the stage is off and bypassed.
 
-Every figure in this datasheet names the run that made it and whether it comes from the transistors with the drawn unit OTA extracted (capacitance only), from the schematic, or from the Verilog-A model. Unless a section says otherwise, figures come from ``signoff run signoff/thawband.toml`` on revision 9fa6f62, in which every filter bench ran on the transistors with the extracted OTA and with the bias generator and range buffer as schematics.
+Every figure in this datasheet names the run that made it and whether it comes from the transistors with the drawn unit OTA extracted (capacitance only), from the schematic, or from the Verilog-A model. Unless a section says otherwise, figures come from ``signoff run signoff/thawband.toml`` on revision 9d566dd with the gain pins at 00, in which every filter bench ran on the transistors with the extracted OTA and with the bias generator, range buffer and gain stage as schematics. The records of ``make records`` (trim, noise, rejection and response) were simulated in a clean clone of revision 9d566dd and collected into ``doc/records`` on revision 35e628e, which changes only how the collector names the revision. A rerun of ``make record-thd`` on revision 9d566dd stopped in its 40 kHz transistor check with "timestep too small" at node vcm, so its records and the distortion curve below still come from revision 35540b1 plus uncommitted changes, before the gain stage was added, as their files say. That rerun is listed in ``signoff/pending``.
 
 Operation
 ---------
 
-The filter is a Gm-C biquad of six identical transconductors and two 50 pF MIM capacitors:
+The filter is a Gm-C biquad of six identical transconductors and two 50 pF MIM capacitors, fed by the gain stage:
 
 .. code-block:: text
 
-    in --+------------> [Gm_in  1 unit] --+
-         |                                |
-        Rin  vcm --> [Gm_Q 1 unit] -------+--> bp --+--> pin bp
-         |                                |   C1    |
-        vcm  vcm --> [Gm_f 2 units] ------+         +--> [Gm2 2 units] --> lp --+
-                          ^                                       C2          |
-                          +---------------------------------------------------+
+    in --+--> [gain stage, 0/12/18/24 dB] --> amp --> [Gm_in  1 unit] --+
+         |          ^ gain1 gain0                                       |
+        Rin                              vcm --> [Gm_Q 1 unit] ---------+--> bp --+--> pin bp
+         |                                                              |   C1    |
+        vcm                              vcm --> [Gm_f 2 units] --------+         +--> [Gm2 2 units] --> lp --+
+                                                      ^                                         C2          |
+                                                      +-----------------------------------------------------+
 
-The band-pass response from ``in`` to ``bp`` is
+The band-pass response from ``amp`` to ``bp`` is
 
 .. math::
 
-   \frac{V_{bp}}{V_{in}} = \frac{G_{m,in} s C_2}{s^2 C_1 C_2 + s C_2 G_{m,Q} + G_{m,f} G_{m,2}}
+   \frac{V_{bp}}{V_{amp}} = \frac{G_{m,in} s C_2}{s^2 C_1 C_2 + s C_2 G_{m,Q} + G_{m,f} G_{m,2}}
 
 so that f0 = 2 G_u / (2 pi C), Q = 2 and the peak gain is G_in / G_Q = 1 with equal capacitors C and a unit transconductance G_u. The unit transconductance is set by a constant-gm reference whose rppd resistor the trim code switches, so f0 follows 1/(R C) of the kit's resistor and capacitor and moves with their process corners. The two ranges differ only in how many of the unit OTA's five slices conduct, so the current density, overdrive and linearity are the same in both.
 
@@ -46,8 +46,8 @@ Pins
      -
    * - in
      - input
-     - vcm +- 100 mV for 200 mVpp at bp
-     - filter input, biased to vcm through Rin
+     - vcm +- 100 mV for 200 mVpp at bp in bypass, +- 25 mV at 12 dB, +- 12.5 mV at 18 dB, +- 6.3 mV at 24 dB
+     - input of the gain stage and the filter, biased to vcm through Rin
    * - vcm
      - input
      - vdd/2, source impedance 200 Ohm or less over the signal band
@@ -64,6 +64,10 @@ Pins
      - input, static
      - vdd CMOS
      - code 8 is nominal, a higher code raises f0
+   * - gain1, gain0
+     - input, static
+     - vdd CMOS
+     - 00 bypasses the gain stage and switches it off, 01 gives 12 dB, 10 18 dB and 11 24 dB
 
 The vcm source impedance matters because Rin returns its signal current through the same pin that every OTA uses as its reference. At 200 Ohm the gain error is about 0.1 dB, and a 5 kOhm source would lift the gain at f0 by about 2.4 dB.
 
@@ -114,7 +118,7 @@ The testbenches drive ``in`` from a Butterworth-Van Dyke model of the transducer
 Electrical characteristics
 --------------------------
 
-The corners are tt (3.3 V, 27 C), slow_cold (slow transistors, 3.0 V, -40 C, slow resistors and capacitors), fast_hot (fast transistors, 3.6 V, 125 C, fast resistors and capacitors) and ss_bcs_hot (slow transistors, 3.0 V, 125 C, fast resistors and capacitors). Mismatch figures come from 10 or 20 fixed-seed samples at tt. Min and max are taken over the corners and the samples, and every figure is from the transistors with the extracted OTA (``signoff run signoff/thawband.toml``, revision 9fa6f62) unless the source column names another run.
+The corners are tt (3.3 V, 27 C), slow_cold (slow transistors, 3.0 V, -40 C, slow resistors and capacitors), fast_hot (fast transistors, 3.6 V, 125 C, fast resistors and capacitors) and ss_bcs_hot (slow transistors, 3.0 V, 125 C, fast resistors and capacitors). Mismatch figures come from 10 or 20 fixed-seed samples at tt. Min and max are taken over the corners and the samples, and every figure is from the transistors with the extracted OTA (``signoff run signoff/thawband.toml``, revision 9d566dd, gain pins at 00) unless the source column names another run.
 
 .. list-table::
    :header-rows: 1
@@ -151,9 +155,9 @@ The corners are tt (3.3 V, 27 C), slow_cold (slow transistors, 3.0 V, -40 C, slo
      - kHz
      - 192 to 208, trim bench
    * - Q, 40 kHz range
-     - 2.01
+     - 2.02
      - 2.06
-     - 2.10
+     - 2.09
      -
      - 1.6 to 2.5
    * - Q, 200 kHz range
@@ -163,27 +167,27 @@ The corners are tt (3.3 V, 27 C), slow_cold (slow transistors, 3.0 V, -40 C, slo
      -
      - 1.6 to 2.5
    * - gain at f0, 200 mVpp, 40 kHz range
-     - -0.05
+     - +0.09
      - +0.21
-     - +0.45
+     - +0.38
      - dB
      - -1 to +1
    * - gain at f0, 200 mVpp, 200 kHz range
-     - +0.30
-     - +0.45
-     - +0.62
+     - +0.28
+     - +0.46
+     - +0.63
      - dB
      - -1 to +1
    * - THD at f0, 200 mVpp, 40 kHz range
      - -62.6
      - -57.2
-     - -52.3
+     - -51.8
      - dB
      - -40 or better
    * - THD at f0, 200 mVpp, 200 kHz range
      - -59.8
      - -56.0
-     - -54.9
+     - -54.8
      - dB
      - -40 or better
    * - input noise, f0/2 to 2 f0, 40 kHz range, 27 C
@@ -243,6 +247,125 @@ The corners are tt (3.3 V, 27 C), slow_cold (slow transistors, 3.0 V, -40 C, slo
 
 The supply current at code 8 in the 200 kHz range exceeds 120 uA at the fast and hot corners (125.0 uA at fast_hot, 127.6 uA at ss_bcs_hot), where the constant-gm reference raises every current as the resistor falls. The limit applies at typical process, where it is 86.9 uA.
 
+Gain stage
+----------
+
+The gain stage amplifies ``in`` onto the filter's input node ``amp`` by 1 + Cg/Cf. Cf is one cap_cmim unit and Cg is three, seven or fifteen units, which the static pins ``gain1 gain0`` select:
+
+.. list-table::
+   :header-rows: 1
+
+   * - gain1 gain0
+     - gain
+     - stage
+     - input for 200 mVpp at bp
+   * - 00
+     - 0 dB, bypassed
+     - off, under 50 nA, a switch joins ``in`` to ``amp``
+     - 200 mVpp
+   * - 01
+     - 12.04 dB
+     - on
+     - 50 mVpp
+   * - 10
+     - 18.06 dB
+     - on
+     - 25 mVpp
+   * - 11
+     - 24.08 dB
+     - on
+     - 12.5 mVpp
+
+The stage is an amplifier with a PMOS input pair near weak inversion and capacitive feedback, biased from the filter's constant-gm reference. A servo feeds the feedback node from the difference between ``amp`` and ``vcm``, so ``amp`` sits at ``vcm`` and the stage passes no DC from ``in``. You can change the gain pins while the chip is powered. On a change from 00 the bypass and hold switches open about 45 us after the stage starts (tt), and the gain at ``bp`` is within 0.5 dB of its steady value 1 ms after each edge (``gainstep`` bench). The stage recovers from an input of 1.4 Vpp at 24 dB, which drives it far beyond its output range, and passes the small signal within 1 dB of its normal gain 1 ms after the burst (``overload`` bench).
+
+The Verilog-A model does not yet know the gain stage. It models the filter alone, as it is with the gain pins at 00.
+
+The figures below come from the gain stage's schematic with the extracted unit OTA in the filter, from ``signoff run signoff/thawband.toml`` on revision 9d566dd in a clean clone, at tt, slow_cold, fast_hot and ss_bcs_hot and in 10 mismatch samples at tt where a row names them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - worst over corners and samples
+   * - gain error at 12 dB, 40 and 200 kHz (``lna_gain_12``)
+     - +-0.5 dB
+     - +0.09 and +0.16 dB
+     - +0.19 dB (ss_bcs_hot)
+   * - gain error at 18 dB (``lna_gain_18``)
+     - +-0.5 dB
+     - +0.01 and +0.07 dB
+     - +0.09 dB (ss_bcs_hot)
+   * - gain error at 24 dB (``lna_gain_24``)
+     - +-0.5 dB
+     - 0.00 and +0.03 dB
+     - +0.04 dB (mismatch)
+   * - gain at f0/2 against f0, 40 kHz range, 24 dB (``lna_low_corner``)
+     - +-0.5 dB
+     - +0.02 dB
+     - +0.02 dB (tt)
+   * - gain at 400 kHz against 200 kHz, 24 dB (``lna_bandwidth``)
+     - +-1 dB
+     - -0.003 dB
+     - -0.03 dB (fast_hot)
+   * - feedback node's parasitic in units of Cf (``lna_fb_parasitic``)
+     - 0.25 or less
+     - 0.075
+     - 0.088 (ss_bcs_hot)
+   * - phase margin at 12, 18 and 24 dB (``lna_phase_margin``)
+     - 60 deg or more
+     - 65.7 deg
+     - 64.9 deg (ss_bcs_hot)
+   * - amp against vcm 3 ms after the supply ramp, 24 dB (``lna_offset``)
+     - +-20 mV
+     - +8.9 mV
+     - +16.8 mV (mismatch)
+   * - gain at bp before and 1 ms after a 1.4 Vpp burst, 24 dB (``lna_overload``)
+     - +-1 dB
+     - -0.09 and -0.16 dB
+     - -0.63 dB (slow_cold)
+   * - gain at bp 1 ms after each gain edge, against its steady value (``lna_gain_change``)
+     - +-0.5 dB
+     - -0.10 dB
+     - -0.29 dB (slow_cold)
+   * - chain f0 at 24 dB against the bypassed filter (``chain_f0``)
+     - +-1%
+     - -0.03% and -0.14%
+     - -0.22% (fast_hot)
+   * - chain Q at 24 dB against the bypassed filter (``chain_q``)
+     - +-0.05
+     - -0.0003 and -0.004
+     - -0.008 (fast_hot)
+   * - chain input noise at 24 dB, f0/2 to 2 f0, 40 kHz range (``chain_noise``)
+     - 10 uVrms or less
+     - 5.91 uVrms (27 C), 7.15 uVrms (125 C)
+     - tt only
+   * - chain THD at 200 mVpp, 24 dB, 40 kHz range (``chain_thd_40k``)
+     - -40 dB or better
+     - -48.9 dB
+     - -42.8 dB (slow_cold)
+   * - chain THD at 200 mVpp, 24 dB, 200 kHz range (``chain_thd_200k``)
+     - -40 dB or better
+     - -43.7 dB
+     - -40.3 dB (slow_cold)
+   * - stage supply current at 24 dB (``lna_current``)
+     - 22 uA or less
+     - 18.2 uA
+     - tt only
+   * - stage supply current in bypass (``lna_bypass_current``)
+     - 50 nA or less
+     - 0.51 nA
+     - tt only
+   * - filter supply, 200 kHz range, code 8, 24 dB (``supply_gain24``)
+     - 120 uA or less
+     - 105.1 uA
+     - tt only
+
+The input noise of the chain at 24 dB from f0/2 to 2 f0 in the 40 kHz range is 5.91 uVrms at 27 C and 7.15 uVrms at 125 C (tt, ``noise_chain`` bench), against 67.4 and 78.9 uVrms for the filter alone. At tt, 24 dB and code 8 the whole filter draws 105.1 uA in the 200 kHz range, of which 18.2 uA is the stage's own, and in bypass the stage draws 0.5 nA (``supply`` and ``lna_supply`` benches).
+
+Note that the simulator does not find the stage's DC operating point unaided, because the feedback node is held only by the sub-nA servo. The testbenches add nodesets and a 10 GOhm resistor from the feedback node to ``amp`` (``benches/lna_guide.inc``), which moves the high-pass corner by about 16 Hz. Your own decks with the stage on will need the same.
+
 Centre frequency and trim
 -------------------------
 
@@ -250,7 +373,7 @@ The untrimmed f0 follows the product of the kit's rppd resistance and cap_cmim c
 
 .. image:: f0_trim.png
 
-``make record-trim`` on revision 35540b1 plus the uncommitted record scripts (transistors, extracted OTA, no change to any circuit) gives these best codes:
+``make record-trim`` (transistors, extracted OTA, gain pins at 00) gives these best codes:
 
 .. list-table::
    :header-rows: 1
@@ -315,7 +438,7 @@ The curve comes from the Verilog-A model at tt (``make record-thd``), with two p
 Behavioural model
 -----------------
 
-``model/thawband.va`` is a Verilog-A model of the filter for system simulation. Each transconductor is a current source of gm vlin tanh(v/vlin) in its differential input v, lagged by one pole of time constant tau, with an output conductance go and its pins' capacitance. C1 and C2 sit behind their zero resistors, and Rin joins ``in`` to ``vcm``. The parameters ``range`` and ``trim`` select the range and the code, and the trim scales gm by the bias resistor's law. Compile it with ``make model`` (OpenVAF) and load it in ngspice with ``pre_osdi build/osdi/thawband.osdi``. Its ports are ``in``, ``vcm``, ``bp`` and ``vss``.
+``model/thawband.va`` is a Verilog-A model of the filter for system simulation. Each transconductor is a current source of gm vlin tanh(v/vlin) in its differential input v, lagged by one pole of time constant tau, with an output conductance go and its pins' capacitance. C1 and C2 sit behind their zero resistors, and Rin joins ``in`` to ``vcm``. The parameters ``range`` and ``trim`` select the range and the code. The trim scales gm by the reference current at the code, which the ``model`` bench takes from the bias generator's own simulation at its corner, through the input pairs' inversion level, which it fits from the unit OTA's gm at codes 0, 4, 12 and 15. Compile it with ``make model`` (OpenVAF) and load it in ngspice with ``pre_osdi build/osdi/thawband.osdi``. Its ports are ``in``, ``vcm``, ``bp`` and ``vss``.
 
 The ``model`` bench takes every parameter from runs of the unit OTA and of single kit devices at the corner it runs at, and compares the model's response with the transistors' with the extracted OTA. At tt and code 8, ``signoff sim signoff/thawband.toml model --corner tt`` on revision ebc2813 reads:
 
@@ -343,9 +466,9 @@ The ``model`` bench takes every parameter from runs of the unit OTA and of singl
      - 0.482
      - 0.482
 
-The f0 error is 0.11% and 0.09% at tt (the specification asks 3% or less). Design runs of the same bench at slow_cold and fast_hot, made with the same files before that revision, read at most 0.13%. The model is checked only at code 8, and its large-signal curve only at the two points above. It has no supply, no start-up and no noise.
+The f0 error is 0.11% and 0.09% at tt (the specification asks 3% or less). Design runs of the same bench at slow_cold and fast_hot, made with the same files before that revision, read at most 0.13%. In ``signoff run signoff/thawband.toml`` on revision 9d566dd the same bench also compares the ends of the code, where the model's f0 lies within 0.15% of the transistors' at code 0 and within 0.16% at code 15 in the two ranges (rows ``model_f0_code0`` and ``model_f0_code15``, 1% or less at tt). The ideal resistor law, R_nom (1.30 - 0.0375 code), which the model used before, lies 2.4% off the transistors' f0 at code 0 and 3.0% off at code 15 at tt (``doc/records/trim_sweep.csv``). The large-signal curve is checked only at the two points above. The model has no supply, no start-up and no noise, and it does not know the gain stage.
 
 Verification status
 -------------------
 
-Every binding row of the specification is met on the transistors with the extracted OTA at the three sign-off corners and in the mismatch samples (``signoff run signoff/thawband.toml`` on revision 9fa6f62), and the model row is met at tt on revision ebc2813. The drawn OTA passes the kit's DRC with no error and matches its schematic in LVS (``signoff run signoff/thawband_ota.toml``). Two figures of the project's own, the LU.b distance and the wide-metal spacing slack, are held by ``make rules`` because signoff takes a command's figures only from a simulation, and they stand open in ``signoff/pending`` for that reason. Only a ``signoff run`` whose last line reads SIGNOFF PASS is signed off.
+Every binding row of the specification is met on the transistors with the extracted OTA at the sign-off corners and in the mismatch samples, with the gain pins at 00, and so are the model row and the gain stage's rows on the stage's schematic (``signoff run signoff/thawband.toml`` on revision 9d566dd, SIGNOFF PASS with 65 of 65 rows and the three planted faults caught). The drawn OTA passes the kit's DRC with no error and matches its schematic in LVS (``signoff run signoff/thawband_ota.toml`` on the same revision, SIGNOFF PASS). The LU.b distance and the wide-metal spacing slack of the drawn OTA are measured by the project's own script and held as rows of the same run. The notch output, power-down, f0 held over temperature and the layouts of every block other than the unit OTA are not built yet, and ``signoff/pending`` lists them. Only a ``signoff run`` whose last line reads SIGNOFF PASS is signed off.

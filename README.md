@@ -2,34 +2,78 @@
 
 Thawband is a band-pass filter IP on IHP SG13G2 for the receive channel of an ultrasonic level and flow sensor. It is a second-order Gm-C biquad with Q = 2 and 0 dB peak gain. A static pin selects a centre frequency of 40 kHz or 200 kHz, and a 4-bit static code trims f0 by about 4% a step. It runs on sg13_hv devices from 3.0 to 3.6 V and from -40 to 125 C, referenced to a mid-rail `vcm` from the chip.
 
+A low-noise gain stage ahead of the filter gives 12, 18 or 24 dB, chosen by the static pins `gain1 gain0`, or is bypassed and switched off. At 24 dB the input noise of the whole chain in the 40 kHz range is about 6 uVrms, against 67 uVrms for the filter alone (see the gain stage section).
+
 Every transconductor is built from one unit OTA: a folded cascode with complementary NMOS and PMOS input pairs, so that both pairs conduct across the signal swing, and an all-diode-connected summer, so that the output is the only high-impedance node. The pairs, tails, folding and mirror units come in five slices. The `range` pin switches slices 2 to 5 together in their drain paths, so the current density and overdrive of every device are the same in both ranges, and those four slices share their switched nodes. A constant-gm reference with a trimmed rppd resistor sets every current. The input pairs run near weak inversion (gm/ID about 9 at tt), so that the tail, folding and mirror currents, and with them most of the OTA's own noise, stay small for the gm that f0 needs.
 
 The datasheet, `doc/datasheet.rst`, describes how you use the filter and gives its characteristics and curves. A Verilog-A model of the biquad, `model/thawband.va`, serves system simulation.
 
-Thawband holds no digital logic. The `range` and trim pins are static, and the range pin is buffered by two transistor inverters while the trim pins drive the resistor switches directly, so no logic bench, Icarus reset test, OpenROAD flow or logic fault applies. There is no register, clock or synthesised gate to test or place.
+Thawband holds no digital logic. The `range`, trim and gain pins are static. The range pin is buffered by two transistor inverters, the trim pins drive the resistor switches directly, and the gain pins are decoded by a few transistor gates inside the gain stage, so no logic bench, Icarus reset test, OpenROAD flow or logic fault applies. There is no register, clock or synthesised gate to test or place.
 
 ## Block diagram
 
 ```
- in --+------------> [Gm_in  1 unit] --+
-      |                                |
-     Rin  vcm --> [Gm_Q 1 unit] -------+--> bp --+--> pin bp
-      |                                |   C1    |
-     vcm  vcm --> [Gm_f 2 units] ------+         +--> [Gm2 2 units] --> lp --+
-                       ^                                       C2          |
-                       +---------------------------------------------------+
- thawband_bias (constant gm, rppd, trim, start-up) --> ntail ptail pfold ncas pcas --> every unit OTA
+ in --+--> [gain stage, 0/12/18/24 dB] --> amp --> [Gm_in  1 unit] --+
+      |          ^ gain1 gain0                                       |
+     Rin                              vcm --> [Gm_Q 1 unit] ---------+--> bp --+--> pin bp
+      |                                                              |   C1    |
+     vcm                              vcm --> [Gm_f 2 units] --------+         +--> [Gm2 2 units] --> lp --+
+                                                   ^                                         C2          |
+                                                   +-----------------------------------------------------+
+ thawband_bias (constant gm, rppd, trim, start-up) --> ntail ptail pfold ncas pcas --> every unit OTA, the gain stage
  thawband_ctrl (range pin)                         --> range_hi, range_lo           --> every unit OTA
 ```
 
 | transconductor | units | inp | inn | out |
 |---|---|---|---|---|
-| Gm_in | 1 | in | vcm | bp |
+| Gm_in | 1 | amp | vcm | bp |
 | Gm_Q | 1 | vcm | bp | bp |
 | Gm_f | 2 | vcm | lp | bp |
 | Gm2 | 2 | bp | vcm | lp |
 
 C1 and C2 are 50 pF each, six cap_cmim devices of 74.5 um by 74.5 um per capacitor, each device with a 1 kOhm rppd zero resistor in series. The zero resistors cancel most of the OTAs' excess phase at 200 kHz, which would otherwise lift Q and the peak gain together. Rin is 30 kOhm of rppd from `in` to `vcm`.
+
+## Gain stage
+
+The gain stage, `netlist/thawband_lna.sp`, is a non-inverting amplifier with capacitive feedback between `in` and the filter's input node `amp`. Its gain is 1 + Cg/Cf, with Cf one cap_cmim unit of 25.82 um by 25.82 um and Cg three, seven or fifteen such units, for 12.04, 18.06 and 24.08 dB. A unit that a setting does not use is switched from fb to `in`, which fb follows, so it carries no charge and the loop sees the same feedback factor at every gain.
+
+| gain1 gain0 | gain | stage | input for 200 mVpp at bp |
+|---|---|---|---|
+| 00 | 0 dB, bypassed | off, under 50 nA, a switch joins `in` to `amp` | 200 mVpp |
+| 01 | 12.04 dB | on | 50 mVpp |
+| 10 | 18.06 dB | on | 25 mVpp |
+| 11 | 24.08 dB | on | 12.5 mVpp |
+
+The amplifier (`thawband_lna_amp`) has a PMOS input pair of 240 um by 1 um near weak inversion (gm/ID about 20) on a 15 uA tail, an NMOS mirror of 6 um by 12 um, and a common-source NMOS output stage with Miller compensation through a 180 um rppd zero resistor. It takes its bias from `ntail` of the filter's constant-gm reference through a gate line of its own, which the decoded enable switches off in bypass. The DC path from `amp` to fb is a servo: two PMOS pairs, skewed 8:1 in opposite senses and biased at about 0.4 nA each at tt, compare `amp` with `vcm` and feed fb, so the amplifier's own offset stays off `amp`. The servo sets the stage's high-pass corner, and the low-corner row holds the gain at f0/2 to that at f0. When the gain pins leave 00 while the chip is powered, the bypass switch and a hold switch that joins fb to `in` open about 45 us later (tt), once the amplifier has started, so that no charge is left on fb.
+
+The Verilog-A model does not yet know the gain stage. It models the filter alone, as it is with the gain pins at 00.
+
+Newton does not find the stage's DC point unaided, because fb is held only by the sub-nA servo inside a loop of the amplifier's full gain. The benches with the stage on include `benches/lna_guide.inc`, which sets nodesets at the stage's own values and adds 10 GOhm from fb to `amp`. That resistor carries 1/2500 of the current of Cf at 40 kHz and moves the high-pass corner by about 16 Hz. Your own decks with the stage on will need the same aid.
+
+The gain stage's rows are the project's own, held by `signoff/thawband.toml` on the stage's schematic with the extracted unit OTA in the filter. The figures below come from `signoff run signoff/thawband.toml` on revision 9d566dd in a clean clone, at tt, slow_cold, fast_hot and ss_bcs_hot and in 10 mismatch samples at tt where a row names them.
+
+| row | limit | tt | worst over corners and samples |
+|---|---|---|---|
+| gain error at 12 dB, 40 and 200 kHz (`lna_gain_12`) | +-0.5 dB | +0.09 and +0.16 dB | +0.19 dB (ss_bcs_hot) |
+| gain error at 18 dB (`lna_gain_18`) | +-0.5 dB | +0.01 and +0.07 dB | +0.09 dB (ss_bcs_hot) |
+| gain error at 24 dB (`lna_gain_24`) | +-0.5 dB | 0.00 and +0.03 dB | +0.04 dB (mismatch) |
+| gain at f0/2 against f0, 40 kHz range, 24 dB (`lna_low_corner`) | +-0.5 dB | +0.02 dB | +0.02 dB (tt) |
+| gain at 400 kHz against 200 kHz, 24 dB (`lna_bandwidth`) | +-1 dB | -0.003 dB | -0.03 dB (fast_hot) |
+| feedback node's parasitic in units of Cf (`lna_fb_parasitic`) | 0.25 or less | 0.075 | 0.088 (ss_bcs_hot) |
+| phase margin at 12, 18 and 24 dB (`lna_phase_margin`) | 60 deg or more | 65.7 deg | 64.9 deg (ss_bcs_hot) |
+| amp against vcm 3 ms after the supply ramp, 24 dB (`lna_offset`) | +-20 mV | +8.9 mV | +16.8 mV (mismatch) |
+| gain at bp before and 1 ms after a 1.4 Vpp burst, 24 dB (`lna_overload`) | +-1 dB | -0.09 and -0.16 dB | -0.63 dB (slow_cold) |
+| gain at bp 1 ms after each gain edge, against its steady value (`lna_gain_change`) | +-0.5 dB | -0.10 dB | -0.29 dB (slow_cold) |
+| chain f0 at 24 dB against the bypassed filter (`chain_f0`) | +-1% | -0.03% and -0.14% | -0.22% (fast_hot) |
+| chain Q at 24 dB against the bypassed filter (`chain_q`) | +-0.05 | -0.0003 and -0.004 | -0.008 (fast_hot) |
+| chain input noise at 24 dB, f0/2 to 2 f0, 40 kHz range (`chain_noise`) | 10 uVrms or less | 5.91 uVrms (27 C), 7.15 uVrms (125 C) | tt only |
+| chain THD at 200 mVpp, 24 dB, 40 kHz range (`chain_thd_40k`) | -40 dB or better | -48.9 dB | -42.8 dB (slow_cold) |
+| chain THD at 200 mVpp, 24 dB, 200 kHz range (`chain_thd_200k`) | -40 dB or better | -43.7 dB | -40.3 dB (slow_cold) |
+| stage supply current at 24 dB (`lna_current`) | 22 uA or less | 18.2 uA | tt only |
+| stage supply current in bypass (`lna_bypass_current`) | 50 nA or less | 0.51 nA | tt only |
+| filter supply, 200 kHz range, code 8, 24 dB (`supply_gain24`) | 120 uA or less | 105.1 uA | tt only |
+
+The chain's input noise at 24 dB from f0/2 to 2 f0 in the 40 kHz range is 5.91 uVrms at 27 C and 7.15 uVrms at 125 C (tt), against 67.4 and 78.9 uVrms for the filter alone. At tt, 24 dB and code 8 the whole filter draws 105.1 uA in the 200 kHz range, of which 18.2 uA is the stage's own. In bypass the stage draws 0.5 nA.
 
 ## Noise
 
@@ -80,11 +124,11 @@ Both input pairs are in common centroid. Each slice-1 device is drawn as two hal
 | DC gain, output at vcm - 0.1 V and vcm + 0.1 V | 60 dB or more | 79.7 dB | 82.1 dB | 77.7 dB |
 | excess phase at 200 kHz under 25 pF | 2 deg or less | 1.21 deg | 1.24 deg | 1.19 deg |
 
-The wiring adds about 0.2 degrees of lag at 200 kHz against the schematic without wire loads (1.01 degrees at tt, `signoff sim signoff/thawband.toml ota --corner tt --schematic`). `make rules` measures two of the kit's rules with the project's own script, `tools/layout_rules.py`, and holds them to their limits in CI. On revision 9fa6f62 the farthest point of any N+ area outside the NWell lies 8.3 um from a substrate tie (LU.b, 20 um or less). The drawn OTA has 110 wide Metal1 lines and none on Metal2 to TopMetal2, and no other metal lies within 1 um beyond the wide-line space of any of them, so the script's slack reads its ceiling of 1.0 um. signoff cannot hold these two figures as rows (see `signoff/pending`), so `make rules` stands in for it.
+The wiring adds about 0.2 degrees of lag at 200 kHz against the schematic without wire loads (1.01 degrees at tt, `signoff sim signoff/thawband.toml ota --corner tt --schematic`). `make rules` measures two of the kit's rules with the project's own script, `tools/layout_rules.py`, and holds them to their limits in CI. On revision 9fa6f62 the farthest point of any N+ area outside the NWell lies 8.3 um from a substrate tie (LU.b, 20 um or less). The drawn OTA has 110 wide Metal1 lines and none on Metal2 to TopMetal2, and no other metal lies within 1 um beyond the wide-line space of any of them, so the script's slack reads its ceiling of 1.0 um. Both figures are also rows of `signoff/thawband.toml` (`lu_tie_distance` and `wide_spacing_slack`, 8.3 um and 1.0 um in the sign-off run on revision 9d566dd), whose rules bench runs the same script.
 
 ## Results
 
-The figures below come from `signoff run signoff/thawband.toml` on revision 9fa6f62, in a clean clone. Every filter bench ran with the drawn unit OTA extracted (capacitance only) and the bias generator and range buffer as schematics, which signoff prints as "met on the schematic" because those two blocks are not drawn. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, slow passives), fast_hot (ff, 3.6 V, 125 C, fast passives) and the project's ss_bcs_hot (ss, 3.0 V, 125 C, fast passives). Mismatch rows use 10 or 20 fixed-seed samples at tt. The model row comes from `signoff sim signoff/thawband.toml model --corner tt` on revision ebc2813, which compares the Verilog-A model with the transistors (extracted OTA) at code 8.
+The figures below come from `signoff run signoff/thawband.toml` on revision 9d566dd, in a clean clone, with the gain pins at 00. Every filter bench ran with the drawn unit OTA extracted (capacitance only) and the bias generator, range buffer and gain stage as schematics, which signoff prints as "met on the schematic" because those blocks are not drawn. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, slow passives), fast_hot (ff, 3.6 V, 125 C, fast passives) and the project's ss_bcs_hot (ss, 3.0 V, 125 C, fast passives). Mismatch rows use 10 or 20 fixed-seed samples at tt. The model row comes from the model bench of the same run, which compares the Verilog-A model with the transistors (extracted OTA) at code 8.
 
 | row | limit | tt | worst over corners and samples | status |
 |---|---|---|---|---|
@@ -92,32 +136,33 @@ The figures below come from `signoff run signoff/thawband.toml` on revision 9fa6
 | f0, 200 kHz range, code 8 | 130 to 270 kHz | 190.7 kHz | 163.7 kHz (slow_cold) | met, extracted OTA |
 | f0 at the best code, 40 kHz range | 38.4 to 41.6 kHz | 39.78 kHz (code 9) | 39.66 kHz (ss_bcs_hot, code 5) | met, extracted OTA |
 | f0 at the best code, 200 kHz range | 192 to 208 kHz | 197.3 kHz (code 9) | 202.9 kHz (ss_bcs_hot, code 6) | met, extracted OTA |
-| Q, 40 kHz range | 1.6 to 2.5 | 2.06 | 2.01 to 2.10 (mismatch) | met, extracted OTA |
+| Q, 40 kHz range | 1.6 to 2.5 | 2.06 | 2.02 to 2.09 (mismatch) | met, extracted OTA |
 | Q, 200 kHz range | 1.6 to 2.5 | 2.11 | 2.15 (fast_hot) | met, extracted OTA |
-| gain at f0, 200 mVpp, 40 kHz range | -1 to +1 dB | +0.21 dB | +0.45 dB (mismatch) | met, extracted OTA |
-| gain at f0, 200 mVpp, 200 kHz range | -1 to +1 dB | +0.45 dB | +0.62 dB (fast_hot) | met, extracted OTA |
+| gain at f0, 200 mVpp, 40 kHz range | -1 to +1 dB | +0.21 dB | +0.38 dB (mismatch) | met, extracted OTA |
+| gain at f0, 200 mVpp, 200 kHz range | -1 to +1 dB | +0.46 dB | +0.63 dB (fast_hot) | met, extracted OTA |
 | gain of a 40 kHz burst after power-up | -1 to +1 dB | -0.04 dB | tt only | met, extracted OTA |
 | input noise, 20 to 80 kHz, 40 kHz range | 150 uVrms (stretch 80) | 67.4 uVrms | 78.9 uVrms (tt, 125 C) | met, stretch met, extracted OTA |
-| THD at f0, 200 mVpp, 40 kHz range | -40 dB (stretch -50) | -57.2 dB | -52.3 dB (mismatch) | met, stretch met, extracted OTA |
-| THD at f0, 200 mVpp, 200 kHz range | -40 dB (stretch -50) | -56.0 dB | -54.9 dB (slow_cold) | met, stretch met, extracted OTA |
+| THD at f0, 200 mVpp, 40 kHz range | -40 dB (stretch -50) | -57.2 dB | -51.8 dB (mismatch) | met, stretch met, extracted OTA |
+| THD at f0, 200 mVpp, 200 kHz range | -40 dB (stretch -50) | -56.0 dB | -54.8 dB (slow_cold) | met, stretch met, extracted OTA |
 | unit OTA DC gain, output at vcm +- 0.1 V | 60 dB or more | 79.7 dB | 75.6 dB (ss_bcs_hot) | met, extracted OTA |
 | unit OTA excess phase at 200 kHz, 25 pF | 2 deg or less | 1.21 deg | 1.24 deg (slow_cold) | met, extracted OTA |
 | bias error 20 us after the supply ramp | 5% or less | 0.0002% | 0.0004% (mismatch) | met, extracted OTA |
 | supply current, 200 kHz range, code 8 | 120 uA or less | 86.9 uA | tt only | met, extracted OTA |
 | model f0 against the transistors | 3% or less | 0.11% (40 kHz), 0.09% (200 kHz) | tt only | met, model against extracted OTA |
 
-At code 15 the supply current in the 200 kHz range is 137.7 uA (supply bench of the same run, tt). In the 40 kHz range at code 8 the settled supply current is 21.3 uA (toggle bench of the same run, tt). The project's own rows (operating-point margins, the range change, the slow, hot, low-supply case) are met too. On revision 6dacd6f, which adds the model bench and its fault without changing a circuit, `signoff run signoff/thawband.toml` in a clean clone reads SIGNOFF PASS (39 of 39 rows and both planted faults caught), and `signoff run signoff/thawband_ota.toml` reads SIGNOFF OPEN, with only the two rule rows of `signoff/pending` open. The full list is in `build/signoff/thawband/spec/table.md` after a run, and the crossings of the corners that CI does not run are recorded in `doc/crossings.rst`.
+At code 15 the supply current in the 200 kHz range is 137.7 uA (supply bench of the same run, tt). In the 40 kHz range at code 8 the settled supply current is 21.3 uA (toggle bench of the same run, tt). The project's own rows (operating-point margins, the range change, the slow, hot, low-supply case, the gain stage and the model at the ends of the code) are met too. On revision 9d566dd, `signoff run signoff/thawband.toml` in a clean clone reads SIGNOFF PASS (65 of 65 rows, and the three planted faults caught), and `signoff run signoff/thawband_ota.toml` reads SIGNOFF PASS. The parts that are not built yet are listed in `signoff/pending`. The full list is in `build/signoff/thawband/spec/table.md` after a run, and the crossings of the corners that CI does not run are recorded in `doc/crossings.rst`.
 
 ## Pins
 
 | pin | direction | level | function |
 |---|---|---|---|
 | vdd, vss | supply | 3.0 to 3.6 V | |
-| in | input | vcm +- 100 mV for 200 mVpp out | filter input, biased to vcm through Rin |
+| in | input | vcm +- 100 mV for 200 mVpp out in bypass, +- 25 mV at 12 dB, +- 12.5 mV at 18 dB, +- 6.3 mV at 24 dB | input of the gain stage and the filter, biased to vcm through Rin |
 | vcm | input | vdd/2, source impedance 200 Ohm or less over the signal band | mid-rail reference, carries the signal current of Rin |
 | bp | output | vcm +- 100 mV | band-pass output, unbuffered, capacitive load of 2 pF or less |
 | range | input, static | vdd CMOS | 0 selects 40 kHz, 1 selects 200 kHz |
 | trim3..trim0 | input, static | vdd CMOS | code 8 is nominal, a higher code raises f0 |
+| gain1, gain0 | input, static | vdd CMOS | 00 bypasses the gain stage and switches it off, 01 gives 12 dB, 10 18 dB and 11 24 dB |
 
 The vcm source impedance matters because Rin returns its signal current through the same pin that every OTA uses as its reference. At 200 Ohm the gain error is about 0.1 dB. A source of 5 kOhm at f0 would lift the gain by about 2.4 dB.
 
@@ -125,7 +170,7 @@ The bias resistor follows R_bias = R_nom (1.30 - 0.0375 code), so f0 moves from 
 
 ## Testbenches
 
-Every bench drives `in` from a Butterworth-Van Dyke transducer model (40 kHz range: C0 = 2.4 nF, R1 = 1 kOhm, Qm = 20; 200 kHz range: C0 = 1 nF, R1 = 400 Ohm, Qm = 10), feeds `vcm` from vdd/2 through 200 Ohm and every control pin through 1 kOhm, and loads `bp` with 1 pF. Gains, f0 and Q are taken from the `in` pin to `bp`. The CPU times below are for one run at tt on one thread with the extracted OTA, measured with `signoff sim ... --corner tt --samples 0` on revision 9fa6f62 while the other benches ran beside it on the same machine.
+Every filter bench drives `in` from a Butterworth-Van Dyke transducer model (40 kHz range: C0 = 2.4 nF, R1 = 1 kOhm, Qm = 20; 200 kHz range: C0 = 1 nF, R1 = 400 Ohm, Qm = 10), feeds `vcm` from vdd/2 through 200 Ohm and every control pin through 1 kOhm, and loads `bp` with 1 pF. Gains, f0 and Q are taken from the `in` pin to `bp`. The CPU times below are for one run at tt on one thread with the extracted OTA, measured with `signoff sim ... --corner tt --samples 0` on revision 9fa6f62 while the other benches ran beside it on the same machine.
 
 | bench | prints | CPU | plan |
 |---|---|---|---|
@@ -136,12 +181,21 @@ Every bench drives `in` from a Butterworth-Van Dyke transducer model (40 kHz ran
 | ota | unit OTA DC gain (output at vcm - 0.1 V and vcm + 0.1 V), excess phase at 200 kHz under 25 pF and at f0 in both ranges | 9 s | 10 s |
 | opmargin | Vds - Vdsat margins, summer current and steered branch current of a unit OTA in both ranges, on the OTA's schematic | 19 s | 30 s |
 | startup | unit OTA supply current 20 us after the ramp against its on-state value, codes 0, 8 and 15, ramps of 10 us and 1 ms, and the start-up device's residual current | 46 s | 60 s |
-| supply | supply current after a 10 us ramp, 200 kHz range, codes 8 and 15 | 43 s | 30 s |
+| supply | supply current after a 10 us ramp, 200 kHz range, codes 8 and 15, and code 8 at 24 dB | 190 s | 30 s |
 | burst | gain of a 40 kHz burst starting 0.5 ms after the ramp, and v(in) - v(vcm) at its start | 139 s | 180 s |
 | toggle | supply current 20 us after each range change and the gain after it | 51 s | 30 s |
-| model | the Verilog-A model's f0, Q and gain against the transistors' in both ranges, with the unit OTA's parameters from the bench's own runs | 19 s | 60 s |
+| model | the Verilog-A model's f0, Q and gain against the transistors' in both ranges at codes 0, 8 and 15, with the unit OTA's parameters and the reference current at each code from the bench's own runs | 19 s | 60 s |
+| lna_gain | the gain stage alone: gain from `in` to `amp` at 40 and 200 kHz at every setting, the low corner, the bandwidth and the feedback node's parasitic | 2 s | |
+| lna_loop | phase margin of the stage's loop at 12, 18 and 24 dB, broken at the amplifier's inverting input | 2 s | |
+| lna_dc | `amp` against `vcm` 3 ms after a supply ramp, 24 dB | 120 s | |
+| lna_supply | the stage's own supply current at 24 dB and in bypass | 9 s | |
+| chain | f0 and Q at 24 dB against the bypassed filter, both ranges | 39 s | |
+| noise_chain | input noise of the chain at 24 dB, f0/2 to 2 f0, 40 kHz range | 28 s | |
+| thd_chain_40k, thd_chain_200k | THD at f0 and 200 mVpp at bp, 24 dB | 104 s, 75 s | |
+| overload | gain from `in` to `bp` before and 1 ms after a 20-cycle 1.4 Vpp burst at 24 dB | 330 s | |
+| gainstep | gain from `in` to `bp` 1 ms after the gain pins step from 00 to 11 and back | 190 s | |
 
-The model bench's time was measured alone, on revision ebc2813. The extracted OTA adds about 330 capacitors and 16 dummy devices to each of the six OTAs, so the transient benches supply, toggle and thd_200k now run past the plan's CPU figures. The toggle bench needs 50 points a cycle at 200 kHz for its gain, which sets its step. The opmargin bench reads device operating points by name, which extraction renumbers, so it runs on the OTA's schematic; a capacitance-only extraction moves no DC point.
+The model bench's time was measured alone, on revision ebc2813. The `overload` and `gainstep` benches drive `in` straight from a source at mid-rail, so that the burst and the tone reach it whole. The times of the gain stage's benches and of the supply bench are wall times per run with four or more other runs beside them, taken from `signoff sim ... --samples 0` on the files of revision 9d566dd, and for lna_dc and overload from the sign-off run on that revision. The gain stage was added after the plan, which gives no times for its benches. The extracted OTA adds about 330 capacitors and 16 dummy devices to each of the six OTAs, so the transient benches supply, toggle and thd_200k now run past the plan's CPU figures. The toggle bench needs 50 points a cycle at 200 kHz for its gain, which sets its step. The opmargin bench reads device operating points by name, which extraction renumbers, so it runs on the OTA's schematic; a capacitance-only extraction moves no DC point.
 
 Design runs and records too long for CI sit in `design/thawband_design.toml`. `make crossings` runs each block's shortest bench at the crossings of the corners, and `make noise-groups` prints the noise contributors at f0. `make records` writes the trim sweep (f0 and supply current at every code, three corners), noise against temperature, supply and vcm rejection at f0 and the response curves to `doc/records/`, `make record-thd` writes the model's THD against amplitude with two transistor checks, and `make datasheet-plots` draws the datasheet's curves from those files. Each record file names its target, revision, netlist view and any failed run.
 
@@ -153,9 +207,13 @@ Design runs and records too long for CI sit in `design/thawband_design.toml`. `m
 | netlist/thawband_ota.sp | unit OTA |
 | netlist/thawband_bias.sp | constant-gm bias generator, trim and start-up |
 | netlist/thawband_ctrl.sp | range buffer |
+| netlist/thawband_lna.sp | gain stage, built from the two cells below |
+| netlist/thawband_lna_amp.sp | gain stage amplifier |
+| netlist/thawband_lna_net.sp | gain stage capacitors, switches, gain decode and servo |
 | layout/thawband_ota.py | the unit OTA's layout script |
 | layout/plot_layout.py | draws doc/thawband_ota_layout.png from the GDS |
 | benches/ | ngspice testbenches and their post scripts |
+| benches/lna_guide.inc | operating point aid for the decks with the gain stage on |
 | tools/measure.py | f0, Q, gain, THD and noise measurements |
 | tools/noise_groups.py | noise contributors by device group |
 | tools/layout_rules.py | LU.b and wide-metal spacing measured on a GDS |
