@@ -92,6 +92,9 @@ xmsu sp en vdd vdd sg13_hv_pmos w=0.5u l=0.45u ng=1
 * The pair's wells are on vdd. With wells on rs, a railed amp pulled rs below fb
 * and the drain junction of the fb-side device drained tens of nA from fb during
 * power-up.
+* The tails and the mirror are long and wide for matching. At the 8:1 skew a
+* mismatch of their currents moves amp by roughly 15 mV per 10% (hand estimate),
+* and at a quarter of this area amp sat 26 mV off vcm in one of ten samples.
 xmsta rsa sp vdd vdd sg13_hv_pmos w=3u l=80u ng=1
 xmra1 ra amp rsa vdd sg13_hv_pmos w=8u l=8u ng=1
 xmrb1 fb vcm rsa vdd sg13_hv_pmos w=1u l=8u ng=1

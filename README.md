@@ -213,7 +213,7 @@ Design runs and records too long for CI sit in `design/thawband_design.toml`. `m
 | layout/thawband_ota.py | the unit OTA's layout script |
 | layout/plot_layout.py | draws doc/thawband_ota_layout.png from the GDS |
 | benches/ | ngspice testbenches and their post scripts |
-| benches/lna_guide.inc | operating point aid for the decks with the gain stage on |
+| benches/lna_guide.inc, benches/lna_block_guide.inc | operating point aid for the decks with the gain stage on, in the filter and alone |
 | tools/measure.py | f0, Q, gain, THD and noise measurements |
 | tools/noise_groups.py | noise contributors by device group |
 | tools/layout_rules.py | LU.b and wide-metal spacing measured on a GDS |
