@@ -9,7 +9,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: all setup test signoff check pending gmid sim crossings noise-groups clean
 .PHONY: layout layout-png rules
-.PHONY: records record-trim record-noise record-rejection record-response record-thd datasheet-plots
+.PHONY: records record-trim record-noise record-rejection record-response record-notch record-thd datasheet-plots supply-modes
 .PHONY: model
 
 # Put the venv first on PATH for every recipe, since signoff starts the benches' scripts as plain python3.
@@ -96,7 +96,7 @@ NOISE_TEMPS := -40,0,27,85,125
 RECORD_OUT := build/records
 
 records:
-	@status=0; for record in trim noise rejection response; do \
+	@status=0; for record in trim noise rejection response notch; do \
 		$(MAKE) --no-print-directory record-$$record || status=1; done; exit $$status
 
 # f0 and supply current at every trim code, and the best codes
@@ -118,6 +118,15 @@ record-rejection: layout
 record-response: layout
 	signoff sim $(DESIGN_CONFIG) record_response --corner $(RECORD_CORNERS) --samples 0 -j 3 --out $(RECORD_OUT)/response; \
 	$(PYTHON) -m tools.records response $(RECORD_OUT)/response --corners $(RECORD_CORNERS) --status $$?
+
+# notch response at code 8
+record-notch: layout
+	signoff sim $(DESIGN_CONFIG) record_notch --corner $(RECORD_CORNERS) --samples 0 -j 3 --out $(RECORD_OUT)/notch; \
+	$(PYTHON) -m tools.records notch $(RECORD_OUT)/notch --corners $(RECORD_CORNERS) --status $$?
+
+# supply current in every mode at the three corners, for the datasheet's table
+supply-modes: layout
+	signoff sim $(DESIGN_CONFIG) supply_modes --corner $(RECORD_CORNERS) --samples 0 -j 3 --out $(RECORD_OUT)/supply_modes
 
 # THD against amplitude and the long spectra from the model, with two levels on the transistors
 THD_CORNERS ?= tt

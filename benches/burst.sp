@@ -42,8 +42,9 @@ cm motional2 drive 198.9p
 vsig drive stop sin(0 {amplitude} {ftone} {tstart})
 vsigstop stop 0 sin(0 {-amplitude} {ftone} {tstop})
 
-xdut vdd 0 in vcm bp range trim3 trim2 trim1 trim0 gain1 gain0 thawband
+xdut vdd 0 in vcm bp notch range trim3 trim2 trim1 trim0 gain1 gain0 0 0 thawband
 cbp bp 0 1p
+cnotch notch 0 1p
 
 * step limit for the first 40 us
 * This pulse train on a node of its own sets a breakpoint every 40 ns, which keeps

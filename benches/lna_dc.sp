@@ -29,8 +29,9 @@ l1 motional1 motional2 79.58m
 cm motional2 sig 198.9p
 vsig sig 0 dc 0
 
-xdut vdd 0 in vcm bp range trim3 trim2 trim1 trim0 gain1 gain0 thawband
+xdut vdd 0 in vcm bp notch range trim3 trim2 trim1 trim0 gain1 gain0 0 0 thawband
 cbp bp 0 1p
+cnotch notch 0 1p
 
 * step limit for the first 40 us
 * This pulse train on a node of its own sets a breakpoint every 40 ns, which keeps

@@ -8,7 +8,7 @@ rvcm mid vcm 200 noisy=0
 
 * bias generator at code 8
 vtrim3 trim3 0 {vdd}
-xbias trim3 0 0 0 ntail ptail pfold ncas pcas vdd 0 thawband_bias
+xbias trim3 0 0 0 0 vdd ntail ptail pfold ncas pcas vdd 0 thawband_bias
 
 * gain pins at 24 dB
 vgain1 gain1 0 {vdd}
@@ -23,7 +23,7 @@ vsig sig 0 dc 0 ac 1
 rin in vcm 30k noisy=0
 
 * stage, loaded by the gates of Gm_in
-xdut in amp vcm ntail gain1 gain0 vdd 0 thawband_lna
+xdut in amp vcm ntail gain1 gain0 0 vdd 0 thawband_lna
 camp amp 0 1p
 
 * operating point guide

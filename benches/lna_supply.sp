@@ -11,7 +11,7 @@ rvcm mid vcm 200
 * bias generator at code 8
 vtrim3 trimset3 0 pwl(0 0 10u {vdd})
 rtrim3 trimset3 trim3 1k
-xbias trim3 0 0 0 ntail ptail pfold ncas pcas vdd 0 thawband_bias
+xbias trim3 0 0 0 0 vdd ntail ptail pfold ncas pcas vdd 0 thawband_bias
 
 * gain pins, following the supply ramp times the gain of their sources (0 or 1)
 * The control block sets the gains with alter, because a reset between the runs
@@ -30,7 +30,7 @@ cm motional2 0 198.9p
 xrin in vcm 0 rppd w=1u l=116.3u b=0
 
 * gain stage, loaded by the gates of Gm_in
-xlna in amp vcm ntail gain1 gain0 vddlna 0 thawband_lna
+xlna in amp vcm ntail gain1 gain0 0 vddlna 0 thawband_lna
 camp amp 0 1p
 
 * step limit for the first 40 us

@@ -72,15 +72,15 @@ OTA_SUPPLY = """\
 * supply, bias and range buffer
 vdd vdd 0 {vdd}
 erange range 0 vdd 0 1
-xbias trim3 trim2 trim1 trim0 ntail ptail pfold ncas pcas vdd 0 thawband_bias
-xctrl range range_hi range_lo vdd 0 thawband_ctrl
+xbias trim3 trim2 trim1 trim0 pd_hi pd_lo ntail ptail pfold ncas pcas vdd 0 thawband_bias
+xctrl range 0 range_hi range_lo pd_hi pd_lo vdd 0 thawband_ctrl
 vcm cm 0 dc {vdd/2}
 """ + TRIM_PINS
 
 BIAS_ALONE = """\
 * bias generator alone
 vdd vdd 0 {vdd}
-xbias trim3 trim2 trim1 trim0 ntail ptail pfold ncas pcas vdd 0 thawband_bias
+xbias trim3 trim2 trim1 trim0 0 vdd ntail ptail pfold ncas pcas vdd 0 thawband_bias
 
 * code of each written row
 vcode code 0 dc 0
@@ -122,6 +122,7 @@ class Device:
 class Passives:
     capacitors: dict
     zero_resistors: dict
+    segments: dict
     input_resistor: Device
 
 
@@ -189,12 +190,12 @@ def instance(words):
 
 
 def read_passives(text):
-    """C1, C2, their zero resistors and Rin, grouped by instance name.
+    """C1, C2, their zero resistors, their range segments and Rin, grouped by instance name.
 
-    The groups follow the names (xc1a, xrl1a, xrin), never the nodes, so that a
+    The groups follow the names (xc1a, xrl1a, xrs1, xrin), never the nodes, so that a
     wiring slip in the netlist shows as a model error instead of entering the model.
     """
-    capacitors, zero_resistors, inputs = {}, {}, []
+    capacitors, zero_resistors, segments, inputs = {}, {}, {}, []
     for words in subcircuit_lines(text, PARENT):
         if not words[0].lower().startswith("x"):
             continue
@@ -203,6 +204,8 @@ def read_passives(text):
             capacitors.setdefault(int(match.group(1)), {})[match.group(2)] = device
         elif match := re.fullmatch(r"xrl(\d+)(\w+)", device.name):
             zero_resistors.setdefault(int(match.group(1)), {})[match.group(2)] = device
+        elif match := re.fullmatch(r"xrs(\d+)", device.name):
+            segments.setdefault(int(match.group(1)), []).append(device)
         elif device.name == "xrin":
             inputs.append(device)
 
@@ -221,15 +224,18 @@ def read_passives(text):
         for device in zero_resistors[number].values():
             if device.model != "rppd":
                 raise ModelError(f"{device.name} is a {device.model}, not an rppd")
+    if sorted(segments) != [1, 2] or any(len(found) != 1 or found[0].model != "rppd" for found in segments.values()):
+        raise ModelError("expected one rppd range segment each for C1 and C2, xrs1 and xrs2")
     if len(inputs) != 1 or inputs[0].model != "rppd":
         raise ModelError("expected one rppd input resistor xrin")
-    return Passives(capacitors, zero_resistors, inputs[0])
+    return Passives(capacitors, zero_resistors, {number: found[0] for number, found in segments.items()}, inputs[0])
 
 
 def kit_devices(passives):
     """Each distinct kit device of the passives once, as (model, sorted parameters)."""
     devices = [*passives.capacitors[1].values(), *passives.capacitors[2].values(),
-               *passives.zero_resistors[1].values(), *passives.zero_resistors[2].values(), passives.input_resistor]
+               *passives.zero_resistors[1].values(), *passives.zero_resistors[2].values(),
+               *passives.segments.values(), passives.input_resistor]
     return sorted({kit_key(device) for device in devices})
 
 
@@ -241,7 +247,12 @@ def kit_key(device):
 
 
 def combine(passives, values):
-    """C1, C2, their zero resistors and Rin from each kit device's value."""
+    """C1, C2, their zero resistors, their range segments and Rin from each kit device's value.
+
+    rz is the six branches' resistors in parallel, the zero resistor in the 200 kHz range,
+    where the range switch shorts the segment; its on-resistance is not in the model.
+    rzs is the segment, which the 40 kHz range adds in series.
+    """
     result = {}
     for number in (1, 2):
         capacitance = [values[kit_key(device)] for _, device in sorted(passives.capacitors[number].items())]
@@ -252,6 +263,7 @@ def combine(passives, values):
                              f"resistor cannot stand for")
         result[f"c{number}"] = sum(capacitance)
         result[f"rz{number}"] = 1 / sum(1 / value for value in resistance)
+        result[f"rzs{number}"] = values[kit_key(passives.segments[number])]
     result["rin"] = values[kit_key(passives.input_resistor)]
     for name, value in result.items():
         if not (math.isfinite(value) and value > 0):
@@ -680,6 +692,8 @@ def main(arguments):
     show("c2_pf", values["c2"] * 1e12)
     show("rz1_ohm", values["rz1"])
     show("rz2_ohm", values["rz2"])
+    show("rzs1_ohm", values["rzs1"])
+    show("rzs2_ohm", values["rzs2"])
     show("rin_kohm", values["rin"] * 1e-3)
 
     # Characterise the unit OTA

@@ -5,8 +5,8 @@ vdd vdd 0 {vdd}
 vselect select 0 dc 0
 brange range 0 v=v(vdd)*v(select)
 vtrim3 trim3 0 {vdd}
-xbias trim3 0 0 0 ntail ptail pfold ncas pcas vdd 0 thawband_bias
-xctrl range range_hi range_lo vdd 0 thawband_ctrl
+xbias trim3 0 0 0 pd_hi pd_lo ntail ptail pfold ncas pcas vdd 0 thawband_bias
+xctrl range 0 range_hi range_lo pd_hi pd_lo vdd 0 thawband_ctrl
 
 * unit OTA in unity feedback
 * The buffer keeps the loop resistor off the output, and voffset puts the output at vcm + voffset.

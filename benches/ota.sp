@@ -4,8 +4,8 @@
 vdd vdd 0 {vdd}
 vrange range 0 {vdd}
 vtrim3 trim3 0 {vdd}
-xbias trim3 0 0 0 ntail ptail pfold ncas pcas vdd 0 thawband_bias
-xctrl range range_hi range_lo vdd 0 thawband_ctrl
+xbias trim3 0 0 0 pd_hi pd_lo ntail ptail pfold ncas pcas vdd 0 thawband_bias
+xctrl range 0 range_hi range_lo pd_hi pd_lo vdd 0 thawband_ctrl
 
 * unit OTA under C/2
 vin cm 0 dc {vdd/2} ac 1

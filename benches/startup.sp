@@ -1,9 +1,10 @@
 Thawband bias start-up from power-off
 
-* ramp time, trim code bits and on-state run, set by the control block
+* ramp time, trim code bits, on-state run and power-down, set by the control block
 .param ramp=10u
 .param bit3=1 bit2=0 bit1=0 bit0=0
 .param on=0
+.param pdon=0 pdfall=10u
 
 * supply, with the unit OTA on its own meter
 * With on=1 every source starts at its final value instead of ramping from 0.
@@ -26,9 +27,13 @@ rtrim1 trimset1 trim1 1k
 vtrim0 trimset0 0 pwl(0 {vdd*bit0*on} {ramp} {vdd*bit0})
 rtrim0 trimset0 trim0 1k
 
-* bias generator and range buffer
-xbias trim3 trim2 trim1 trim0 ntail ptail pfold ncas pcas vdd 0 thawband_bias
-xctrl range range_hi range_lo vdd 0 thawband_ctrl
+* power-down pin: with pdon=1 it is high from the start and falls at pdfall
+vpd pdset 0 pwl(0 {vdd*pdon} {pdfall} {vdd*pdon} {pdfall + 10n} 0)
+rpd pdset pd 1k
+
+* bias generator and control buffers
+xbias trim3 trim2 trim1 trim0 pd_hi pd_lo ntail ptail pfold ncas pcas vdd 0 thawband_bias
+xctrl range pd range_hi range_lo pd_hi pd_lo vdd 0 thawband_ctrl
 
 * one unit OTA as a follower of vcm
 xota vcm out out ntail ptail pfold ncas pcas range_hi range_lo vddota 0 thawband_ota
@@ -135,6 +140,36 @@ foreach code 0 8 15
     echo "bias_error_pct = $&error"
     echo "startup_residual_pct = $&residual"
   end
+
+  * power-down at full supply, released at 10 us, and the bias 20 us later
+  echo "code $code: power-down released at 10 us"
+  alterparam on = 1
+  alterparam pdon = 1
+  reset
+  tran 0.1u 30u 0 10n
+  alterparam pdon = 0
+  let last = length(time) - 1
+  let tlast = time[last]
+  if abs(tlast - 30u) > 1n
+    echo "Error: code $code power-down run stopped at $&tlast s"
+    set failed = 1
+    continue
+  end
+  let held = i(vota) * (time lt 9u) * (time gt 5u)
+  let ipd = vecmax(held)
+  let iup = i(vota)[last]
+  let msu = @n.xbias.xmsu.nsg13_hv_nmos[ids]
+  let mr1 = @n.xbias.xmr1.nsg13_hv_nmos[ids]
+  let imsu = msu[last]
+  let imr1 = mr1[last]
+  let error = 100 * abs(iup - $ionvalue) / $ionvalue
+  let residual = 100 * abs(imsu) / max(abs(imr1), 1p)
+  let ipd_na = ipd * 1e9
+  let iup_ua = iup * 1e6
+  echo "ota_idd_pd_na = $&ipd_na"
+  echo "ota_idd_pd_20us_ua = $&iup_ua"
+  echo "pd_bias_error_pct = $&error"
+  echo "startup_residual_pct = $&residual"
 end
 
 if $failed > 0

@@ -56,6 +56,9 @@ module thawband(in, vcm, bp, vss);
     parameter real c2 = 50e-12 from (0:inf);
     parameter real rz1 = 166.7 from (0:inf);
     parameter real rz2 = 166.7 from (0:inf);
+    // range segments, in series with rz1 and rz2 in the 40 kHz range only
+    parameter real rzs1 = 0 from [0:inf);
+    parameter real rzs2 = 0 from [0:inf);
     parameter real rin = 30e3 from (0:inf);
 
     real iref, ispec, scale, gm, go, tau, vlin, cin, cout;
@@ -97,9 +100,9 @@ module thawband(in, vcm, bp, vss);
         I(in, vcm) <+ V(in, vcm) / rin;
 
         // C1 on bp and C2 on lp, each behind its zero resistor
-        I(bp, plate1) <+ V(bp, plate1) / rz1;
+        I(bp, plate1) <+ V(bp, plate1) / (rz1 + (range ? 0 : rzs1));
         I(plate1, vss) <+ c1 * ddt(V(plate1, vss));
-        I(lp, plate2) <+ V(lp, plate2) / rz2;
+        I(lp, plate2) <+ V(lp, plate2) / (rz2 + (range ? 0 : rzs2));
         I(plate2, vss) <+ c2 * ddt(V(plate2, vss));
 
         // excess phase, one pole on each differential input

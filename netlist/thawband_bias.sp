@@ -1,6 +1,6 @@
 * thawband bias generator
 
-.subckt thawband_bias trim3 trim2 trim1 trim0 ntail ptail pfold ncas pcas vdd vss
+.subckt thawband_bias trim3 trim2 trim1 trim0 pd_hi pd_lo ntail ptail pfold ncas pcas vdd vss
 
 * constant-gm core
 * xmr1 is two input-pair fingers at the pair's own density, so 1/R sets the pair's gm.
@@ -40,11 +40,25 @@ xmpc pcas pcas vdd vdd sg13_hv_pmos w=1u l=11u ng=1
 xmnc_src ncas ptail vdd vdd sg13_hv_pmos w=6u l=4u ng=1
 xmnc ncas ncas vss vss sg13_hv_nmos w=1u l=42u ng=1
 
-* start-up, sensing the tail line all the time
+* start-up, sensing the tail line while pd is low
 * xmsu pulls the PMOS line down while the tail line is dead and is off once xmss sinks a reference copy.
 * xmss sinks twice the reference, so that sense sits near vss and xmsu leaks nothing at code 0.
-xmspu sense vss vdd vdd sg13_hv_pmos w=0.5u l=100u ng=1
+* In power-down xmspd opens the pull-up's branch and xmsh holds sense at vss, so that
+* the start-up stays disarmed while the lines sit at their off rails (a dead tail line
+* would otherwise arm it). Releasing pd re-arms it as a supply ramp does.
+xmspu sense vss spu vdd sg13_hv_pmos w=0.5u l=100u ng=1
+xmspd spu pd_hi vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+xmsh sense pd_hi vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 xmss sense ntail vss vss sg13_hv_nmos w=4u l=4u ng=1
 xmsu ptail sense nref vss sg13_hv_nmos w=1u l=1u ng=1
+
+* power-down: the reference and every gate line at its off rail
+* Each pull only fights leakage once the core has stopped, so minimum sizes serve.
+xmpdr nref pd_hi vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xmpdp ptail pd_lo vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+xmpdn ntail pd_hi vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xmpdf pfold pd_lo vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+xmpdc pcas pd_lo vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+xmpdk ncas pd_hi vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 .ends

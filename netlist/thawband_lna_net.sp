@@ -1,12 +1,15 @@
 * thawband gain stage network
 
-.subckt thawband_lna_net in amp fb vcm ntail gain1 gain0 en enb hold vdd vss
+.subckt thawband_lna_net in amp fb vcm ntail gain1 gain0 pd_hi en enb hold vdd vss
 
 * gain decode
-xmnrp1 nr1 gain1 vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1
+* enb = NOR(gain1, gain0) OR pd: power-down puts the stage in bypass, off.
+xmnrp0 nr0 pd_hi vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1
+xmnrp1 nr1 gain1 nr0 vdd sg13_hv_pmos w=2u l=0.4u ng=1
 xmnrp2 enb gain0 nr1 vdd sg13_hv_pmos w=2u l=0.4u ng=1
 xmnrn1 enb gain1 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 xmnrn2 enb gain0 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xmnrn0 enb pd_hi vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 xmenp en enb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
 xmenn en enb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 xmndp1 sel24b gain1 vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1

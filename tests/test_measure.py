@@ -137,6 +137,75 @@ class PeakTest(unittest.TestCase):
             measure.peak([], [])
 
 
+def notch_response(freq, f0, q, k, bp_f0=None):
+    """1 - k H(f) of a Q band-pass at f0 with unit peak gain, and the bp that it is measured against."""
+    bp = biquad(freq, bp_f0 or f0, q, 1)
+    return bp, 1 - k * biquad(freq, f0, q, 1)
+
+
+def notch_sweeps(f0, q, k, bp_f0=None, tilt=0.0):
+    """Wide and fine sweeps of a notch, its level tilted by (f / f0) ** tilt."""
+    wide = sweep(f0 / 8, 8 * f0, 100)
+    fine = np.linspace(0.5 * f0, 1.6 * f0, 2201)
+    _, wide_notch = notch_response(wide, f0, q, k, bp_f0)
+    fine_bp, fine_notch = notch_response(fine, f0, q, k, bp_f0)
+    wide_notch = wide_notch * (wide / f0) ** tilt
+    fine_notch = fine_notch * (fine / f0) ** tilt
+    return wide, wide_notch, fine, fine_bp, fine_notch
+
+
+class NotchTest(unittest.TestCase):
+
+    def test_depth_of_a_known_residue(self):
+        print("checking the depth and frequency of a notch that leaves 2% at f0")
+        found = measure.notch(*notch_sweeps(40e3, 2, 0.98))
+        low = abs(1 - 0.98 * biquad(10e3, 40e3, 2, 1))
+        high = abs(1 - 0.98 * biquad(160e3, 40e3, 2, 1))
+        expected = 20 * math.log10(min(low, high) / 0.02)
+        self.assertAlmostEqual(found.depth_db, expected, delta=0.1)
+        self.assertAlmostEqual(found.floor_db, 20 * math.log10(0.02), delta=0.1)
+        self.assertAlmostEqual(found.f0, 40e3, delta=20)
+        self.assertAlmostEqual(found.shift_pct, 0, delta=0.06)
+
+    def test_shift_sign(self):
+        print("checking that a notch above and below the bp f0 gives a shift of each sign")
+        above = measure.notch(*notch_sweeps(200.6e3, 2, 0.99, bp_f0=200e3))
+        below = measure.notch(*notch_sweeps(199.4e3, 2, 0.99, bp_f0=200e3))
+        self.assertAlmostEqual(above.shift_pct, 0.3, delta=0.06)
+        self.assertAlmostEqual(below.shift_pct, -0.3, delta=0.06)
+
+    def test_lower_side_in_both_orders(self):
+        print("checking that the depth takes the lower of the levels at f0/4 and 4 f0, in both orders")
+        for tilt in (0.3, -0.3):
+            found = measure.notch(*notch_sweeps(40e3, 2, 0.98, tilt=tilt))
+            self.assertNotAlmostEqual(found.low_db, found.high_db, delta=1)
+            self.assertAlmostEqual(found.depth_db, min(found.low_db, found.high_db) - found.floor_db, delta=1e-9)
+            self.assertAlmostEqual(abs(found.low_db - found.high_db), 0.6 * 20 * math.log10(4), delta=0.3)
+
+    def test_coarse_fine_sweep_fails(self):
+        wide, wide_notch, fine, fine_bp, fine_notch = notch_sweeps(40e3, 2, 0.98)
+        with self.assertRaises(MeasureError):
+            measure.notch(wide, wide_notch, fine[::4], fine_bp[::4], fine_notch[::4])
+
+    def test_minimum_at_edge_fails(self):
+        wide, wide_notch, fine, fine_bp, fine_notch = notch_sweeps(40e3, 2, 0.98)
+        inside = fine < 40.5e3
+        with self.assertRaises(MeasureError):
+            measure.notch(wide, wide_notch, fine[inside], fine_bp[inside], fine_notch[inside] * fine[inside])
+
+    def test_sides_outside_wide_sweep_fail(self):
+        wide, wide_notch, fine, fine_bp, fine_notch = notch_sweeps(40e3, 2, 0.98)
+        inside = wide < 100e3
+        with self.assertRaises(MeasureError):
+            measure.notch(wide[inside], wide_notch[inside], fine, fine_bp, fine_notch)
+
+    def test_nan_fails(self):
+        wide, wide_notch, fine, fine_bp, fine_notch = notch_sweeps(40e3, 2, 0.98)
+        fine_notch[100] = np.nan
+        with self.assertRaises(MeasureError):
+            measure.notch(wide, wide_notch, fine, fine_bp, fine_notch)
+
+
 class HarmonicTest(unittest.TestCase):
 
     def test_third_harmonic_one_percent(self):
@@ -389,6 +458,56 @@ class CommandTest(unittest.TestCase):
         self.assertNotEqual(done.returncode, 0)
         self.assertIn("tone.txt: file is missing", done.stderr)
         self.assertEqual(figures, {})
+
+    def write_notch(self, label, f0, k):
+        wide, wide_notch, fine, fine_bp, fine_notch = notch_sweeps(f0, 2, k)
+        wide_bp, _ = notch_response(wide, f0, 2, k)
+        for name, freq, bp, notch in (("wide", wide, wide_bp, wide_notch), ("fine", fine, fine_bp, fine_notch)):
+            lines = [" frequency v(bp) v(bp) v(notch) v(notch) v(in) v(in)"]
+            lines += [f" {f:.10e} {b.real:.10e} {b.imag:.10e} {n.real:.10e} {n.imag:.10e} 1 0"
+                      for f, b, n in zip(freq, bp, notch)]
+            (self.folder / f"notch_{label}_{name}.txt").write_text("\n".join(lines) + "\n")
+
+    def test_notch(self):
+        self.write_notch("40k", 38e3, 0.98)
+        self.write_notch("200k", 190e3, 0.995)
+        done, figures = run_cli("notch", folder=self.folder)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertAlmostEqual(figures["f0_40k_khz"], 38, delta=0.02)
+        self.assertAlmostEqual(figures["notch_200k_khz"], 190, delta=0.1)
+        self.assertAlmostEqual(figures["floor_40k_db"], 20 * math.log10(0.02), delta=0.1)
+        self.assertAlmostEqual(figures["floor_200k_db"], 20 * math.log10(0.005), delta=0.3)
+        self.assertGreater(figures["depth_200k_db"], figures["depth_40k_db"] + 10)
+
+    def test_notch_garbled_file_fails(self):
+        self.write_notch("40k", 38e3, 0.98)
+        self.write_notch("200k", 190e3, 0.995)
+        shutil.copy(CASES / "garbled_ac.txt", self.folder / "notch_200k_fine.txt")
+        done, figures = run_cli("notch", folder=self.folder)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("error:", done.stderr)
+        self.assertNotIn("depth_200k_db", figures)
+
+    def test_notch_thd(self):
+        for label, freq in (("40k", 152e3), ("200k", 760e3)):
+            time, v_in = tone(freq, 12, 100, [(1, 0.1, 0)])
+            _, v_notch = tone(freq, 12, 100, [(1, 0.1, 10), (2, 0.002, 0), (3, 0.001, 0)])
+            lines = [" time vin vnotch"] + [f" {s:.12e} {a:.10e} {b:.10e}" for s, a, b in zip(time, v_in, v_notch)]
+            (self.folder / f"notch_tran_{label}.txt").write_text("\n".join(lines) + "\n")
+            (self.folder / f"notch_tone_{label}.txt").write_text(f"frequency\n{freq:.0f}\n")
+        done, figures = run_cli("notch_thd", folder=self.folder)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertAlmostEqual(figures["thd_40k_db"], 20 * math.log10(math.sqrt(5) * 1e-3 / 0.1), delta=0.1)
+        self.assertAlmostEqual(figures["notch_200k_mvpp"], 200, delta=6)
+
+    def test_notch_thd_without_range_fails(self):
+        time, v = tone(152e3, 12, 100, [(1, 0.1, 0)])
+        lines = [" time vin vnotch"] + [f" {s:.12e} {a:.10e} {a:.10e}" for s, a in zip(time, v)]
+        (self.folder / "notch_tran_40k.txt").write_text("\n".join(lines) + "\n")
+        (self.folder / "notch_tone_40k.txt").write_text("frequency\n152000\n")
+        done, _ = run_cli("notch_thd", folder=self.folder)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("notch_tone_200k.txt: file is missing", done.stderr)
 
     def test_no_folder_fails(self):
         done, _ = run_cli("ac")

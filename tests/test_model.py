@@ -78,7 +78,9 @@ class PassivesTest(unittest.TestCase):
         self.assertAlmostEqual(dict(sizes)["w"], 60e-6, delta=1e-18)
         self.assertEqual(passives.input_resistor.name, "xrin")
         self.assertEqual(passives.input_resistor.parameters["l"], "50u")
-        self.assertEqual(len(model.kit_devices(passives)), 5)
+        self.assertEqual(passives.segments[1].parameters, {"w": "4u", "l": "6.8u", "b": "0"})
+        self.assertEqual(passives.segments[2].parameters["l"], "3u")
+        self.assertEqual(len(model.kit_devices(passives)), 7)
 
     def test_design_netlist(self):
         print("checking that the design netlist holds six devices in each capacitor")
@@ -86,7 +88,7 @@ class PassivesTest(unittest.TestCase):
         for number in (1, 2):
             self.assertEqual(len(passives.capacitors[number]), 6)
             self.assertEqual(len(passives.zero_resistors[number]), 6)
-        self.assertEqual(len(model.kit_devices(passives)), 3)
+        self.assertEqual(len(model.kit_devices(passives)), 4)
 
     def test_planted_fault_keeps_the_count(self):
         print("checking that the open C2 device still counts in the model")
@@ -98,13 +100,23 @@ class PassivesTest(unittest.TestCase):
                                   cwd=folder, capture_output=True, text=True)
             self.assertEqual(done.returncode, 0, done.stdout + done.stderr)
             text = (Path(folder) / "netlist" / "thawband.sp").read_text()
-        self.assertIn("xrl2f lp_ t2f", text)
+        self.assertIn("xrl2f z2_ t2f", text)
         self.assertEqual(len(model.read_passives(text).capacitors[2]), 6)
 
     def test_unpaired_device_fails(self):
         print("checking that a capacitor without its zero resistor fails")
         with self.assertRaises(ModelError):
             model.read_passives((CASES / "model_unpaired.sp").read_text())
+
+    def test_segments_must_be_one_each(self):
+        print("checking that a missing, doubled or wrong-kind range segment fails")
+        text = (CASES / "model_passives.sp").read_text()
+        segment = "xrs2 lp z2 vss rppd w=4u l=3u b=0"
+        for broken in (text.replace(segment, ""),
+                       text.replace(segment, segment + "\nxrs2 lp z2 vss rppd w=4u l=3u b=0"),
+                       text.replace(segment, "xrs2 lp z2 vss rhigh w=4u l=3u b=0")):
+            with self.assertRaises(ModelError):
+                model.read_passives(broken)
 
     def test_wrong_kind_fails(self):
         print("checking that a capacitor of another kind fails")
@@ -142,6 +154,8 @@ class PassivesTest(unittest.TestCase):
         self.assertAlmostEqual(result["c2"], 2 * 1.8e-12, delta=1e-17)
         self.assertAlmostEqual(result["rz1"], 964.6 / 3, delta=0.01)
         self.assertAlmostEqual(result["rz2"], 3 * 964.6 / 2, delta=0.01)
+        self.assertAlmostEqual(result["rzs1"], 260 * 6.8 / 4, delta=0.01)
+        self.assertAlmostEqual(result["rzs2"], 260 * 3 / 4, delta=0.01)
         self.assertAlmostEqual(result["rin"], 13e3, delta=0.01)
 
     def test_garbled_size_fails(self):
@@ -522,6 +536,27 @@ class SimulationTest(unittest.TestCase):
             self.assertAlmostEqual(found[label].f0 / f0, 1, delta=0.002)
             self.assertAlmostEqual(found[label].q, 2, delta=0.02)
             self.assertAlmostEqual(found[label].gain_db, 0, delta=0.02)
+
+    def test_segment_acts_in_the_40k_range_alone(self):
+        print("checking that the range segments lower Q in the 40 kHz range and leave 200 kHz alone")
+        with tempfile.TemporaryDirectory() as folder:
+            folder = Path(folder)
+            osdi = model.compile_model(folder)
+            gm = 2 * math.pi * 50e-12 * 40e3 / 2
+            # 20 kOhm in series with each 50 pF leads by 14 degrees at 40 kHz.
+            card = (f".model filter thawband gm_40k={gm} gm_200k={5 * gm} c1=50p c2=50p rz1=1m rz2=1m "
+                    f"rzs1=20k rzs2=20k vlin_40k=0.2 vlin_200k=0.2")
+            runs = {"40k": "ac dec 100 10k 200k", "200k": "altermod filter range=1\nac dec 100 50k 1meg"}
+            lines = ["Thawband model segments", "vcm vcm 0 dc 1.65", "vin in vcm dc 0 ac 1",
+                     "ndut in vcm bp 0 filter", card, ".control", f"pre_osdi {osdi}", "set num_threads=1",
+                     "set wr_singlescale", "set wr_vecnames"]
+            for label, run in runs.items():
+                lines += [run, f"wrdata {label}.txt v(bp) v(in)"]
+            lines += [".endc", ".end"]
+            model.simulate(folder / "segments.sp", lines, [folder / f"{label}.txt" for label in runs])
+            found = {label: measure.peak(*measure.read_ac(folder / f"{label}.txt")) for label in runs}
+        self.assertLess(found["40k"].q, 1.8)
+        self.assertAlmostEqual(found["200k"].q, 2, delta=0.02)
 
     def test_model_follows_its_law(self):
         print("checking that the compiled model scales gm by the law of its parameters")

@@ -117,6 +117,34 @@ def response():
     save(figure, "response.png")
 
 
+def notch_response():
+    source = Record("notch_response.csv")
+    warn_failed(source)
+    figure, panels = plt.subplots(1, 2, figsize=SIZE, sharey=True)
+    drawn = 0
+    for axes, range_label in zip(panels, RANGE_STYLE):
+        for corner, (label, colour) in CORNERS.items():
+            rows = source.where(corner=corner, range=range_label)
+            if not rows:
+                print(f"note: notch_response.csv has no {corner} {range_label} rows", flush=True)
+                continue
+            freq = source.numbers("frequency_hz", rows)
+            axes.semilogx(freq, source.numbers("notch_db", rows), "-", color=colour, label=f"notch, {label}")
+            axes.semilogx(freq, source.numbers("bp_db", rows), ":", color=colour, label=f"bp, {label}")
+            drawn += 1
+        axes.set_ylim(-60, 5)
+        axes.set_xlabel("frequency (Hz)")
+        axes.set_title(f"{RANGE_NAME[range_label]}, code 8", fontsize=9)
+        axes.grid(True, which="major", alpha=0.4)
+    if not drawn:
+        raise RecordError("notch_response.csv holds no curve")
+    panels[0].set_ylabel("gain from in (dB)")
+    panels[0].legend(fontsize=6, loc="lower left")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    footnote(figure, source)
+    save(figure, "notch_response.png")
+
+
 def trim_panels(source, best, column, ylabel, title, name, extra):
     figure, panels = plt.subplots(1, 2, figsize=SIZE)
     for axes, range_label in zip(panels, RANGE_STYLE):
@@ -257,7 +285,7 @@ def thd_amplitude():
     save(figure, "thd_amplitude.png")
 
 
-PLOTS = {"response": response, "f0_trim": f0_trim, "supply_trim": supply_trim, "noise_density": noise_density,
+PLOTS = {"response": response, "notch_response": notch_response, "f0_trim": f0_trim, "supply_trim": supply_trim, "noise_density": noise_density,
          "noise_temperature": noise_temperature, "thd_amplitude": thd_amplitude}
 
 

@@ -24,6 +24,10 @@ NOISE_COLUMNS = ("frequency", "onoise_spectrum")
 TRAN_COLUMNS = ("time", "v(in)", "v(bp)")
 TONE_COLUMNS = ("frequency",)
 WINDOW_COLUMNS = ("end", "frequency", "cycles", "reference_db")
+NOTCH_COLUMNS = ("frequency", "v(bp)", "v(bp)", "v(notch)", "v(notch)", "v(in)", "v(in)")
+NOTCH_TRAN_COLUMNS = ("time", "vin", "vnotch")
+NOTCH_FINE_STEP = 1e-3
+NOTCH_SIDES = (0.25, 4.0)
 
 
 class MeasureError(Exception):
@@ -128,6 +132,62 @@ def peak(freq, h):
     f_hi = 10 ** np.interp(level, [decibels[j], decibels[j - 1]], [logf[j], logf[j - 1]])
 
     return Peak(f0=float(f0), q=float(f0 / (f_hi - f_lo)), gain_db=gain_db, f_lo=float(f_lo), f_hi=float(f_hi))
+
+
+# Measure a notch against the band-pass
+
+@dataclass
+class Notch:
+    f0: float
+    f_min: float
+    depth_db: float
+    shift_pct: float
+    floor_db: float
+    low_db: float
+    high_db: float
+
+
+def notch(wide_freq, wide_notch, fine_freq, fine_bp, fine_notch):
+    """Depth and frequency of a notch against the band-pass f0.
+
+    The fine sweep gives the bp f0 and the notch's deepest point. The wide sweep gives
+    the notch's level at f0/4 and 4 f0, read between its points in log f and dB; the
+    depth is the lower of the two over the deepest point.
+    """
+    wide_freq = _real_vector("wide frequency", wide_freq)
+    wide_notch = _complex_vector("wide notch response", wide_notch)
+    fine_freq = _real_vector("fine frequency", fine_freq)
+    fine_notch = _complex_vector("fine notch response", fine_notch)
+    _same_length("wide frequency", wide_freq, "wide notch response", wide_notch)
+    _same_length("fine frequency", fine_freq, "fine notch response", fine_notch)
+    _increasing("wide frequency", wide_freq)
+    _increasing("fine frequency", fine_freq)
+    if np.any(wide_freq <= 0) or np.any(fine_freq <= 0):
+        raise MeasureError("frequency holds zero or negative values")
+    if np.any(np.abs(wide_notch) == 0) or np.any(np.abs(fine_notch) == 0):
+        raise MeasureError("notch response is exactly zero at some frequency")
+
+    f0 = peak(fine_freq, fine_bp).f0
+    magnitude = np.abs(fine_notch)
+    deepest = int(np.argmin(magnitude))
+    if deepest == 0 or deepest == fine_freq.size - 1:
+        raise MeasureError(f"notch minimum at the edge of the fine sweep ({fine_freq[deepest]:.6g} Hz)")
+    step = float((fine_freq[deepest + 1] - fine_freq[deepest - 1]) / 2 / fine_freq[deepest])
+    if step > NOTCH_FINE_STEP:
+        raise MeasureError(f"fine sweep steps by {100 * step:.3g}% of the frequency at the notch, at most "
+                           f"{100 * NOTCH_FINE_STEP:.3g}% allowed")
+    floor_db = 20 * math.log10(magnitude[deepest])
+
+    sides = []
+    for ratio in NOTCH_SIDES:
+        at = f0 * ratio
+        if not wide_freq[0] <= at <= wide_freq[-1]:
+            raise MeasureError(f"{at:.6g} Hz lies outside the wide sweep from {wide_freq[0]:.6g} "
+                               f"to {wide_freq[-1]:.6g} Hz")
+        sides.append(float(np.interp(math.log10(at), np.log10(wide_freq), 20 * np.log10(np.abs(wide_notch)))))
+    low_db, high_db = sides
+    return Notch(f0=f0, f_min=float(fine_freq[deepest]), depth_db=min(low_db, high_db) - floor_db,
+                 shift_pct=100 * (fine_freq[deepest] / f0 - 1), floor_db=floor_db, low_db=low_db, high_db=high_db)
 
 
 # Measure harmonics of a tone
@@ -276,6 +336,15 @@ def read_ac(path):
     return table[:, 0], (table[:, 1] + 1j * table[:, 2]) / v_in
 
 
+def read_notch(path):
+    """Frequency, v(bp)/v(in) and v(notch)/v(in) from a notch ac file."""
+    table = read_table(path, NOTCH_COLUMNS)
+    v_in = table[:, 5] + 1j * table[:, 6]
+    if np.any(v_in == 0):
+        raise MeasureError(f"{path}: v(in) is zero at some frequency")
+    return (table[:, 0], (table[:, 1] + 1j * table[:, 2]) / v_in, (table[:, 3] + 1j * table[:, 4]) / v_in)
+
+
 # Report figures
 
 def _folder(arguments):
@@ -326,6 +395,42 @@ def report_thd(folder):
     _show("bp_mvpp", (np.max(v_bp[window]) - np.min(v_bp[window])) * 1e3)
 
 
+def report_notch(folder):
+    for label in ("40k", "200k"):
+        wide, fine = folder / f"notch_{label}_wide.txt", folder / f"notch_{label}_fine.txt"
+        print(f"reading {wide} and {fine}", flush=True)
+        wide_freq, _, wide_notch = read_notch(wide)
+        fine_freq, fine_bp, fine_notch = read_notch(fine)
+        found = notch(wide_freq, wide_notch, fine_freq, fine_bp, fine_notch)
+        _show(f"f0_{label}_khz", found.f0 / 1e3)
+        _show(f"notch_{label}_khz", found.f_min / 1e3)
+        _show(f"floor_{label}_db", found.floor_db)
+        _show(f"quarter_{label}_db", found.low_db)
+        _show(f"fourfold_{label}_db", found.high_db)
+        _show(f"depth_{label}_db", found.depth_db)
+        _show("depth_db", found.depth_db)
+        _show("shift_pct", found.shift_pct)
+
+
+def report_notch_thd(folder):
+    for label in ("40k", "200k"):
+        tone_file, tran_file = folder / f"notch_tone_{label}.txt", folder / f"notch_tran_{label}.txt"
+        print(f"reading {tone_file} and {tran_file}", flush=True)
+        tone = read_table(tone_file, TONE_COLUMNS)
+        if tone.shape[0] != 1 or not tone[0, 0] > 0:
+            raise MeasureError(f"{tone_file}: expected one positive frequency")
+        freq = float(tone[0, 0])
+        table = read_table(tran_file, NOTCH_TRAN_COLUMNS)
+        time, v_notch = table[:, 0], table[:, 2]
+        _increasing("time", time)
+        window = time >= time[-1] - THD_CYCLES / freq
+        found = thd(time, v_notch, freq, THD_CYCLES).thd_db
+        _show(f"thd_{label}_db", found)
+        _show("thd_db", found)
+        _show(f"f_{label}_khz", freq / 1e3)
+        _show(f"notch_{label}_mvpp", (np.max(v_notch[window]) - np.min(v_notch[window])) * 1e3)
+
+
 def chain_shift(bypassed, amplified):
     """f0 shift in percent and Q shift of the amplified chain against the bypassed filter."""
     return 100 * (amplified.f0 / bypassed.f0 - 1), amplified.q - bypassed.q
@@ -374,7 +479,7 @@ def report_windows(folder, name):
 
 
 COMMANDS = {"ac": report_ac, "noise": report_noise, "thd": report_thd, "chain": report_chain,
-            "windows": report_windows}
+            "windows": report_windows, "notch": report_notch, "notch_thd": report_notch_thd}
 ARGUMENTS = {"windows": ("figure name",)}
 
 

@@ -488,6 +488,34 @@ def collect_response(folder, corners, status):
                         columns, table, notes)
 
 
+def collect_notch(folder, corners, status):
+    runs = read_runs(folder, "record_notch")
+    found, failures = match_runs(runs, corners, lambda run: run["corner"])
+    columns, rows = ["corner", "range", "frequency_hz", "notch_db", "bp_db"], []
+    for corner in corners:
+        if corner not in found:
+            continue
+        for label in TARGETS_HZ:
+            sweep = found[corner].get("ranges", {}).get(label)
+            if sweep is None:
+                if not found[corner]["failures"]:
+                    failures.append(f"{corner}: no {label} notch response in {found[corner]['path']}")
+                continue
+            freq = np.asarray(sweep["frequency_hz"], dtype=float)
+            notch = np.asarray(sweep["notch_db"], dtype=float)
+            bp = np.asarray(sweep["bp_db"], dtype=float)
+            if not (freq.shape == notch.shape == bp.shape):
+                failures.append(f"{corner}: {label} notch response has columns of unequal length")
+                continue
+            rows += [[corner, label, number(freq[index]), f"{notch[index]:.3f}", f"{bp[index]:.3f}"]
+                     for index in range(freq.size)]
+    scripts = "benches/record_notch.py under signoff sim, collected by tools/records.py"
+    notes = ["Magnitudes of v(notch)/v(in) and v(bp)/v(in) in dB at code 8 with notch_en high, from the notch "
+             "bench's wide sweeps (f0/8 to 8 f0 of the nominal f0, 100 points a decade)."]
+    return write_record(RECORDS / "notch_response.csv", "record-notch", scripts, found, failures, status,
+                        columns, rows, notes)
+
+
 def collect_thd(folder, corners, status):
     runs = read_runs(folder, "record_thd")
     found, failures = match_runs(runs, corners, lambda run: run["corner"])
@@ -528,7 +556,7 @@ def collect_thd(folder, corners, status):
 
 def main(arguments):
     parser = argparse.ArgumentParser(description="collect the record runs into doc/records")
-    parser.add_argument("record", choices=("trim", "noise", "rejection", "response", "thd"))
+    parser.add_argument("record", choices=("trim", "noise", "rejection", "response", "thd", "notch"))
     parser.add_argument("folder", type=Path, help="the signoff sim output folder of the record")
     parser.add_argument("--corners", default="tt,slow_cold,fast_hot")
     parser.add_argument("--temps", default="-40,0,27,85,125", help="temperatures of the noise record")
@@ -551,6 +579,8 @@ def main(arguments):
         failures = collect_rejection(options.folder, corners, options.status)
     elif options.record == "thd":
         failures = collect_thd(options.folder, corners, options.status)
+    elif options.record == "notch":
+        failures = collect_notch(options.folder, corners, options.status)
     else:
         failures = collect_response(options.folder, corners, options.status)
     for line in failures:

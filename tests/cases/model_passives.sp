@@ -23,6 +23,10 @@ xc2a t2a vss cap_cmim w=40u l=30u
 xrl2b lp t2b vss rppd w=2u l=5u b=0
 xc2b t2b vss cap_cmim w=40u l=30u
 
+* range segments
+xrs1 bp z1 vss rppd w=4u l=6.8u b=0
+xrs2 lp z2 vss rppd w=4u l=3u b=0
+
 xrin in vcm vss rppd w=1u l=50u b=0
 cwbp bp vss 60f
 .ends

@@ -1,0 +1,60 @@
+# Thawband notch response record
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from benches import record_deck
+from tools import measure
+from tools.records import RecordError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+NOTCH_BENCH = ROOT / "benches" / "notch.sp"
+LABELS = ("40k", "200k")
+
+
+def main():
+    header, cells, folder = record_deck.signoff_files()
+
+    # Run the notch bench as it is: a wide and a fine sweep in each range
+    print(f"reading {NOTCH_BENCH}", flush=True)
+    netlist, control = record_deck.bench_parts(NOTCH_BENCH, cells)
+    for label in LABELS:
+        for sweep in ("wide", "fine"):
+            (folder / f"notch_{label}_{sweep}.txt").unlink(missing_ok=True)
+    deck = folder / "record_notch.sp"
+    record_deck.write_deck(deck, "Thawband notch response", header, cells, netlist, control)
+    print(f"running {deck.name}", flush=True)
+
+    # Keep each range's wide sweep of notch and bp with the notch figures
+    failures, ranges = [], {}
+    try:
+        record_deck.run(deck, folder / "record_notch.log")
+    except RecordError as error:
+        failures.append(str(error))
+    for label in LABELS:
+        if failures:
+            break
+        try:
+            freq, bp, notch = measure.read_notch(folder / f"notch_{label}_wide.txt")
+            fine_freq, fine_bp, fine_notch = measure.read_notch(folder / f"notch_{label}_fine.txt")
+            found = measure.notch(freq, notch, fine_freq, fine_bp, fine_notch)
+        except measure.MeasureError as error:
+            failures.append(f"{label} range: {error}")
+            continue
+        print(f"depth_{label}_db = {found.depth_db:.6g}", flush=True)
+        print(f"shift_{label}_pct = {found.shift_pct:.6g}", flush=True)
+        ranges[label] = {"f0_khz": found.f0 / 1e3, "notch_khz": found.f_min / 1e3, "depth_db": found.depth_db,
+                         "frequency_hz": freq.tolist(), "notch_db": (20 * np.log10(np.abs(notch))).tolist(),
+                         "bp_db": (20 * np.log10(np.abs(bp))).tolist()}
+    return record_deck.finish("record_notch", folder, header, cells, {"ranges": ranges}, failures)
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RecordError, measure.MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
