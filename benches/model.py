@@ -106,6 +106,15 @@ cfb inn 0 1
 """
 
 
+NOTCH_OFF = """\
+* notch summer, off, with its inputs driven from vcm
+vamp amp cm dc 0 ac 0
+vbp bp cm dc 0 ac 0
+xnotch amp bp notch cm 0 pd_lo ntail ptail pfold ncas pcas vdd 0 thawband_notch
+cnotch notch 0 1p
+"""
+
+
 class ModelError(Exception):
     pass
 
@@ -123,6 +132,7 @@ class Passives:
     capacitors: dict
     zero_resistors: dict
     segments: dict
+    switches: dict
     input_resistor: Device
 
 
@@ -195,7 +205,7 @@ def read_passives(text):
     The groups follow the names (xc1a, xrl1a, xrs1, xrin), never the nodes, so that a
     wiring slip in the netlist shows as a model error instead of entering the model.
     """
-    capacitors, zero_resistors, segments, inputs = {}, {}, {}, []
+    capacitors, zero_resistors, segments, switches, inputs = {}, {}, {}, {}, []
     for words in subcircuit_lines(text, PARENT):
         if not words[0].lower().startswith("x"):
             continue
@@ -206,6 +216,8 @@ def read_passives(text):
             zero_resistors.setdefault(int(match.group(1)), {})[match.group(2)] = device
         elif match := re.fullmatch(r"xrs(\d+)", device.name):
             segments.setdefault(int(match.group(1)), []).append(device)
+        elif match := re.fullmatch(r"xms(\d+)([np])", device.name):
+            switches.setdefault(int(match.group(1)), {})[match.group(2)] = device
         elif device.name == "xrin":
             inputs.append(device)
 
@@ -226,9 +238,15 @@ def read_passives(text):
                 raise ModelError(f"{device.name} is a {device.model}, not an rppd")
     if sorted(segments) != [1, 2] or any(len(found) != 1 or found[0].model != "rppd" for found in segments.values()):
         raise ModelError("expected one rppd range segment each for C1 and C2, xrs1 and xrs2")
+    for number in (1, 2):
+        pair = switches.get(number, {})
+        if sorted(pair) != ["n", "p"] or pair["n"].model != "sg13_hv_nmos" or pair["p"].model != "sg13_hv_pmos":
+            raise ModelError(f"expected the range switch of C{number} as xms{number}n (sg13_hv_nmos) "
+                             f"and xms{number}p (sg13_hv_pmos)")
     if len(inputs) != 1 or inputs[0].model != "rppd":
         raise ModelError("expected one rppd input resistor xrin")
-    return Passives(capacitors, zero_resistors, {number: found[0] for number, found in segments.items()}, inputs[0])
+    return Passives(capacitors, zero_resistors, {number: found[0] for number, found in segments.items()}, switches,
+                    inputs[0])
 
 
 def kit_devices(passives):
@@ -246,12 +264,12 @@ def kit_key(device):
         raise ModelError(f"{device.name}: {error}") from None
 
 
-def combine(passives, values):
+def combine(passives, values, switch_on):
     """C1, C2, their zero resistors, their range segments and Rin from each kit device's value.
 
-    rz is the six branches' resistors in parallel, the zero resistor in the 200 kHz range,
-    where the range switch shorts the segment; its on-resistance is not in the model.
-    rzs is the segment, which the 40 kHz range adds in series.
+    rz is the six branches' resistors in parallel plus the segment across the closed range
+    switch, whose on-resistance switch_on gives for each capacitor: the zero resistor in
+    the 200 kHz range. rzs is what the 40 kHz range adds in series, with the switch open.
     """
     result = {}
     for number in (1, 2):
@@ -262,8 +280,10 @@ def combine(passives, values):
             raise ModelError(f"the branches of C{number} have unequal time constants, which one series "
                              f"resistor cannot stand for")
         result[f"c{number}"] = sum(capacitance)
-        result[f"rz{number}"] = 1 / sum(1 / value for value in resistance)
-        result[f"rzs{number}"] = values[kit_key(passives.segments[number])]
+        segment, switch = values[kit_key(passives.segments[number])], switch_on[number]
+        shorted = segment * switch / (segment + switch)
+        result[f"rz{number}"] = 1 / sum(1 / value for value in resistance) + shorted
+        result[f"rzs{number}"] = segment - shorted
     result["rin"] = values[kit_key(passives.input_resistor)]
     for name, value in result.items():
         if not (math.isfinite(value) and value > 0):
@@ -508,6 +528,31 @@ def measure_devices(passives, header, folder):
     return values
 
 
+def measure_switches(passives, header, folder):
+    """On-resistance of each closed range switch at vcm, at this corner."""
+    lines = ["Thawband model, range switches", f'.include "{header}"', "vdd vdd 0 {vdd}", "vhold hold 0 dc {vdd/2}"]
+    for number, pair in sorted(passives.switches.items()):
+        lines.append(f"vswitch{number} switch{number} 0 dc {{vdd/2}} ac 1")
+        for kind, gate, bulk in (("n", "vdd", "0"), ("p", "0", "vdd")):
+            device = pair[kind]
+            settings = " ".join(f"{key}={value}" for key, value in device.parameters.items())
+            lines.append(f"x{kind}{number} switch{number} {gate} hold {bulk} {device.model} {settings}")
+    result = folder / "model_switches.txt"
+    numbers = sorted(passives.switches)
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"ac lin 1 {DEVICE_FREQUENCY:g} {DEVICE_FREQUENCY:g}",
+              f"wrdata {result.name} " + " ".join(f"i(vswitch{number})" for number in numbers), ".endc", ".end"]
+    simulate(folder / "model_switches.sp", lines, [result])
+    table = measure.read_table(result, ("frequency", *[f"i(vswitch{number})" for number in numbers for _ in (0, 1)]))
+    found = {}
+    for index, number in enumerate(numbers):
+        resistance = (1 / -complex_columns(table, 1 + 2 * index)[0]).real
+        if not (math.isfinite(resistance) and resistance > 0):
+            raise ModelError(f"the range switch of C{number} reads {resistance:.4g} Ohm, not a closed switch")
+        found[number] = resistance
+    return found
+
+
 def measure_law(header, cells, folder):
     """The bias generator alone at every code, one operating point each."""
     result = folder / "model_law.txt"
@@ -595,6 +640,36 @@ def unit_figures(files, c1, c2, load):
     phase = excess_phase(table[:, 0], gain, f0, go, load + cout)
     return Unit(gm=gm, go=go, tau=pole(phase, f0), vlin=imax / gm, cin=(cin_plus + cin_minus) / 2, cout=cout,
                 phase=phase, curve_gm=imax / vlin)
+
+
+def measure_notch(header, cells, folder):
+    """Sweeps of the notch summer's two inputs with notch_en low, as in every filter bench."""
+    files = {"amp": folder / "model_notch_amp.txt", "bp": folder / "model_notch_bp.txt"}
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *trim_alters(NOMINAL_CODE),
+               "alter vamp ac = 1", "ac dec 10 10 1meg", f"wrdata {files['amp'].name} i(vamp)",
+               "alter vamp ac = 0", "alter vbp ac = 1", "ac dec 10 10 1meg", f"wrdata {files['bp'].name} i(vbp)"]
+    lines = ["Thawband model, notch summer off", f'.include "{header}"', f'.include "{cells}"', OTA_SUPPLY, NOTCH_OFF,
+             *control, ".endc", ".end"]
+    simulate(folder / "model_notch.sp", lines, list(files.values()))
+    return files
+
+
+def notch_capacitances(files, at):
+    """The summer's capacitance on amp and on bp at the frequency at."""
+    found = {}
+    for pin, path in files.items():
+        table = measure.read_table(path, ("frequency", f"i(v{pin})", f"i(v{pin})"))
+        found[pin] = capacitance(table[:, 0], -complex_columns(table, 1), at)
+        if not found[pin] > 0:
+            raise ModelError(f"the notch summer shows {found[pin]:.4g} F on {pin}, not a capacitance")
+    return found
+
+
+def notch_loads(header, cells, folder, unit, values):
+    """The off summer's capacitance on amp and bp as model parameters, read at the 40 kHz f0, where it weighs most."""
+    f0, _ = biquad(unit.gm, values["c1"], values["c2"])
+    loads = notch_capacitances(measure_notch(header, cells, folder), f0)
+    return {"cnotch_in": loads["amp"], "cnotch_bp": loads["bp"]}
 
 
 # Run the model and the transistors
@@ -687,7 +762,10 @@ def main(arguments):
     # Value the passives at this corner
     passives = read_passives(options.netlist.read_text())
     print("simulating one kit device of each size", flush=True)
-    values = combine(passives, measure_devices(passives, header, folder))
+    switch_on = measure_switches(passives, header, folder)
+    for number, resistance in sorted(switch_on.items()):
+        show(f"switch{number}_ohm", resistance)
+    values = combine(passives, measure_devices(passives, header, folder), switch_on)
     show("c1_pf", values["c1"] * 1e12)
     show("c2_pf", values["c2"] * 1e12)
     show("rz1_ohm", values["rz1"])
@@ -712,6 +790,12 @@ def main(arguments):
         show(f"vlin_{label}_mv", unit.vlin * 1e3)
         show(f"cin_{label}_pf", unit.cin * 1e12)
         show(f"cout_{label}_pf", unit.cout * 1e12)
+
+    # Read the notch summer's load on amp and bp
+    print("simulating the notch summer, off", flush=True)
+    values.update(notch_loads(header, cells, folder, units["40k"], values))
+    show("cnotch_in_pf", values["cnotch_in"] * 1e12)
+    show("cnotch_bp_pf", values["cnotch_bp"] * 1e12)
 
     # Take the trim law from the bias generator
     print("simulating the bias generator at every code", flush=True)

@@ -118,11 +118,14 @@ def model_parameters(header, cells, folder):
     print("simulating one kit device of each size", flush=True)
     netlist = ROOT / "netlist" / "thawband.sp"
     passives = model.read_passives(netlist.read_text())
-    values = model.combine(passives, model.measure_devices(passives, header, folder))
+    values = model.combine(passives, model.measure_devices(passives, header, folder),
+                           model.measure_switches(passives, header, folder))
     load = values["c2"] / model.UNITS["gm2"]
     print("simulating the unit OTA in both ranges", flush=True)
     files = model.measure_unit(header, cells, folder, load)
     units = {label: model.unit_figures(files[label], values["c1"], values["c2"], load) for label, *_ in model.RANGES}
+    print("simulating the notch summer, off", flush=True)
+    values.update(model.notch_loads(header, cells, folder, units["40k"], values))
     for label, unit in units.items():
         show(f"vlin_{label}_mv", unit.vlin * 1e3)
     print(f"compiling {model.SOURCE}", flush=True)

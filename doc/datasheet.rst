@@ -13,12 +13,16 @@ The filter is a Gm-C biquad of six identical transconductors and two 50 pF MIM c
 .. code-block:: text
 
     in --+--> [gain stage, 0/12/18/24 dB] --> amp --> [Gm_in  1 unit] --+
-         |          ^ gain1 gain0                                       |
-        Rin                              vcm --> [Gm_Q 1 unit] ---------+--> bp --+--> pin bp
-         |                                                              |   C1    |
-        vcm                              vcm --> [Gm_f 2 units] --------+         +--> [Gm2 2 units] --> lp --+
-                                                      ^                                         C2          |
-                                                      +-----------------------------------------------------+
+         |          ^ gain1 gain0             |                         |
+        Rin                                   |   vcm --> [Gm_Q 1 unit] +--> bp --+--> pin bp
+         |                                    |                         |   C1    |
+        vcm                                   |   vcm --> [Gm_f 2 units]+         +--> [Gm2 2 units] --> lp --+
+                                              |              ^                              C2              |
+                                              |              +----------------------------------------------+
+                                              +--> [Gm_n1 slice 1] ------+
+                                      bp (inverted) --> [Gm_n2 slice 1] -+--> notch --> pin notch
+                                                        [Gm_nl slice 1] -+    (1/gm to vcm; held at vcm while off)
+                                                             ^ notch_en, pd
 
 The band-pass response from ``amp`` to ``bp`` is
 
@@ -68,6 +72,18 @@ Pins
      - input, static
      - vdd CMOS
      - 00 bypasses the gain stage and switches it off, 01 gives 12 dB, 10 18 dB and 11 24 dB
+   * - notch
+     - output
+     - vcm +- 100 mV
+     - notch output, ``amp`` less ``bp`` through the summer, capacitive load of 1 pF or less; held at vcm while the summer is off
+   * - notch_en
+     - input, static
+     - vdd CMOS
+     - 1 turns the notch summer on, 0 turns it off
+   * - pd
+     - input, static
+     - vdd CMOS
+     - 1 powers the IP down, 0 restarts it as a supply ramp does
 
 The vcm source impedance matters because Rin returns its signal current through the same pin that every OTA uses as its reference. At 200 Ohm the gain error is about 0.1 dB, and a 5 kOhm source would lift the gain at f0 by about 2.4 dB.
 
@@ -365,6 +381,127 @@ The figures below come from the gain stage's schematic with the extracted unit O
 The input noise of the chain at 24 dB from f0/2 to 2 f0 in the 40 kHz range is 5.91 uVrms at 27 C and 7.15 uVrms at 125 C (tt, ``noise_chain`` bench), against 67.4 and 78.9 uVrms for the filter alone. At tt, 24 dB and code 8 the whole filter draws 105.1 uA in the 200 kHz range, of which 18.2 uA is the stage's own, and in bypass the stage draws 0.5 nA (``supply`` and ``lna_supply`` benches).
 
 Note that the simulator does not find the stage's DC operating point unaided, because the feedback node is held only by the sub-nA servo. The testbenches add nodesets and a 10 GOhm resistor from the feedback node to ``amp`` (``benches/lna_guide.inc``), which moves the high-pass corner by about 16 Hz. Your own decks with the stage on will need the same.
+
+Notch output
+------------
+
+With ``notch_en`` high the notch summer gives at ``notch`` the filter's input less its band-pass output,
+
+.. math::
+
+   V_{notch} - V_{vcm} = \frac{G_{m,n1} (V_{amp} - V_{vcm}) - G_{m,n2} (V_{bp} - V_{vcm})}{G_{m,nl}}
+
+which is zero at f0, where ``bp`` equals ``amp``, and follows ``amp`` away from it. The three transconductors are unit OTAs with slice 1 alone in both ranges, so the notch has the same depth in both, and together they draw 8.2 uA at tt (``notch_off`` bench). ``notch`` is unbuffered: load it with 1 pF or less. With that load it is 3.3 dB down at 4 f0 in the 200 kHz range (``notch`` bench, tt). With ``notch_en`` low the summer draws under 5 nA and a switch holds ``notch`` at ``vcm``. You can change ``notch_en`` while the chip is powered.
+
+The notch is as deep as the filter's peak gain is exact. The zero resistors behind C1 and C2 cancel the OTAs' excess phase in each range, and they are set so that the peak gain sits 0.05 dB above 0 dB at tt, which centres the notch's depth over the corners.
+
+.. image:: notch_response.png
+
+The figures below come from ``signoff run signoff/thawband.toml`` on revision f7f5350 in a clean clone, with the summer's switches on their schematic and its unit OTAs extracted, at the four corners and, for the depth, in 20 mismatch samples at tt. The curve comes from ``make record-notch`` (transistors, extracted OTAs, code 8).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - worst over corners and samples
+   * - depth, the deepest point against the lower of the levels at f0/4 and 4 f0 (``notch_depth``)
+     - 30 dB or more
+     - 58.2 dB (40 kHz), 57.4 dB (200 kHz)
+     - 32.5 dB (fast_hot, 200 kHz)
+   * - depth in the mismatch samples (``notch_depth_mismatch``)
+     - 25 dB or more
+     -
+     - 26.1 dB
+   * - frequency of the deepest point against the bp f0 (``notch_frequency``)
+     - within 0.5%
+     - -0.27%, -0.31%
+     - -0.43% (fast_hot, 200 kHz)
+   * - summer current with ``notch_en`` low (``notch_off_current``)
+     - 50 nA or less
+     - 2.2 nA
+     - 4.5 nA (fast_hot)
+   * - ``notch`` against ``vcm`` with ``notch_en`` low (``notch_off_hold``)
+     - within 5 mV
+     - 0.00002 mV
+     - 0.0002 mV (ss_bcs_hot)
+   * - THD at ``notch``, 200 mVpp tone at 4 f0 (``notch_thd``)
+     - -40 dB or better
+     - -47.3 dB (40 kHz), -34.8 dB (200 kHz)
+     - -25.7 dB (slow_cold, 200 kHz): unmet
+
+The THD at 4 f0 in the 200 kHz range misses its row. At 0.75 MHz the slice-1 units carry too little current: Gm_n1 swings about 147 mV at its input for 100 mV at ``notch``, and the load Gm_nl no longer cancels its curve. All five slices would meet the row but would take the supply in every mode to about 146 uA. In the 40 kHz range the row is met at every corner (-44.4 dB at slow_cold). Keep tones far above f0 small at ``notch`` in the 200 kHz range. The three attempts are recorded in ``doc/attempts``.
+
+Power-down
+----------
+
+``pd`` high stops the reference, pulls every gate line to its off rail, puts the gain stage in bypass, turns the notch summer off and holds the start-up circuit disarmed. Releasing ``pd`` restarts the reference as a supply ramp does, and every other pin keeps its meaning throughout. The figures come from the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - worst over corners
+   * - supply current with ``pd`` high and every other mode on (``pd_current``)
+     - 100 nA or less at tt
+     - 8.6 nA
+     - tt only
+   * - the same at fast_hot (``pd_current_hot``)
+     - 1 uA or less
+     -
+     - 18.2 nA
+   * - bias 20 us after ``pd`` falls, codes 0, 8 and 15 (``pd_restart``)
+     - 5% or less
+     - 0.0002%
+     - 0.0002% (slow_cold)
+   * - gain of a 40 kHz tone over the 10 cycles ending 0.5 ms after ``pd`` falls (``pd_tone``)
+     - within 1 dB
+     - -0.24 dB
+     - tt only
+
+Supply current in each mode
+---------------------------
+
+The supply current in each mode, 200 kHz range at code 8, comes from ``make supply-modes`` (the supply bench's cases and three more, after a 10 us supply ramp) and, for power-down, from the ``pd`` bench at each corner, both on the files of revision f7f5350, transistors with every unit OTA extracted. The limit of 120 uA applies at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode
+     - tt
+     - slow_cold
+     - fast_hot
+   * - bypassed, notch off (``gain1 gain0`` 00)
+     - 86.9 uA
+     - 66.4 uA
+     - 124.9 uA
+   * - 12 dB
+     - 105.1 uA
+     - 80.3 uA
+     - 151.2 uA
+   * - 18 dB
+     - 105.1 uA
+     - 80.3 uA
+     - 151.2 uA
+   * - 24 dB
+     - 105.1 uA
+     - 80.3 uA
+     - 151.2 uA
+   * - bypassed, notch on
+     - 95.1 uA
+     - 72.6 uA
+     - 136.8 uA
+   * - 24 dB, notch on
+     - 113.4 uA
+     - 86.6 uA
+     - 163.1 uA
+   * - ``pd`` high, every other mode on
+     - 8.6 nA
+     - 7.8 nA
+     - 18.2 nA
 
 Centre frequency and trim
 -------------------------

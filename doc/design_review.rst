@@ -97,7 +97,7 @@ Second review
 Gain stage and every mode
 -------------------------
 
-These findings came from reading the plan for the gain stage, the notch output and power-down against the requirements. The ones that concern later blocks (power-down, the notch, the bias generator's layout) are kept for the steps that build those blocks.
+These findings came from reading the plan for the gain stage, the notch output and power-down against the requirements. DR15, which concerns the bias generator's layout, is kept for the step that draws it.
 
 .. list-table::
    :header-rows: 1
@@ -111,8 +111,18 @@ These findings came from reading the plan for the gain stage, the notch output a
    * - DR11
      - With every mode on, the 200 kHz range would draw about 155 uA at tt and code 8, against the 120 uA of the specification's supply row, which names no mode.
      - serious
-     - The supply row holds in every mode. The gain stage is budgeted at 20 uA and held to 22 uA, and the notch summer's units will run on slice 1 alone.
-     - ``supply`` prints ``idd_200k_gain24_ua`` (200 kHz range, code 8, 24 dB). Row ``supply_gain24`` needs 120 uA or less at tt, and row ``lna_current`` holds the stage's own supply to 22 uA (``lna_supply``).
+     - The supply row holds in every mode. The gain stage is budgeted at 20 uA and held to 22 uA, and the notch summer's three units run on slice 1 alone in both ranges.
+     - ``supply`` prints ``idd_200k_gain24_ua`` (200 kHz range, code 8, 24 dB) and ``idd_200k_all_ua`` (the same with the notch on). Rows ``supply_gain24`` and ``supply_all_modes`` need 120 uA or less at tt, and row ``lna_current`` holds the stage's own supply to 22 uA (``lna_supply``).
+   * - DR12
+     - The start-up circuit senses the tail line all the time. With power-down pulling ``ntail`` to vss and ``ptail`` to vdd, the sense device turns off, the pull-up lifts the sense node, and the start-up device drives the reference from ``ptail``: tens of uA flow, or the reference restarts while ``pd`` is high.
+     - serious
+     - In power-down a switch holds the sense node at vss and another opens the pull-up's branch, so the start-up is disarmed; releasing ``pd`` re-arms it as a supply ramp does. ``pd`` also pulls the reference's diode node and every gate line to its off rail, puts the gain stage in bypass and turns the notch summer off.
+     - ``pd`` prints the supply current with ``pd`` high and every other mode on; rows ``pd_current`` (100 nA or less at tt) and ``pd_current_hot`` (1 uA or less at fast_hot). ``startup`` prints ``pd_bias_error_pct``, the bias 20 us after ``pd`` falls at codes 0, 8 and 15; row ``pd_restart`` needs 5% or less at every corner. The planted fault ``tests/faults/startup_armed_in_pd.patch`` leaves the start-up armed and is caught by ``pd_current``.
+   * - DR13
+     - With a lag in each transconductor, the notch's zero leaves the j-omega axis and the notch bottoms out near 2 Q phi of its passband, the same lift that raised Q and the peak gain (Q 2.11 and +0.45 dB at 200 kHz before the fix, about 25 dB of depth). Matching of Gm_in, Gm_Q, Gm_n1 and Gm_n2 comes on top.
+     - serious
+     - The zero resistors are sized for each range: six unit resistors and a range switch null the lag at 200 kHz, and a segment that ``range_hi`` shorts is added at 40 kHz. They set the peak gain 0.05 dB above 0 dB at tt, which centres the notch over the corners because the summer's bp input has about 0.6% less gm than its amp input. A common lag of Gm_n1 and Gm_n2 cancels, so the summer's units run on slice 1 alone.
+     - ``notch`` prints the depth (notch at its deepest against the lower of its levels at f0/4 and 4 f0) and the notch's frequency against the bp f0 in both ranges. Rows ``notch_depth`` (30 dB at every corner), ``notch_depth_mismatch`` (25 dB in 20 samples) and ``notch_frequency`` (0.5%). Rows ``q_40k`` and ``q_200k`` and the ``ac`` bench give Q and the peak gain.
    * - DR14
      - With the DC path R from ``amp`` to the feedback node, the gain is (1 + s R (Cf + Cg)) / (1 + s R Cf), so full gain is reached only above 1/(2 pi R Cf). Sized on R Cg, the 24 dB setting would read 22.2 dB at 40 kHz.
      - serious

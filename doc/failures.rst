@@ -169,3 +169,44 @@ Records named as uncommitted
 ----------------------------
 
 The first ``make records`` on a clean revision labelled every record after the first file as made on the revision "plus uncommitted changes", because each record written into ``doc/records`` left the tree changed for the next one. The collector now leaves the records' own folder out when it asks git whether the tree is changed.
+
+Zero resistors: a null that left the notch thin at slow_cold
+-----------------------------------------------------------
+
+The first zero resistors for each range (six units of 1.9 kOhm and a range segment of 460 Ohm) brought Q to 2.00 and the peak gain within 0.01 dB of 0 dB in both ranges at tt, but the notch in the 200 kHz range was only 30.2 dB deep at slow_cold (``notch`` bench). The notch's residue at f0 sat about 0.6% low at every corner in both ranges: the summer's bp input, which drives Gm_n2's inverting side, has that much less gm than its amp input. The zero resistors were shortened to 1.75 kOhm and 360 Ohm, which sets the peak gain 0.05 dB above 0 dB at tt, and the depth became 33.7, 58.9 and 32.6 dB at slow_cold, tt and fast_hot in the 200 kHz range.
+
+Notch: distortion at 4 f0 in the 200 kHz range
+----------------------------------------------
+
+With a 200 mVpp tone at 4 f0 at ``notch`` the summer reads -47.3 dB in the 40 kHz range but -34.7 dB in the 200 kHz range at tt (``notch_thd``, limit -40 dB), with the second and third harmonics at -38.2 and -37.5 dB. Slice 1 of a unit OTA, which the supply in every mode allows for the summer (DR11), carries too little current for a 0.75 MHz tone: the notch is 3.3 dB down there, so Gm_n1's input swings about 147 mV for 100 mV at the output, and the load Gm_nl no longer cancels its curve. Three attempts are recorded in ``doc/attempts/notch_thd_1.txt`` to ``notch_thd_3.txt``, which the row's ``out_of_reach`` names:
+
+1. As built: -34.7 dB at tt.
+2. All five slices of the three units on in the 200 kHz range: -42.3 dB, but the summer would draw about 41 uA, and the supply in every mode about 146 uA against 120 uA.
+3. ``amp`` on Gm_n1's inverting input and ``bp`` on Gm_n2's non-inverting one, which puts ``amp`` on the OTA's path without the mirror: -34.9 dB. With the 1 pF load on ``notch`` removed as a check, -35.6 dB, so the load is not the cause.
+
+The sign-off run on revision f7f5350 read -34.8 dB at tt and -25.7 dB at slow_cold in the 200 kHz range. The row stays unmet and is listed in ``signoff/pending``.
+
+Notch distortion bench: two ngspice slips
+-----------------------------------------
+
+The first ``notch_thd`` runs stopped with "label.txt: no such variable", because ngspice reads ``$label.txt`` as a variable named ``label.txt``; the file names are now written ``notch_tran_{$label}.txt``. The run then stopped with "vector tstop is not available", because a vector made before ``tran`` belongs to the previous plot; the stop time is now kept in a string variable, as the start-up bench does.
+
+Chain distortion after the zero resistors
+-----------------------------------------
+
+With the zero resistors set for each range, the sign-off run on revision f7f5350 read -37.2 dB for the chain's THD at 24 dB in the 200 kHz range at slow_cold (``chain_thd_200k``, limit -40 dB; -40.3 dB before). The second harmonic dominated, and ``amp`` sat 29.6 mV above ``vcm`` under the tone, so Gm_in worked off its centre: the tone's rise through the servo (about 20 mV) adds to the servo's own offset (9 mV at slow_cold). Removing the notch summer or turning it on changed nothing (-37.1 dB). A servo of 16:1 skew gave -36.5 dB, and wells on the servo pairs' sources gave -46.4 dB but left ``amp`` railed after power-up, as before. The servo's second tail is now 18% wider than its first, which puts ``amp`` 3 mV below ``vcm`` at tt and 0.7 mV above at slow_cold without a signal (``lna_dc``) and gives -41.5 dB in the same chain run.
+
+Model f0 with the notch summer and the range switch
+---------------------------------------------------
+
+The same run read 1.12% for the model's f0 against the transistors' at code 15 in the 200 kHz range (``model_f0_code15``, limit 1%; 0.16% before). The off notch summer loads ``amp`` and ``bp`` with about 0.5 pF each, which lowers f0 by about 0.5%, and the closed range switch adds 134 Ohm to the 200 kHz zero, neither of which the model knew. The model bench now measures both (the summer off at the 40 kHz f0, the switch at ``vcm``), and the model reads 0.40% at code 8 and 0.49% at code 15 at tt.
+
+Noise record at 85 C
+--------------------
+
+In ``make records`` on revision f7f5350 the noise run at 85 C found no operating point by gmin or source stepping, and ngspice's transient fallback left the filter in a state whose response peaked at the edge of the sweep. The same deck without the notch summer converges at once: with ``notch_en`` low the summer's unit OTAs have every gate line at its off rail, and their inner nodes are held only by leakage. The runs at -40, 0, 27 and 125 C converged, and the record names the failed point.
+
+Trim record time-out
+--------------------
+
+``make record-trim`` on revision f7f5350 ran out of its time while other runs shared the machine, at code 14 of the 200 kHz range, and wrote no rows. The trim record and its curves are still those of revision 9d566dd, before the zero resistors and the notch summer.

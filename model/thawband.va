@@ -61,6 +61,10 @@ module thawband(in, vcm, bp, vss);
     parameter real rzs2 = 0 from [0:inf);
     parameter real rin = 30e3 from (0:inf);
 
+    // the notch summer, off, as capacitance on amp (in, with the gain stage bypassed) and on bp
+    parameter real cnotch_in = 0.0 from [0:inf);
+    parameter real cnotch_bp = 0.0 from [0:inf);
+
     real iref, ispec, scale, gm, go, tau, vlin, cin, cout;
 
     analog begin
@@ -129,5 +133,9 @@ module thawband(in, vcm, bp, vss);
         I(vcm, vss) <+ 6 * cin * ddt(V(vcm, vss));
         I(bp, vss) <+ (3 * cin + 4 * cout) * ddt(V(bp, vss));
         I(lp, vss) <+ (2 * cin + 2 * cout) * ddt(V(lp, vss));
+
+        // the notch summer's inputs, off, on in and bp
+        I(in, vss) <+ cnotch_in * ddt(V(in, vss));
+        I(bp, vss) <+ cnotch_bp * ddt(V(bp, vss));
     end
 endmodule

@@ -101,7 +101,11 @@ xmsu sp en vdd vdd sg13_hv_pmos w=0.5u l=0.45u ng=1
 xmsta rsa sp vdd vdd sg13_hv_pmos w=3u l=80u ng=1
 xmra1 ra amp rsa vdd sg13_hv_pmos w=8u l=8u ng=1
 xmrb1 fb vcm rsa vdd sg13_hv_pmos w=1u l=8u ng=1
-xmstb rsb sp vdd vdd sg13_hv_pmos w=3u l=80u ng=1
+* xmstb is 18% wider than xmsta. That puts amp 3 mV below vcm at tt without a signal
+* (9 mV above with equal tails), which centres the offset of the mismatch samples, and
+* takes about 12 mV off the rise that a 200 mVpp tone gives amp through the servo; that
+* rise set the chain's THD at -37.2 dB at slow_cold in the 200 kHz range (-41.5 dB now).
+xmstb rsb sp vdd vdd sg13_hv_pmos w=3.55u l=80u ng=1
 xmra2 ra amp rsb vdd sg13_hv_pmos w=1u l=8u ng=1
 xmrb2 fb vcm rsb vdd sg13_hv_pmos w=8u l=8u ng=1
 xmrc ra ra vss vss sg13_hv_nmos w=1u l=20u ng=1

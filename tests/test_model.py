@@ -118,6 +118,14 @@ class PassivesTest(unittest.TestCase):
             with self.assertRaises(ModelError):
                 model.read_passives(broken)
 
+    def test_switches_must_be_a_pair_each(self):
+        print("checking that a missing or wrong-kind range switch fails")
+        text = (CASES / "model_passives.sp").read_text()
+        for broken in (text.replace("xms2p lp range_lo z2 vdd sg13_hv_pmos", "* xms2p"),
+                       text.replace("xms1n bp range_hi z1 vss sg13_hv_nmos", "xms1n bp range_hi z1 vss sg13_hv_pmos")):
+            with self.assertRaises(ModelError):
+                model.read_passives(broken)
+
     def test_wrong_kind_fails(self):
         print("checking that a capacitor of another kind fails")
         text = (CASES / "model_passives.sp").read_text().replace("xc1b t1b vss cap_cmim", "xc1b t1b vss cap_rfcmim")
@@ -149,13 +157,14 @@ class PassivesTest(unittest.TestCase):
         first = model.kit_key(passives.zero_resistors[1]["a"]), model.kit_key(passives.capacitors[1]["a"])
         second = model.kit_key(passives.zero_resistors[2]["a"]), model.kit_key(passives.capacitors[2]["a"])
         values[second[0]] = values[first[0]] * values[first[1]] / values[second[1]]
-        result = model.combine(passives, values)
+        result = model.combine(passives, values, {1: 100.0, 2: 300.0})
         self.assertAlmostEqual(result["c1"], 3 * 5.4e-12, delta=1e-17)
         self.assertAlmostEqual(result["c2"], 2 * 1.8e-12, delta=1e-17)
-        self.assertAlmostEqual(result["rz1"], 964.6 / 3, delta=0.01)
-        self.assertAlmostEqual(result["rz2"], 3 * 964.6 / 2, delta=0.01)
-        self.assertAlmostEqual(result["rzs1"], 260 * 6.8 / 4, delta=0.01)
-        self.assertAlmostEqual(result["rzs2"], 260 * 3 / 4, delta=0.01)
+        # The closed switch shunts each segment in the 200 kHz range: 442 || 100 and 195 || 300 Ohm
+        self.assertAlmostEqual(result["rz1"], 964.6 / 3 + 442 * 100 / 542, delta=0.01)
+        self.assertAlmostEqual(result["rz2"], 3 * 964.6 / 2 + 195 * 300 / 495, delta=0.01)
+        self.assertAlmostEqual(result["rz1"] + result["rzs1"], 964.6 / 3 + 442, delta=0.01)
+        self.assertAlmostEqual(result["rz2"] + result["rzs2"], 3 * 964.6 / 2 + 195, delta=0.01)
         self.assertAlmostEqual(result["rin"], 13e3, delta=0.01)
 
     def test_garbled_size_fails(self):
@@ -169,10 +178,10 @@ class PassivesTest(unittest.TestCase):
         text = (CASES / "model_passives.sp").read_text().replace("xrl2b lp t2b vss rppd w=2u", "xrl2b lp t2b vss rppd w=3u")
         passives = model.read_passives(text)
         values = {key: (8e-12 if key[0] == "cap_cmim" else 1e3) for key in model.kit_devices(passives)}
-        self.assertEqual(model.combine(passives, values)["rz2"], 500)
+        self.assertEqual(model.combine(passives, values, {1: 1e-9, 2: 1e-9})["rz2"], 500 + 1e3 * 1e-9 / (1e3 + 1e-9))
         values[model.kit_key(passives.zero_resistors[2]["b"])] = 2e3
         with self.assertRaises(ModelError):
-            model.combine(passives, values)
+            model.combine(passives, values, {1: 100.0, 2: 100.0})
 
 
 class CurveTest(unittest.TestCase):
@@ -536,6 +545,23 @@ class SimulationTest(unittest.TestCase):
             self.assertAlmostEqual(found[label].f0 / f0, 1, delta=0.002)
             self.assertAlmostEqual(found[label].q, 2, delta=0.02)
             self.assertAlmostEqual(found[label].gain_db, 0, delta=0.02)
+
+    def test_notch_load_on_bp(self):
+        print("checking that the notch summer's capacitance on bp adds to C1")
+        with tempfile.TemporaryDirectory() as folder:
+            folder = Path(folder)
+            osdi = model.compile_model(folder)
+            gm = 2 * math.pi * 50e-12 * 40e3 / 2
+            # 50 pF more on bp doubles C1, so f0 falls by the square root of 2.
+            card = (f".model filter thawband gm_40k={gm} gm_200k={5 * gm} c1=50p c2=50p rz1=1m rz2=1m "
+                    f"cnotch_bp=50p cnotch_in=1n vlin_40k=0.2 vlin_200k=0.2")
+            lines = ["Thawband model notch load", "vcm vcm 0 dc 1.65", "vin in vcm dc 0 ac 1",
+                     "ndut in vcm bp 0 filter", card, ".control", f"pre_osdi {osdi}", "set num_threads=1",
+                     "set wr_singlescale", "set wr_vecnames", "ac dec 100 5k 200k", "wrdata load.txt v(bp) v(in)",
+                     ".endc", ".end"]
+            model.simulate(folder / "load.sp", lines, [folder / "load.txt"])
+            found = measure.peak(*measure.read_ac(folder / "load.txt"))
+        self.assertAlmostEqual(found.f0 / (40e3 / math.sqrt(2)), 1, delta=0.003)
 
     def test_segment_acts_in_the_40k_range_alone(self):
         print("checking that the range segments lower Q in the 40 kHz range and leave 200 kHz alone")

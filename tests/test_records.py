@@ -292,6 +292,18 @@ class ProvenanceTest(unittest.TestCase):
         with self.assertRaisesRegex(RecordError, "no subcircuit"):
             records.cell_views("* nothing here\n")
 
+    def test_first_definition_wins(self):
+        print("checking that a cell netlisted again inside another keeps its first view")
+        inner = ("* thawband_notch\n.subckt thawband_ota inp inn out ntail ptail pfold ncas pcas range_hi range_lo vdd vss\n"
+                 "xmna1 fa inp sn1 vss sg13_hv_nmos w=1.8u l=8u ng=2\n.ends thawband_ota\n"
+                 ".subckt thawband_notch amp bp notch vcm\nxgn1 amp vcm notch thawband_ota\n.ends thawband_notch\n")
+        views = records.cell_views(CELLS + inner)
+        self.assertEqual(views["thawband_ota"], VIEWS["thawband_ota"])
+        self.assertEqual(views["thawband_notch"], "schematic")
+        # in the other order the schematic comes first and stands
+        schematic_first = inner + CELLS
+        self.assertEqual(records.cell_views(schematic_first)["thawband_ota"], "schematic")
+
     def test_revision(self):
         print("checking that only tracked changes mark the revision")
         self.assertEqual(records.describe_revision("35540b1", ""), "35540b1")

@@ -171,7 +171,11 @@ def best_codes(rows, targets=TARGETS_HZ, codes=TRIM_CODES):
 # Describe the netlist and the revision
 
 def cell_views(netlist):
-    """Each subcircuit of a signoff cell netlist with the view that it was taken from."""
+    """Each subcircuit of a signoff cell netlist with the view that it was taken from.
+
+    A name defined twice keeps its first view, which is the one that ngspice uses: a cell
+    netlisted from its schematic brings the schematics of the cells inside it along.
+    """
     views, comment, name, counts = {}, "", None, None
     for line in netlist.splitlines():
         words = line.split()
@@ -183,7 +187,9 @@ def cell_views(netlist):
         elif first == ".subckt" and len(words) > 1:
             name, counts = words[1], {"c": 0, "r": 0}
         elif first == ".ends" and name is not None:
-            if "extracted" in comment:
+            if name in views:
+                pass
+            elif "extracted" in comment:
                 kind = "capacitance only" if counts["r"] == 0 else "with resistance"
                 views[name] = f"extracted ({kind}, {counts['c']} capacitors)"
             else:

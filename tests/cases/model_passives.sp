@@ -27,6 +27,12 @@ xc2b t2b vss cap_cmim w=40u l=30u
 xrs1 bp z1 vss rppd w=4u l=6.8u b=0
 xrs2 lp z2 vss rppd w=4u l=3u b=0
 
+* range switches
+xms1n bp range_hi z1 vss sg13_hv_nmos w=20u l=0.45u ng=4
+xms1p bp range_lo z1 vdd sg13_hv_pmos w=40u l=0.4u ng=8
+xms2n lp range_hi z2 vss sg13_hv_nmos w=20u l=0.45u ng=4
+xms2p lp range_lo z2 vdd sg13_hv_pmos w=40u l=0.4u ng=8
+
 xrin in vcm vss rppd w=1u l=50u b=0
 cwbp bp vss 60f
 .ends

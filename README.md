@@ -2,26 +2,31 @@
 
 Thawband is a band-pass filter IP on IHP SG13G2 for the receive channel of an ultrasonic level and flow sensor. It is a second-order Gm-C biquad with Q = 2 and 0 dB peak gain. A static pin selects a centre frequency of 40 kHz or 200 kHz, and a 4-bit static code trims f0 by about 4% a step. It runs on sg13_hv devices from 3.0 to 3.6 V and from -40 to 125 C, referenced to a mid-rail `vcm` from the chip.
 
-A low-noise gain stage ahead of the filter gives 12, 18 or 24 dB, chosen by the static pins `gain1 gain0`, or is bypassed and switched off. At 24 dB the input noise of the whole chain in the 40 kHz range is about 6 uVrms, against 67 uVrms for the filter alone (see the gain stage section).
+A low-noise gain stage ahead of the filter gives 12, 18 or 24 dB, chosen by the static pins `gain1 gain0`, or is bypassed and switched off. At 24 dB the input noise of the whole chain in the 40 kHz range is about 6 uVrms, against 67 uVrms for the filter alone (see the gain stage section). A notch output, `notch`, gives the input less the band-pass signal while `notch_en` is high, and a power-down pin, `pd`, turns the whole IP off (see the section on the notch output and power-down).
 
 Every transconductor is built from one unit OTA: a folded cascode with complementary NMOS and PMOS input pairs, so that both pairs conduct across the signal swing, and an all-diode-connected summer, so that the output is the only high-impedance node. The pairs, tails, folding and mirror units come in five slices. The `range` pin switches slices 2 to 5 together in their drain paths, so the current density and overdrive of every device are the same in both ranges, and those four slices share their switched nodes. A constant-gm reference with a trimmed rppd resistor sets every current. The input pairs run near weak inversion (gm/ID about 9 at tt), so that the tail, folding and mirror currents, and with them most of the OTA's own noise, stay small for the gm that f0 needs.
 
 The datasheet, `doc/datasheet.rst`, describes how you use the filter and gives its characteristics and curves. A Verilog-A model of the biquad, `model/thawband.va`, serves system simulation.
 
-Thawband holds no digital logic. The `range`, trim and gain pins are static. The range pin is buffered by two transistor inverters, the trim pins drive the resistor switches directly, and the gain pins are decoded by a few transistor gates inside the gain stage, so no logic bench, Icarus reset test, OpenROAD flow or logic fault applies. There is no register, clock or synthesised gate to test or place.
+Thawband holds no digital logic. The `range`, trim, gain, `notch_en` and `pd` pins are static. The range and power-down pins are each buffered by two transistor inverters, the trim pins drive the resistor switches directly, the gain pins are decoded by a few transistor gates inside the gain stage, and `notch_en` meets `pd` in one transistor NAND gate inside the notch summer, so no logic bench, Icarus reset test, OpenROAD flow or logic fault applies. There is no register, clock or synthesised gate to test or place.
 
 ## Block diagram
 
 ```
  in --+--> [gain stage, 0/12/18/24 dB] --> amp --> [Gm_in  1 unit] --+
-      |          ^ gain1 gain0                                       |
-     Rin                              vcm --> [Gm_Q 1 unit] ---------+--> bp --+--> pin bp
-      |                                                              |   C1    |
-     vcm                              vcm --> [Gm_f 2 units] --------+         +--> [Gm2 2 units] --> lp --+
-                                                   ^                                         C2          |
-                                                   +-----------------------------------------------------+
- thawband_bias (constant gm, rppd, trim, start-up) --> ntail ptail pfold ncas pcas --> every unit OTA, the gain stage
- thawband_ctrl (range pin)                         --> range_hi, range_lo           --> every unit OTA
+      |          ^ gain1 gain0             |                         |
+     Rin                                   |   vcm --> [Gm_Q 1 unit] +--> bp --+--> pin bp
+      |                                    |                         |   C1    |
+     vcm                                   |   vcm --> [Gm_f 2 units]+         +--> [Gm2 2 units] --> lp --+
+                                           |              ^                              C2              |
+                                           |              +----------------------------------------------+
+                                           +--> [Gm_n1 slice 1] ------+
+                                   bp (inverted) --> [Gm_n2 slice 1] -+--> notch --> pin notch
+                                                     [Gm_nl slice 1] -+    (1/gm to vcm; held at vcm while off)
+                                                          ^ notch_en, pd
+ thawband_bias (constant gm, rppd, trim, start-up, power-down) --> ntail ptail pfold ncas pcas --> every unit OTA, the gain stage
+ thawband_ctrl (range and pd pins)                  --> range_hi, range_lo, pd_hi, pd_lo --> every unit OTA, the bias, the gain stage
+ thawband_notch (Gm_n1, Gm_n2, Gm_nl, their own gate lines, switched by notch_en and pd)
 ```
 
 | transconductor | units | inp | inn | out |
@@ -30,8 +35,11 @@ Thawband holds no digital logic. The `range`, trim and gain pins are static. The
 | Gm_Q | 1 | vcm | bp | bp |
 | Gm_f | 2 | vcm | lp | bp |
 | Gm2 | 2 | bp | vcm | lp |
+| Gm_n1 | slice 1 | amp | vcm | notch |
+| Gm_n2 | slice 1 | vcm | bp | notch |
+| Gm_nl | slice 1 | vcm | notch | notch |
 
-C1 and C2 are 50 pF each, six cap_cmim devices of 74.5 um by 74.5 um per capacitor, each device with a 1 kOhm rppd zero resistor in series. The zero resistors cancel most of the OTAs' excess phase at 200 kHz, which would otherwise lift Q and the peak gain together. Rin is 30 kOhm of rppd from `in` to `vcm`.
+C1 and C2 are 50 pF each, six cap_cmim devices of 74.5 um by 74.5 um per capacitor, each device behind a zero resistor of 1.75 kOhm of rppd. The six resistors join at a node that a range segment of 360 Ohm joins to `bp` (or `lp`), and a switch that `range_hi` closes shorts the segment in the 200 kHz range. The zero resistors cancel the OTAs' excess phase, which would otherwise lift Q and the peak gain together, and the OTAs lag by a different amount in each range, so each range has its own zero (see the section on the zero resistors). Rin is 30 kOhm of rppd from `in` to `vcm`.
 
 ## Gain stage
 
@@ -74,6 +82,59 @@ The gain stage's rows are the project's own, held by `signoff/thawband.toml` on 
 | filter supply, 200 kHz range, code 8, 24 dB (`supply_gain24`) | 120 uA or less | 105.1 uA | tt only |
 
 The chain's input noise at 24 dB from f0/2 to 2 f0 in the 40 kHz range is 5.91 uVrms at 27 C and 7.15 uVrms at 125 C (tt), against 67.4 and 78.9 uVrms for the filter alone. At tt, 24 dB and code 8 the whole filter draws 105.1 uA in the 200 kHz range, of which 18.2 uA is the stage's own. In bypass the stage draws 0.5 nA.
+
+## Zero resistors
+
+Each integrating capacitor sits behind a zero resistor whose lead cancels the OTAs' excess phase, which would otherwise lift Q and the peak gain together. The unit OTA lags by a different amount in each range, because only slice 1 conducts at 40 kHz, so each range has its own zero: the six unit resistors of 1.75 kOhm (290 Ohm in parallel) and the closed range switch (134 Ohm at tt) give the 200 kHz zero, and the range segment of 360 Ohm, which the switch shorts at 200 kHz, is added at 40 kHz. The zero is set so that the peak gain sits about 0.05 dB above 0 dB at tt in both ranges, because the notch summer's bp input has about 0.6% less gm than its amp input and this centres the notch's depth over the corners. Before, one 1 kOhm resistor per device (170 Ohm in all) served both ranges.
+
+| figure | before (revision 9d566dd) | after (revision f7f5350) |
+|---|---|---|
+| Q, 40 kHz range, tt and worst corner (`q_40k`) | 2.057, 2.068 at fast_hot | 2.023, 2.040 at fast_hot |
+| Q, 200 kHz range, tt and worst corner (`q_200k`) | 2.114, 2.150 at fast_hot | 2.024, 2.062 at fast_hot |
+| gain at f0, 200 mVpp, 40 kHz range, tt and worst (`gain_40k`) | +0.21 dB, +0.38 dB (mismatch) | +0.01 dB, -0.35 dB (mismatch) |
+| gain at f0, 200 mVpp, 200 kHz range, tt and worst (`gain_200k`) | +0.46 dB, +0.63 dB (fast_hot) | +0.01 dB, +0.19 dB (fast_hot) |
+
+Both columns come from `signoff run signoff/thawband.toml` in a clean clone of the revision named, on the transistors with the extracted unit OTA.
+
+## Notch output and power-down
+
+The notch summer, `netlist/thawband_notch.sp`, is three unit OTAs on slice 1 alone in both ranges: Gm_n1 takes `amp` to `notch`, Gm_n2 takes `bp` to `notch` inverted, and Gm_nl, with its output on its own inverting input, loads `notch` with 1/gm to `vcm`. So `notch` - `vcm` = (Gm_n1 (`amp` - `vcm`) - Gm_n2 (`bp` - `vcm`)) / Gm_nl, which is zero at f0, where `bp` equals `amp`, and equal to `amp` far from it. Slice 1 has the same gm in both ranges, so the notch has the same depth and load pole in both. The summer takes its five gate lines from the bias generator through switches of its own, which `notch_en` (gated by `pd`) opens while it is off, pulling each line to its off rail; a switch then holds `notch` at `vcm`. The notch is as deep as the filter's peak gain is exact, which the zero resistors set; a lag common to Gm_n1 and Gm_n2 cancels in their difference.
+
+`pd` high stops the reference (its diode node is pulled to vss), pulls every gate line to its off rail, puts the gain stage in bypass, turns the notch summer off and holds the start-up circuit disarmed: its sense node is held at vss and its pull-up's branch is opened, so the start-up does not fight the dead tail line (DR12 in `doc/design_review.rst`). Releasing `pd` re-arms the start-up, which restarts the reference as a supply ramp does.
+
+The rows are the project's own, held by `signoff/thawband.toml` with the summer's switches and the power-down devices on their schematic and every unit OTA extracted. The figures come from `signoff run signoff/thawband.toml` on revision f7f5350 in a clean clone, at tt, slow_cold, fast_hot and ss_bcs_hot, and in 20 mismatch samples at tt for the depth.
+
+| row | limit | tt | worst over corners and samples |
+|---|---|---|---|
+| notch depth, both ranges (`notch_depth`) | 30 dB or more | 58.2 and 57.4 dB | 32.5 dB (fast_hot, 200 kHz) |
+| notch depth in the mismatch samples (`notch_depth_mismatch`) | 25 dB or more | | 26.1 dB |
+| notch frequency against the bp f0 (`notch_frequency`) | within 0.5% | -0.27% and -0.31% | -0.43% (fast_hot, 200 kHz) |
+| summer current with `notch_en` low (`notch_off_current`) | 50 nA or less | 2.2 nA | 4.5 nA (fast_hot) |
+| `notch` against `vcm` with `notch_en` low (`notch_off_hold`) | within 5 mV | 0.00002 mV | 0.0002 mV (ss_bcs_hot) |
+| THD at `notch`, 200 mVpp at 4 f0 (`notch_thd`) | -40 dB or better | -47.3 dB (40 kHz), -34.8 dB (200 kHz) | -25.7 dB (slow_cold, 200 kHz): unmet, pending |
+| supply, 200 kHz range, code 8, 24 dB, notch on (`supply_all_modes`) | 120 uA or less | 113.4 uA | tt only |
+| supply with `pd` high and every other mode on (`pd_current`) | 100 nA or less | 8.6 nA | tt only |
+| the same at fast_hot (`pd_current_hot`) | 1 uA or less | | 18.2 nA |
+| bias 20 us after `pd` falls, codes 0, 8 and 15 (`pd_restart`) | 5% or less | 0.0002% | 0.0002% (slow_cold) |
+| gain of a 40 kHz tone 0.5 ms after `pd` falls (`pd_tone`) | within 1 dB | -0.24 dB | tt only |
+
+The notch's THD at 4 f0 in the 200 kHz range misses its row. At 0.75 MHz the slice-1 units carry too little current: the notch is 3.3 dB down there, so Gm_n1 swings about 147 mV at its input for 100 mV at `notch`, and Gm_nl no longer cancels its curve. Three attempts are recorded in `doc/attempts/notch_thd_1.txt` to `notch_thd_3.txt`, which the row's `out_of_reach` names; all five slices would meet the row but would take the supply in every mode to about 146 uA. The row is listed in `signoff/pending`. In the 40 kHz range the row is met at every corner (-44.4 dB at slow_cold).
+
+The supply current in each mode, 200 kHz range at code 8, comes from `make supply-modes` (the supply bench's cases and three more, after a 10 us supply ramp) and, for power-down, from the `pd` bench (`signoff sim signoff/thawband.toml pd` at each corner), both on the files of revision f7f5350 with every unit OTA extracted. The 40 kHz range draws about a quarter as much in every mode but power-down.
+
+| mode | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| bypassed, notch off (`gain1 gain0` 00) | 86.9 uA | 66.4 uA | 124.9 uA |
+| 12 dB | 105.1 uA | 80.3 uA | 151.2 uA |
+| 18 dB | 105.1 uA | 80.3 uA | 151.2 uA |
+| 24 dB | 105.1 uA | 80.3 uA | 151.2 uA |
+| bypassed, notch on | 95.1 uA | 72.6 uA | 136.8 uA |
+| 24 dB, notch on | 113.4 uA | 86.6 uA | 163.1 uA |
+| `pd` high, every other mode on | 8.6 nA | 7.8 nA | 18.2 nA |
+
+The gain settings draw the same, since the stage's bias does not depend on its gain. The limit of 120 uA applies at tt; at fast_hot the constant-gm reference raises every current as the resistor falls.
+
+The Verilog-A model does not know the notch output or power-down. It models the filter with the gain stage bypassed, the notch off and `pd` low, and it carries the off summer's input capacitance on `amp` and `bp` (about 0.5 pF each at tt), which lowers f0 by about 0.5%.
 
 ## Noise
 
@@ -163,6 +224,9 @@ At code 15 the supply current in the 200 kHz range is 137.7 uA (supply bench of 
 | range | input, static | vdd CMOS | 0 selects 40 kHz, 1 selects 200 kHz |
 | trim3..trim0 | input, static | vdd CMOS | code 8 is nominal, a higher code raises f0 |
 | gain1, gain0 | input, static | vdd CMOS | 00 bypasses the gain stage and switches it off, 01 gives 12 dB, 10 18 dB and 11 24 dB |
+| notch | output | vcm +- 100 mV | notch output, amp less bp through the summer, unbuffered, capacitive load of 1 pF or less; held at vcm while the summer is off |
+| notch_en | input, static | vdd CMOS | 1 turns the notch summer on, 0 turns it off (under 50 nA) |
+| pd | input, static | vdd CMOS | 1 powers the IP down: the reference stops, every gate line goes to its off rail, the gain stage and the notch summer are off; 0 restarts it as a supply ramp does |
 
 The vcm source impedance matters because Rin returns its signal current through the same pin that every OTA uses as its reference. At 200 Ohm the gain error is about 0.1 dB. A source of 5 kOhm at f0 would lift the gain by about 2.4 dB.
 
@@ -170,7 +234,7 @@ The bias resistor follows R_bias = R_nom (1.30 - 0.0375 code), so f0 moves from 
 
 ## Testbenches
 
-Every filter bench drives `in` from a Butterworth-Van Dyke transducer model (40 kHz range: C0 = 2.4 nF, R1 = 1 kOhm, Qm = 20; 200 kHz range: C0 = 1 nF, R1 = 400 Ohm, Qm = 10), feeds `vcm` from vdd/2 through 200 Ohm and every control pin through 1 kOhm, and loads `bp` with 1 pF. Gains, f0 and Q are taken from the `in` pin to `bp`. The CPU times below are for one run at tt on one thread with the extracted OTA, measured with `signoff sim ... --corner tt --samples 0` on revision 9fa6f62 while the other benches ran beside it on the same machine.
+Every filter bench drives `in` from a Butterworth-Van Dyke transducer model (40 kHz range: C0 = 2.4 nF, R1 = 1 kOhm, Qm = 20; 200 kHz range: C0 = 1 nF, R1 = 400 Ohm, Qm = 10), feeds `vcm` from vdd/2 through 200 Ohm and every control pin through 1 kOhm, and loads `bp` and `notch` with 1 pF each. `notch_en` and `pd` are low unless a bench below says otherwise. Gains, f0 and Q are taken from the `in` pin to `bp`. The CPU times below are for one run at tt on one thread with the extracted OTA, measured with `signoff sim ... --corner tt --samples 0` on revision 9fa6f62 while the other benches ran beside it on the same machine.
 
 | bench | prints | CPU | plan |
 |---|---|---|---|
@@ -180,8 +244,8 @@ Every filter bench drives `in` from a Butterworth-Van Dyke transducer model (40 
 | thd_40k, thd_200k | THD and gain at f0 and 200 mVpp out | 84 s, 69 s | 120 s, 60 s |
 | ota | unit OTA DC gain (output at vcm - 0.1 V and vcm + 0.1 V), excess phase at 200 kHz under 25 pF and at f0 in both ranges | 9 s | 10 s |
 | opmargin | Vds - Vdsat margins, summer current and steered branch current of a unit OTA in both ranges, on the OTA's schematic | 19 s | 30 s |
-| startup | unit OTA supply current 20 us after the ramp against its on-state value, codes 0, 8 and 15, ramps of 10 us and 1 ms, and the start-up device's residual current | 46 s | 60 s |
-| supply | supply current after a 10 us ramp, 200 kHz range, codes 8 and 15, and code 8 at 24 dB | 190 s | 30 s |
+| startup | unit OTA supply current 20 us after the ramp against its on-state value, codes 0, 8 and 15, ramps of 10 us and 1 ms, the same 20 us after `pd` falls at full supply, and the start-up device's residual current | 51 s | 60 s |
+| supply | supply current after a 10 us ramp, 200 kHz range, codes 8 and 15, code 8 at 24 dB, and code 8 at 24 dB with the notch on | 270 s | 30 s |
 | burst | gain of a 40 kHz burst starting 0.5 ms after the ramp, and v(in) - v(vcm) at its start | 139 s | 180 s |
 | toggle | supply current 20 us after each range change and the gain after it | 51 s | 30 s |
 | model | the Verilog-A model's f0, Q and gain against the transistors' in both ranges at codes 0, 8 and 15, with the unit OTA's parameters and the reference current at each code from the bench's own runs | 19 s | 60 s |
@@ -194,10 +258,15 @@ Every filter bench drives `in` from a Butterworth-Van Dyke transducer model (40 
 | thd_chain_40k, thd_chain_200k | THD at f0 and 200 mVpp at bp, 24 dB | 104 s, 75 s | |
 | overload | gain from `in` to `bp` before and 1 ms after a 20-cycle 1.4 Vpp burst at 24 dB | 330 s | |
 | gainstep | gain from `in` to `bp` 1 ms after the gain pins step from 00 to 11 and back | 190 s | |
+| notch | the notch's depth (its deepest point against the lower of its levels at f0/4 and 4 f0) and its frequency against the bp f0, both ranges, from a wide sweep and a fine one of 0.07% steps | 43 s | |
+| notch_thd | THD at `notch` for a 200 mVpp tone at 4 f0 on the input pin, both ranges | 150 s | |
+| notch_off | the summer alone: its supply current and `notch` against `vcm` with `notch_en` low, and its current and offset when on | 2 s | |
+| pd | supply current of the whole filter with `pd` high and every other mode on (200 kHz range, 24 dB, notch on) | 4 s | |
+| pd_tone | gain of a 40 kHz tone from `in` to `bp` over the 10 cycles that end 0.5 ms after `pd` falls | 112 s | |
 
-The model bench's time was measured alone, on revision ebc2813. The `overload` and `gainstep` benches drive `in` straight from a source at mid-rail, so that the burst and the tone reach it whole. The times of the gain stage's benches and of the supply bench are wall times per run with four or more other runs beside them, taken from `signoff sim ... --samples 0` on the files of revision 9d566dd, and for lna_dc and overload from the sign-off run on that revision. The gain stage was added after the plan, which gives no times for its benches. The extracted OTA adds about 330 capacitors and 16 dummy devices to each of the six OTAs, so the transient benches supply, toggle and thd_200k now run past the plan's CPU figures. The toggle bench needs 50 points a cycle at 200 kHz for its gain, which sets its step. The opmargin bench reads device operating points by name, which extraction renumbers, so it runs on the OTA's schematic; a capacitance-only extraction moves no DC point.
+The model bench's time was measured alone, on revision ebc2813. The times of the notch and power-down benches and of the four-case supply bench are wall times per run with one to three other runs beside them, from `signoff sim ... --corner tt --samples 0` on the files of revision f7f5350. The `overload` and `gainstep` benches drive `in` straight from a source at mid-rail, so that the burst and the tone reach it whole. The times of the gain stage's benches and of the supply bench are wall times per run with four or more other runs beside them, taken from `signoff sim ... --samples 0` on the files of revision 9d566dd, and for lna_dc and overload from the sign-off run on that revision. The gain stage was added after the plan, which gives no times for its benches. The extracted OTA adds about 330 capacitors and 16 dummy devices to each of the six OTAs, so the transient benches supply, toggle and thd_200k now run past the plan's CPU figures. The toggle bench needs 50 points a cycle at 200 kHz for its gain, which sets its step. The opmargin bench reads device operating points by name, which extraction renumbers, so it runs on the OTA's schematic; a capacitance-only extraction moves no DC point.
 
-Design runs and records too long for CI sit in `design/thawband_design.toml`. `make crossings` runs each block's shortest bench at the crossings of the corners, and `make noise-groups` prints the noise contributors at f0. `make records` writes the trim sweep (f0 and supply current at every code, three corners), noise against temperature, supply and vcm rejection at f0 and the response curves to `doc/records/`, `make record-thd` writes the model's THD against amplitude with two transistor checks, and `make datasheet-plots` draws the datasheet's curves from those files. Each record file names its target, revision, netlist view and any failed run.
+Design runs and records too long for CI sit in `design/thawband_design.toml`. `make crossings` runs each block's shortest bench at the crossings of the corners, and `make noise-groups` prints the noise contributors at f0. `make records` writes the trim sweep (f0 and supply current at every code, three corners), noise against temperature, supply and vcm rejection at f0, the response curves and the notch response to `doc/records/`, `make supply-modes` runs the supply bench's cases with gain 12 dB, gain 18 dB and the notch alone added, at three corners, `make record-thd` writes the model's THD against amplitude with two transistor checks, and `make datasheet-plots` draws the datasheet's curves from those files. Each record file names its target, revision, netlist view and any failed run.
 
 ## Files
 
@@ -205,16 +274,18 @@ Design runs and records too long for CI sit in `design/thawband_design.toml`. `m
 |---|---|
 | netlist/thawband.sp | the biquad (parent, not a signed-off cell) |
 | netlist/thawband_ota.sp | unit OTA |
-| netlist/thawband_bias.sp | constant-gm bias generator, trim and start-up |
-| netlist/thawband_ctrl.sp | range buffer |
+| netlist/thawband_bias.sp | constant-gm bias generator, trim, start-up and power-down |
+| netlist/thawband_ctrl.sp | range and power-down buffers |
 | netlist/thawband_lna.sp | gain stage, built from the two cells below |
 | netlist/thawband_lna_amp.sp | gain stage amplifier |
 | netlist/thawband_lna_net.sp | gain stage capacitors, switches, gain decode and servo |
+| netlist/thawband_notch.sp | notch summer: its three unit OTAs, their gate lines and switches, and the hold of `notch` |
 | layout/thawband_ota.py | the unit OTA's layout script |
 | layout/plot_layout.py | draws doc/thawband_ota_layout.png from the GDS |
 | benches/ | ngspice testbenches and their post scripts |
 | benches/lna_guide.inc, benches/lna_block_guide.inc | operating point aid for the decks with the gain stage on, in the filter and alone |
-| tools/measure.py | f0, Q, gain, THD and noise measurements |
+| benches/supply.inc | the supply current bench, shared by the supply bench (four cases) and the design run supply_modes (seven) |
+| tools/measure.py | f0, Q, gain, THD, noise and notch measurements |
 | tools/noise_groups.py | noise contributors by device group |
 | tools/layout_rules.py | LU.b and wide-metal spacing measured on a GDS |
 | tools/gmid.py | gm/ID sweep that writes sizing/gmid_*.txt and doc/gmid.png |
@@ -222,7 +293,7 @@ Design runs and records too long for CI sit in `design/thawband_design.toml`. `m
 | tools/datasheet_plots.py | draws the datasheet's curves from doc/records |
 | model/thawband.va | Verilog-A model of the biquad |
 | signoff/ | sign-off configurations of the filter and of the drawn OTA, the locked limits and the pending list |
-| design/ | design runs outside CI: the crossings and the noise contributors |
+| design/ | design runs outside CI: the crossings, the noise contributors, the records and the supply current in every mode |
 | doc/design_review.rst | review findings and the tests that cover them |
 | doc/failures.rst | design failures with their causes and fixes |
 | doc/crossings.rst | the crossing runs and their figures |
