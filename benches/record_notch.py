@@ -28,7 +28,7 @@ def main():
     record_deck.write_deck(deck, "Thawband notch response", header, cells, netlist, control)
     print(f"running {deck.name}", flush=True)
 
-    # Keep each range's wide sweep of notch and bp with the notch figures
+    # Keep each range's sweeps of notch and bp with the notch figures
     failures, ranges = [], {}
     try:
         record_deck.run(deck, folder / "record_notch.log")
@@ -46,9 +46,13 @@ def main():
             continue
         print(f"depth_{label}_db = {found.depth_db:.6g}", flush=True)
         print(f"shift_{label}_pct = {found.shift_pct:.6g}", flush=True)
+        # The fine sweep's points join the wide sweep's, so that the curve shows the notch's floor.
+        grid, first = np.unique(np.concatenate((freq, fine_freq)), return_index=True)
+        notch_all = np.concatenate((notch, fine_notch))[first]
+        bp_all = np.concatenate((bp, fine_bp))[first]
         ranges[label] = {"f0_khz": found.f0 / 1e3, "notch_khz": found.f_min / 1e3, "depth_db": found.depth_db,
-                         "frequency_hz": freq.tolist(), "notch_db": (20 * np.log10(np.abs(notch))).tolist(),
-                         "bp_db": (20 * np.log10(np.abs(bp))).tolist()}
+                         "frequency_hz": grid.tolist(), "notch_db": (20 * np.log10(np.abs(notch_all))).tolist(),
+                         "bp_db": (20 * np.log10(np.abs(bp_all))).tolist()}
     return record_deck.finish("record_notch", folder, header, cells, {"ranges": ranges}, failures)
 
 
