@@ -11,20 +11,25 @@ xmop non noff vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1
 xmon non noff vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * gate lines of the summer's own
-* Each line passes the bias generator's line while on and sits at its off rail while
-* off. The gates draw no current, so minimum switches pass each line without a drop.
+* Each line passes the bias generator's line while on. While off, the tail and folding
+* lines sit at their off rails, so no current flows, and the cascode lines at the
+* opposite rails, so that the cascodes join each OTA's inner nodes to its mirror diode
+* and to notch, which the hold sets. With the cascodes off too, those nodes were held
+* by leakage alone and Newton failed to find the operating point in the chain's
+* distortion bench at fast_hot and in the noise record at 85 C.
+* The gates draw no current, so minimum switches pass each line without a drop.
 * NMOS lines, passed by NMOS switches: ntail sits near 0.8 V and ncas near 1.3 V.
 xmlnt nntail non ntail vss sg13_hv_nmos w=1u l=0.45u ng=1
 xmont nntail noff vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 xmlnc nncas non ncas vss sg13_hv_nmos w=1u l=0.45u ng=1
-xmonc nncas noff vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xmonc nncas non vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
 * PMOS lines, passed by PMOS switches: each sits 0.9 to 1.3 V below vdd.
 xmlpt nptail noff ptail vdd sg13_hv_pmos w=1u l=0.4u ng=1
 xmopt nptail non vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
 xmlpf npfold noff pfold vdd sg13_hv_pmos w=1u l=0.4u ng=1
 xmopf npfold non vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
 xmlpc npcas noff pcas vdd sg13_hv_pmos w=1u l=0.4u ng=1
-xmopc npcas non vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+xmopc npcas noff vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * notch held at vcm while off
 xmhn notch noff vcm vss sg13_hv_nmos w=2u l=0.45u ng=1
