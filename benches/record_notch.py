@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 NOTCH_BENCH = ROOT / "benches" / "notch.sp"
 LABELS = ("40k", "200k")
+NEAR_NOTCH = 0.03
 
 
 def main():
@@ -46,10 +47,12 @@ def main():
             continue
         print(f"depth_{label}_db = {found.depth_db:.6g}", flush=True)
         print(f"shift_{label}_pct = {found.shift_pct:.6g}", flush=True)
-        # The fine sweep's points join the wide sweep's, so that the curve shows the notch's floor.
-        grid, first = np.unique(np.concatenate((freq, fine_freq)), return_index=True)
-        notch_all = np.concatenate((notch, fine_notch))[first]
-        bp_all = np.concatenate((bp, fine_bp))[first]
+        # The fine sweep's points within 3% of the notch join the wide sweep's, so that the
+        # curve shows the notch's floor.
+        near = np.abs(fine_freq / found.f_min - 1) <= NEAR_NOTCH
+        grid, first = np.unique(np.concatenate((freq, fine_freq[near])), return_index=True)
+        notch_all = np.concatenate((notch, fine_notch[near]))[first]
+        bp_all = np.concatenate((bp, fine_bp[near]))[first]
         ranges[label] = {"f0_khz": found.f0 / 1e3, "notch_khz": found.f_min / 1e3, "depth_db": found.depth_db,
                          "frequency_hz": grid.tolist(), "notch_db": (20 * np.log10(np.abs(notch_all))).tolist(),
                          "bp_db": (20 * np.log10(np.abs(bp_all))).tolist()}

@@ -517,8 +517,8 @@ def collect_notch(folder, corners, status):
                      for index in range(freq.size)]
     scripts = "benches/record_notch.py under signoff sim, collected by tools/records.py"
     notes = ["Magnitudes of v(notch)/v(in) and v(bp)/v(in) in dB at code 8 with notch_en high, from the notch "
-             "bench's wide sweeps (f0/8 to 8 f0 of the nominal f0, 100 points a decade) and its fine sweeps "
-             "(0.5 to 1.6 times the nominal f0, 1601 points), merged on one frequency grid."]
+             "bench's wide sweeps (f0/8 to 8 f0 of the nominal f0, 100 points a decade) with the points of its fine "
+             "sweeps (0.07% of the nominal f0 a step) within 3% of the notch, on one frequency grid."]
     return write_record(RECORDS / "notch_response.csv", "record-notch", scripts, found, failures, status,
                         columns, rows, notes)
 
