@@ -201,10 +201,10 @@ Model f0 with the notch summer and the range switch
 
 The same run read 1.12% for the model's f0 against the transistors' at code 15 in the 200 kHz range (``model_f0_code15``, limit 1%; 0.16% before). The off notch summer loads ``amp`` and ``bp`` with about 0.5 pF each, which lowers f0 by about 0.5%, and the closed range switch adds 134 Ohm to the 200 kHz zero, neither of which the model knew. The model bench now measures both (the summer off at the 40 kHz f0, the switch at ``vcm``), and the model reads 0.40% at code 8 and 0.49% at code 15 at tt.
 
-Noise record at 85 C
---------------------
+Operating point with the notch summer off
+-----------------------------------------
 
-In ``make records`` on revision f7f5350 the noise run at 85 C found no operating point by gmin or source stepping, and ngspice's transient fallback left the filter in a state whose response peaked at the edge of the sweep. The same deck without the notch summer converges at once: with ``notch_en`` low the summer's unit OTAs have every gate line at its off rail, and their inner nodes are held only by leakage. The runs at -40, 0, 27 and 125 C converged, and the record names the failed point.
+In ``make records`` on revision f7f5350 the noise run at 85 C found no operating point by gmin or source stepping, and ngspice's transient fallback left the filter in a state whose response peaked at the edge of the sweep. In the sign-off run on revision 533918f the chain's distortion bench at fast_hot in the 200 kHz range failed the same way ("the peak is at the low end of the sweep"). Both decks converge at once without the notch summer. With ``notch_en`` low every gate line of the summer sat at its off rail, the cascodes included, so the inner nodes of its three unit OTAs were held by leakage alone. The summer's cascode lines now go to the opposite rails while it is off: the cascodes conduct, join each OTA's inner nodes to its mirror diode and to ``notch``, which the hold sets, and still carry no current, since the tails and folding units stay off. Both decks then converged, and the summer's current with ``notch_en`` low rose from 4.5 to 6.8 nA at fast_hot (``notch_off``).
 
 Trim record time-out
 --------------------
