@@ -3,7 +3,7 @@ Thawband band-pass filter
 
 Thawband is a second-order band-pass filter for the receive channel of an ultrasonic level and flow sensor on IHP SG13G2. It takes the transducer's signal at ``in``, passes a band around 40 kHz or 200 kHz with a Q of 2 and 0 dB of gain at its centre, and gives the result at ``bp`` about the mid-rail reference ``vcm``. You choose the range with the static pin ``range`` and trim the centre frequency with the static code ``trim3..trim0``. The filter runs from 3.0 to 3.6 V and from -40 to 125 C on sg13_hv devices, and its input-referred noise in the 40 kHz range is 67 uVrms at 27 C. A low-noise gain stage ahead of the filter gives 12, 18 or 24 dB, chosen by the static pins ``gain1 gain0``, and at 24 dB the whole chain's input noise is about 6 uVrms. With ``gain1 gain0`` at 00 the stage is off and bypassed.
 
-Every figure in this datasheet names the run that made it and whether it comes from the transistors with the drawn unit OTA extracted (capacitance only), from the schematic, or from the Verilog-A model. Unless a section says otherwise, figures come from ``signoff run signoff/thawband.toml`` on revision 9d566dd with the gain pins at 00, in which every filter bench ran on the transistors with the extracted OTA and with the bias generator, range buffer and gain stage as schematics. The records of ``make records`` (trim, noise, rejection and response) were simulated in a clean clone of revision 9d566dd and collected into ``doc/records`` on revision 35e628e, which changes only how the collector names the revision. A rerun of ``make record-thd`` on revision 9d566dd stopped in its 40 kHz transistor check with "timestep too small" at node vcm, so its records and the distortion curve below still come from revision 35540b1 plus uncommitted changes, before the gain stage was added, as their files say. That rerun is listed in ``signoff/pending``.
+Every figure in this datasheet names the run that made it and whether it comes from the transistors with the drawn unit OTA extracted (capacitance only), from the schematic, or from the Verilog-A model. Unless a section says otherwise, figures come from ``signoff run signoff/thawband.toml`` on revision 68eeba2, run by ``.ci/run`` in a clean clone, with the gain pins at 00, ``notch_en`` and ``pd`` low, in which every filter bench ran on the transistors with the extracted OTA and with the bias generator, control buffers, gain stage and the notch summer's switches as schematics. The records of ``make records`` were simulated in clean clones, each on the revision that its file names: the trim sweep on revision c251caa, which still had the notch summer's cascodes off while it is off, noise, rejection and response on revision 4c33d64, and the notch response on revision 4decb10. A rerun of ``make record-thd`` on revision 9d566dd stopped in its 40 kHz transistor check with "timestep too small" at node vcm, so its records and the distortion curve below still come from revision 35540b1 plus uncommitted changes, before the gain stage, the zero resistors and the notch were added, as their files say. That rerun is listed in ``signoff/pending``.
 
 Operation
 ---------
@@ -123,18 +123,23 @@ Operating conditions
      - 1
      - 2
      - pF
+   * - load on notch, capacitive
+     -
+     - 1
+     - 1
+     - pF
    * - signal at bp
      -
      - 200
      -
      - mVpp
 
-The testbenches drive ``in`` from a Butterworth-Van Dyke model of the transducer (40 kHz range: C0 = 2.4 nF, R1 = 1 kOhm, Qm = 20; 200 kHz range: C0 = 1 nF, R1 = 400 Ohm, Qm = 10), feed ``vcm`` from vdd/2 through 200 Ohm and every control pin through 1 kOhm, and load ``bp`` with 1 pF. Every gain, f0 and Q is taken from the ``in`` pin to ``bp``.
+The testbenches drive ``in`` from a Butterworth-Van Dyke model of the transducer (40 kHz range: C0 = 2.4 nF, R1 = 1 kOhm, Qm = 20; 200 kHz range: C0 = 1 nF, R1 = 400 Ohm, Qm = 10), feed ``vcm`` from vdd/2 through 200 Ohm and every control pin through 1 kOhm, and load ``bp`` and ``notch`` with 1 pF each. Every gain, f0 and Q is taken from the ``in`` pin to ``bp``.
 
 Electrical characteristics
 --------------------------
 
-The corners are tt (3.3 V, 27 C), slow_cold (slow transistors, 3.0 V, -40 C, slow resistors and capacitors), fast_hot (fast transistors, 3.6 V, 125 C, fast resistors and capacitors) and ss_bcs_hot (slow transistors, 3.0 V, 125 C, fast resistors and capacitors). Mismatch figures come from 10 or 20 fixed-seed samples at tt. Min and max are taken over the corners and the samples, and every figure is from the transistors with the extracted OTA (``signoff run signoff/thawband.toml``, revision 9d566dd, gain pins at 00) unless the source column names another run.
+The corners are tt (3.3 V, 27 C), slow_cold (slow transistors, 3.0 V, -40 C, slow resistors and capacitors), fast_hot (fast transistors, 3.6 V, 125 C, fast resistors and capacitors) and ss_bcs_hot (slow transistors, 3.0 V, 125 C, fast resistors and capacitors). Mismatch figures come from 10 or 20 fixed-seed samples at tt. Min and max are taken over the corners and the samples, and every figure is from the transistors with the extracted OTA (``signoff run signoff/thawband.toml``, revision 68eeba2, gain pins at 00) unless the source column names another run.
 
 .. list-table::
    :header-rows: 1
@@ -147,63 +152,63 @@ The corners are tt (3.3 V, 27 C), slow_cold (slow transistors, 3.0 V, -40 C, slo
      - unit
      - limit, source
    * - f0, 40 kHz range, code 8
-     - 33.0
-     - 38.5
-     - 45.6
+     - 32.8
+     - 38.2
+     - 45.3
      - kHz
      - 26 to 54
    * - f0, 200 kHz range, code 8
-     - 163.7
-     - 190.7
-     - 225.0
+     - 162.2
+     - 188.9
+     - 222.6
      - kHz
      - 130 to 270
    * - f0 at the best code, 40 kHz range
-     - 39.66
-     - 39.78
-     - 40.18
+     - 39.42
+     - 39.56
+     - 39.92
      - kHz
      - 38.4 to 41.6, trim bench
    * - f0 at the best code, 200 kHz range
-     - 197.3
-     - 197.3
-     - 202.9
+     - 196.0
+     - 202.7
+     - 202.7
      - kHz
      - 192 to 208, trim bench
    * - Q, 40 kHz range
+     - 2.00
      - 2.02
      - 2.06
-     - 2.09
      -
      - 1.6 to 2.5
    * - Q, 200 kHz range
-     - 2.09
-     - 2.11
-     - 2.15
+     - 1.99
+     - 2.02
+     - 2.05
      -
      - 1.6 to 2.5
    * - gain at f0, 200 mVpp, 40 kHz range
-     - +0.09
-     - +0.21
-     - +0.38
+     - -0.35
+     - +0.01
+     - +0.19
      - dB
      - -1 to +1
    * - gain at f0, 200 mVpp, 200 kHz range
-     - +0.28
-     - +0.46
-     - +0.63
+     - -0.17
+     - +0.01
+     - +0.18
      - dB
      - -1 to +1
    * - THD at f0, 200 mVpp, 40 kHz range
-     - -62.6
-     - -57.2
-     - -51.8
+     - -62.7
+     - -57.0
+     - -49.0
      - dB
      - -40 or better
    * - THD at f0, 200 mVpp, 200 kHz range
-     - -59.8
-     - -56.0
-     - -54.8
+     - -59.6
+     - -56.1
+     - -54.4
      - dB
      - -40 or better
    * - input noise, f0/2 to 2 f0, 40 kHz range, 27 C
@@ -227,25 +232,25 @@ The corners are tt (3.3 V, 27 C), slow_cold (slow transistors, 3.0 V, -40 C, slo
    * - supply current, 200 kHz range, code 8
      - 66.4
      - 86.9
-     - 127.6
+     - 124.9
      - uA
-     - 120 at tt
+     - 120 at tt; min and max ``make record-trim``, three corners
    * - supply current, 40 kHz range, code 8
      - 16.4
      - 21.3
-     - 31.1
+     - 30.5
      - uA
-     - toggle bench
+     - toggle bench at tt; min and max ``make record-trim``
    * - supply current, 200 kHz range, code 15
      - 105.5
      - 137.7
-     - 199.1
+     - 198.9
      - uA
      - ``make record-trim``, three corners
    * - supply rejection at f0
-     - 27.9
-     - 29.0
-     - 29.8
+     - 25.3
+     - 26.3
+     - 27.7
      - dB
      - ``make record-rejection``, three corners
    * - bias error 20 us after the supply ramp
@@ -261,7 +266,7 @@ The corners are tt (3.3 V, 27 C), slow_cold (slow transistors, 3.0 V, -40 C, slo
      - mV
      - burst bench, tt
 
-The supply current at code 8 in the 200 kHz range exceeds 120 uA at the fast and hot corners (125.0 uA at fast_hot, 127.6 uA at ss_bcs_hot), where the constant-gm reference raises every current as the resistor falls. The limit applies at typical process, where it is 86.9 uA.
+The supply current at code 8 in the 200 kHz range exceeds 120 uA at the fast and hot corner (124.9 uA at fast_hot, ``make record-trim``), where the constant-gm reference raises every current as the resistor falls. The limit applies at typical process, where it is 86.9 uA. The supply current in every mode of the gain stage and the notch is in the section on the notch output.
 
 Gain stage
 ----------
@@ -296,7 +301,7 @@ The stage is an amplifier with a PMOS input pair near weak inversion and capacit
 
 The Verilog-A model does not yet know the gain stage. It models the filter alone, as it is with the gain pins at 00.
 
-The figures below come from the gain stage's schematic with the extracted unit OTA in the filter, from ``signoff run signoff/thawband.toml`` on revision 9d566dd in a clean clone, at tt, slow_cold, fast_hot and ss_bcs_hot and in 10 mismatch samples at tt where a row names them.
+The figures below come from the gain stage's schematic with the extracted unit OTA in the filter, from ``signoff run signoff/thawband.toml`` on revision 68eeba2, run by ``.ci/run`` in a clean clone, at tt, slow_cold, fast_hot and ss_bcs_hot and in 10 mismatch samples at tt where a row names them; the overload row at slow_cold and the chain's f0 and Q at fast_hot, where Newton did not converge in that run, come from ``signoff sim signoff/thawband.toml overload --corner slow_cold`` and ``chain --corner fast_hot`` on the files that then updated the nodesets of ``benches/lna_guide.inc`` to the stage's present values.
 
 .. list-table::
    :header-rows: 1
@@ -327,44 +332,44 @@ The figures below come from the gain stage's schematic with the extracted unit O
      - -0.03 dB (fast_hot)
    * - feedback node's parasitic in units of Cf (``lna_fb_parasitic``)
      - 0.25 or less
-     - 0.075
-     - 0.088 (ss_bcs_hot)
+     - 0.077
+     - 0.090 (ss_bcs_hot)
    * - phase margin at 12, 18 and 24 dB (``lna_phase_margin``)
      - 60 deg or more
      - 65.7 deg
      - 64.9 deg (ss_bcs_hot)
    * - amp against vcm 3 ms after the supply ramp, 24 dB (``lna_offset``)
      - +-20 mV
-     - +8.9 mV
-     - +16.8 mV (mismatch)
+     - -3.2 mV
+     - -13.7 mV (mismatch)
    * - gain at bp before and 1 ms after a 1.4 Vpp burst, 24 dB (``lna_overload``)
      - +-1 dB
-     - -0.09 and -0.16 dB
-     - -0.63 dB (slow_cold)
+     - -0.09 and -0.13 dB
+     - -0.47 dB (slow_cold)
    * - gain at bp 1 ms after each gain edge, against its steady value (``lna_gain_change``)
      - +-0.5 dB
      - -0.10 dB
      - -0.29 dB (slow_cold)
    * - chain f0 at 24 dB against the bypassed filter (``chain_f0``)
      - +-1%
-     - -0.03% and -0.14%
-     - -0.22% (fast_hot)
+     - -0.03% and -0.11%
+     - -0.18% (fast_hot)
    * - chain Q at 24 dB against the bypassed filter (``chain_q``)
      - +-0.05
-     - -0.0003 and -0.004
-     - -0.008 (fast_hot)
+     - 0.0000 and -0.004
+     - -0.007 (fast_hot)
    * - chain input noise at 24 dB, f0/2 to 2 f0, 40 kHz range (``chain_noise``)
      - 10 uVrms or less
-     - 5.91 uVrms (27 C), 7.15 uVrms (125 C)
+     - 5.92 uVrms (27 C), 7.16 uVrms (125 C)
      - tt only
    * - chain THD at 200 mVpp, 24 dB, 40 kHz range (``chain_thd_40k``)
      - -40 dB or better
-     - -48.9 dB
-     - -42.8 dB (slow_cold)
+     - -53.8 dB
+     - -45.3 dB (slow_cold)
    * - chain THD at 200 mVpp, 24 dB, 200 kHz range (``chain_thd_200k``)
      - -40 dB or better
-     - -43.7 dB
-     - -40.3 dB (slow_cold)
+     - -46.7 dB
+     - -41.5 dB (slow_cold)
    * - stage supply current at 24 dB (``lna_current``)
      - 22 uA or less
      - 18.2 uA
@@ -378,7 +383,7 @@ The figures below come from the gain stage's schematic with the extracted unit O
      - 105.1 uA
      - tt only
 
-The input noise of the chain at 24 dB from f0/2 to 2 f0 in the 40 kHz range is 5.91 uVrms at 27 C and 7.15 uVrms at 125 C (tt, ``noise_chain`` bench), against 67.4 and 78.9 uVrms for the filter alone. At tt, 24 dB and code 8 the whole filter draws 105.1 uA in the 200 kHz range, of which 18.2 uA is the stage's own, and in bypass the stage draws 0.5 nA (``supply`` and ``lna_supply`` benches).
+The input noise of the chain at 24 dB from f0/2 to 2 f0 in the 40 kHz range is 5.92 uVrms at 27 C and 7.16 uVrms at 125 C (tt, ``noise_chain`` bench), against 67.4 and 78.9 uVrms for the filter alone. At tt, 24 dB and code 8 the whole filter draws 105.1 uA in the 200 kHz range, of which 18.2 uA is the stage's own, and in bypass the stage draws 0.5 nA (``supply`` and ``lna_supply`` benches).
 
 Note that the simulator does not find the stage's DC operating point unaided, because the feedback node is held only by the sub-nA servo. The testbenches add nodesets and a 10 GOhm resistor from the feedback node to ``amp`` (``benches/lna_guide.inc``), which moves the high-pass corner by about 16 Hz. Your own decks with the stage on will need the same.
 
@@ -391,13 +396,13 @@ With ``notch_en`` high the notch summer gives at ``notch`` the filter's input le
 
    V_{notch} - V_{vcm} = \frac{G_{m,n1} (V_{amp} - V_{vcm}) - G_{m,n2} (V_{bp} - V_{vcm})}{G_{m,nl}}
 
-which is zero at f0, where ``bp`` equals ``amp``, and follows ``amp`` away from it. The three transconductors are unit OTAs with slice 1 alone in both ranges, so the notch has the same depth in both, and together they draw 8.2 uA at tt (``notch_off`` bench). ``notch`` is unbuffered: load it with 1 pF or less. With that load it is 3.3 dB down at 4 f0 in the 200 kHz range (``notch`` bench, tt). With ``notch_en`` low the summer draws under 5 nA and a switch holds ``notch`` at ``vcm``. You can change ``notch_en`` while the chip is powered.
+which is zero at f0, where ``bp`` equals ``amp``, and follows ``amp`` away from it. The three transconductors are unit OTAs with slice 1 alone in both ranges, so the notch has the same depth in both, and together they draw 8.2 uA at tt (``notch_off`` bench). ``notch`` is unbuffered: load it with 1 pF or less. With that load it is 3.3 dB down at 4 f0 in the 200 kHz range (``notch`` bench, tt). With ``notch_en`` low the summer draws under 10 nA and a switch holds ``notch`` at ``vcm``. You can change ``notch_en`` while the chip is powered.
 
 The notch is as deep as the filter's peak gain is exact. The zero resistors behind C1 and C2 cancel the OTAs' excess phase in each range, and they are set so that the peak gain sits 0.05 dB above 0 dB at tt, which centres the notch's depth over the corners.
 
 .. image:: notch_response.png
 
-The figures below come from ``signoff run signoff/thawband.toml`` on revision f7f5350 in a clean clone, with the summer's switches on their schematic and its unit OTAs extracted, at the four corners and, for the depth, in 20 mismatch samples at tt. The curve comes from ``make record-notch`` (transistors, extracted OTAs, code 8).
+The figures below come from ``signoff run signoff/thawband.toml`` on revision 68eeba2, run by ``.ci/run`` in a clean clone, with the summer's switches on their schematic and its unit OTAs extracted, at the four corners and, for the depth, in 20 mismatch samples at tt. The curve comes from ``make record-notch`` (transistors, extracted OTAs, code 8).
 
 .. list-table::
    :header-rows: 1
@@ -417,15 +422,15 @@ The figures below come from ``signoff run signoff/thawband.toml`` on revision f7
    * - frequency of the deepest point against the bp f0 (``notch_frequency``)
      - within 0.5%
      - -0.27%, -0.31%
-     - -0.43% (fast_hot, 200 kHz)
+     - -0.37% (fast_hot, 200 kHz)
    * - summer current with ``notch_en`` low (``notch_off_current``)
      - 50 nA or less
      - 2.2 nA
-     - 4.5 nA (fast_hot)
+     - 6.8 nA (fast_hot)
    * - ``notch`` against ``vcm`` with ``notch_en`` low (``notch_off_hold``)
      - within 5 mV
-     - 0.00002 mV
-     - 0.0002 mV (ss_bcs_hot)
+     - 0.0002 mV
+     - 0.10 mV (fast_hot)
    * - THD at ``notch``, 200 mVpp tone at 4 f0 (``notch_thd``)
      - -40 dB or better
      - -47.3 dB (40 kHz), -34.8 dB (200 kHz)
@@ -452,14 +457,14 @@ Power-down
    * - the same at fast_hot (``pd_current_hot``)
      - 1 uA or less
      -
-     - 18.2 nA
+     - 21.2 nA
    * - bias 20 us after ``pd`` falls, codes 0, 8 and 15 (``pd_restart``)
      - 5% or less
      - 0.0002%
      - 0.0002% (slow_cold)
    * - gain of a 40 kHz tone over the 10 cycles ending 0.5 ms after ``pd`` falls (``pd_tone``)
      - within 1 dB
-     - -0.24 dB
+     - -0.23 dB
      - tt only
 
 Supply current in each mode
@@ -506,7 +511,7 @@ The supply current in each mode, 200 kHz range at code 8, comes from ``make supp
 Centre frequency and trim
 -------------------------
 
-The untrimmed f0 follows the product of the kit's rppd resistance and cap_cmim capacitance, so it spreads from 17% below to 14% above nominal over the sign-off corners, and to 24% above at the fast and cold crossing of the corners. The trim code sets the bias resistor to R_nom (1.30 - 0.0375 code), so f0 moves from 0.79 times its code-8 value at code 0 to 1.32 times at code 15, about 4% a step. You find the best code at production test by measuring f0 at code 8 and choosing the code whose f0 lies nearest the target. Because the reference holds gm R constant, the supply current moves further than f0, from about 0.68 to 1.59 times its code-8 value.
+The untrimmed f0 follows the product of the kit's rppd resistance and cap_cmim capacitance, so it spreads from 19% below to 13% above nominal over the sign-off corners, and to 24% above at the fast and cold crossing of the corners (``make crossings`` on revision 9fa6f62, before the zero resistors, which move f0 by less than 1%). The trim code sets the bias resistor to R_nom (1.30 - 0.0375 code), so f0 moves from 0.79 times its code-8 value at code 0 to 1.32 times at code 15, about 4% a step. You find the best code at production test by measuring f0 at code 8 and choosing the code whose f0 lies nearest the target. Because the reference holds gm R constant, the supply current moves further than f0, from about 0.68 to 1.59 times its code-8 value.
 
 .. image:: f0_trim.png
 
@@ -519,14 +524,14 @@ The untrimmed f0 follows the product of the kit's rppd resistance and cap_cmim c
      - 40 kHz range
      - 200 kHz range
    * - tt
-     - code 9, 39.78 kHz
-     - code 9, 197.3 kHz
+     - code 9, 39.51 kHz
+     - code 10, 202.4 kHz
    * - slow_cold
-     - code 13, 39.90 kHz
-     - code 13, 197.9 kHz
+     - code 13, 39.63 kHz
+     - code 13, 195.8 kHz
    * - fast_hot
-     - code 4, 40.18 kHz
-     - code 4, 198.3 kHz
+     - code 4, 39.78 kHz
+     - code 5, 201.3 kHz
 
 .. image:: supply_trim.png
 
@@ -549,7 +554,7 @@ The input-referred noise is set by the six unit OTAs. At f0 the NMOS mirror unit
 Rejection of supply and vcm disturbances
 ----------------------------------------
 
-A disturbance on vdd reaches ``bp`` about 28 to 30 dB below a signal of the same size at ``in``, at f0 in both ranges (``make record-rejection``, transistors, extracted OTA). A disturbance on the vcm source is not rejected in the signal band. At f0 it appears at ``bp`` about 9 dB larger than itself, in both ranges and at every corner, and still about 7 dB larger when ``bp`` is read against ``vcm``. The integrating capacitors return to vss while every transconductor is referenced to vcm, and the transducer holds ``in`` near ground at f0, so a vcm movement enters the filter as a signal. You must keep vcm free of disturbances in the signal band, for example with a low-pass filter in its source, to well below the noise floor of 280 nV/sqrt(Hz).
+A disturbance on vdd reaches ``bp`` about 25 to 28 dB below a signal of the same size at ``in``, at f0 in both ranges (``make record-rejection``, transistors, extracted OTA). A disturbance on the vcm source is not rejected in the signal band. At f0 it appears at ``bp`` about 9 dB larger than itself, in both ranges and at every corner, and still about 7 dB larger when ``bp`` is read against ``vcm``. The integrating capacitors return to vss while every transconductor is referenced to vcm, and the transducer holds ``in`` near ground at f0, so a vcm movement enters the filter as a signal. You must keep vcm free of disturbances in the signal band, for example with a low-pass filter in its source, to well below the noise floor of 280 nV/sqrt(Hz).
 
 Start-up and range changes
 --------------------------
@@ -575,7 +580,7 @@ The curve comes from the Verilog-A model at tt (``make record-thd``), with two p
 Behavioural model
 -----------------
 
-``model/thawband.va`` is a Verilog-A model of the filter for system simulation. Each transconductor is a current source of gm vlin tanh(v/vlin) in its differential input v, lagged by one pole of time constant tau, with an output conductance go and its pins' capacitance. C1 and C2 sit behind their zero resistors, and Rin joins ``in`` to ``vcm``. The parameters ``range`` and ``trim`` select the range and the code. The trim scales gm by the reference current at the code, which the ``model`` bench takes from the bias generator's own simulation at its corner, through the input pairs' inversion level, which it fits from the unit OTA's gm at codes 0, 4, 12 and 15. Compile it with ``make model`` (OpenVAF) and load it in ngspice with ``pre_osdi build/osdi/thawband.osdi``. Its ports are ``in``, ``vcm``, ``bp`` and ``vss``.
+``model/thawband.va`` is a Verilog-A model of the filter for system simulation. Each transconductor is a current source of gm vlin tanh(v/vlin) in its differential input v, lagged by one pole of time constant tau, with an output conductance go and its pins' capacitance. C1 and C2 sit behind their zero resistors, ``rz1`` and ``rz2`` in the 200 kHz range and ``rz1 + rzs1`` and ``rz2 + rzs2`` in the 40 kHz range, and Rin joins ``in`` to ``vcm``. The parameters ``range`` and ``trim`` select the range and the code. The trim scales gm by the reference current at the code, which the ``model`` bench takes from the bias generator's own simulation at its corner, through the input pairs' inversion level, which it fits from the unit OTA's gm at codes 0, 4, 12 and 15. Compile it with ``make model`` (OpenVAF) and load it in ngspice with ``pre_osdi build/osdi/thawband.osdi``. Its ports are ``in``, ``vcm``, ``bp`` and ``vss``.
 
 The ``model`` bench takes every parameter from runs of the unit OTA and of single kit devices at the corner it runs at, and compares the model's response with the transistors' with the extracted OTA. At tt and code 8, ``signoff sim signoff/thawband.toml model --corner tt`` on revision ebc2813 reads:
 
@@ -603,7 +608,7 @@ The ``model`` bench takes every parameter from runs of the unit OTA and of singl
      - 0.482
      - 0.482
 
-The f0 error is 0.11% and 0.09% at tt (the specification asks 3% or less). Design runs of the same bench at slow_cold and fast_hot, made with the same files before that revision, read at most 0.13%. In ``signoff run signoff/thawband.toml`` on revision 9d566dd the same bench also compares the ends of the code, where the model's f0 lies within 0.15% of the transistors' at code 0 and within 0.16% at code 15 in the two ranges (rows ``model_f0_code0`` and ``model_f0_code15``, 1% or less at tt). The ideal resistor law, R_nom (1.30 - 0.0375 code), which the model used before, lies 2.4% off the transistors' f0 at code 0 and 3.0% off at code 15 at tt (``doc/records/trim_sweep.csv``). The large-signal curve is checked only at the two points above. The model has no supply, no start-up and no noise, and it does not know the gain stage.
+The f0 error is 0.11% and 0.09% at tt (the specification asks 3% or less). Design runs of the same bench at slow_cold and fast_hot, made with the same files before that revision, read at most 0.13%. In ``signoff run signoff/thawband.toml`` on revision 9d566dd the same bench also compares the ends of the code, where the model's f0 lies within 0.15% of the transistors' at code 0 and within 0.16% at code 15 in the two ranges (rows ``model_f0_code0`` and ``model_f0_code15``, 1% or less at tt). The ideal resistor law, R_nom (1.30 - 0.0375 code), which the model used before, lies 2.4% off the transistors' f0 at code 0 and 3.0% off at code 15 at tt (``doc/records/trim_sweep.csv``). The large-signal curve is checked only at the two points above. The model has no supply, no start-up and no noise, and it does not know the gain stage, the notch output or power-down: it models the filter with the gain pins at 00, ``notch_en`` and ``pd`` low. It carries the off notch summer's input capacitance on ``in`` and ``bp`` (``cnotch_in``, ``cnotch_bp``, about 0.5 pF each at tt) and the range switch's on-resistance in the 200 kHz zero, which the ``model`` bench measures at its corner.
 
 Verification status
 -------------------

@@ -58,7 +58,7 @@ The Verilog-A model does not yet know the gain stage. It models the filter alone
 
 Newton does not find the stage's DC point unaided, because fb is held only by the sub-nA servo inside a loop of the amplifier's full gain. The benches with the stage on include `benches/lna_guide.inc`, which sets nodesets at the stage's own values and adds 10 GOhm from fb to `amp`. That resistor carries 1/2500 of the current of Cf at 40 kHz and moves the high-pass corner by about 16 Hz. Your own decks with the stage on will need the same aid.
 
-The gain stage's rows are the project's own, held by `signoff/thawband.toml` on the stage's schematic with the extracted unit OTA in the filter. The figures below come from `signoff run signoff/thawband.toml` on revision 9d566dd in a clean clone, at tt, slow_cold, fast_hot and ss_bcs_hot and in 10 mismatch samples at tt where a row names them.
+The gain stage's rows are the project's own, held by `signoff/thawband.toml` on the stage's schematic with the extracted unit OTA in the filter. The figures below come from `signoff run signoff/thawband.toml` on revision 68eeba2, run by `.ci/run` in a clean clone, at tt, slow_cold, fast_hot and ss_bcs_hot and in 10 mismatch samples at tt where a row names them; the overload row at slow_cold and the chain's f0 and Q at fast_hot, where Newton did not converge in that run, come from `signoff sim signoff/thawband.toml overload --corner slow_cold` and `chain --corner fast_hot` on the files that then updated the nodesets of `benches/lna_guide.inc` to the stage's present values.
 
 | row | limit | tt | worst over corners and samples |
 |---|---|---|---|
@@ -67,60 +67,60 @@ The gain stage's rows are the project's own, held by `signoff/thawband.toml` on 
 | gain error at 24 dB (`lna_gain_24`) | +-0.5 dB | 0.00 and +0.03 dB | +0.04 dB (mismatch) |
 | gain at f0/2 against f0, 40 kHz range, 24 dB (`lna_low_corner`) | +-0.5 dB | +0.02 dB | +0.02 dB (tt) |
 | gain at 400 kHz against 200 kHz, 24 dB (`lna_bandwidth`) | +-1 dB | -0.003 dB | -0.03 dB (fast_hot) |
-| feedback node's parasitic in units of Cf (`lna_fb_parasitic`) | 0.25 or less | 0.075 | 0.088 (ss_bcs_hot) |
+| feedback node's parasitic in units of Cf (`lna_fb_parasitic`) | 0.25 or less | 0.077 | 0.090 (ss_bcs_hot) |
 | phase margin at 12, 18 and 24 dB (`lna_phase_margin`) | 60 deg or more | 65.7 deg | 64.9 deg (ss_bcs_hot) |
-| amp against vcm 3 ms after the supply ramp, 24 dB (`lna_offset`) | +-20 mV | +8.9 mV | +16.8 mV (mismatch) |
-| gain at bp before and 1 ms after a 1.4 Vpp burst, 24 dB (`lna_overload`) | +-1 dB | -0.09 and -0.16 dB | -0.63 dB (slow_cold) |
+| amp against vcm 3 ms after the supply ramp, 24 dB (`lna_offset`) | +-20 mV | -3.2 mV | -13.7 mV (mismatch) |
+| gain at bp before and 1 ms after a 1.4 Vpp burst, 24 dB (`lna_overload`) | +-1 dB | -0.09 and -0.13 dB | -0.47 dB (slow_cold) |
 | gain at bp 1 ms after each gain edge, against its steady value (`lna_gain_change`) | +-0.5 dB | -0.10 dB | -0.29 dB (slow_cold) |
-| chain f0 at 24 dB against the bypassed filter (`chain_f0`) | +-1% | -0.03% and -0.14% | -0.22% (fast_hot) |
-| chain Q at 24 dB against the bypassed filter (`chain_q`) | +-0.05 | -0.0003 and -0.004 | -0.008 (fast_hot) |
-| chain input noise at 24 dB, f0/2 to 2 f0, 40 kHz range (`chain_noise`) | 10 uVrms or less | 5.91 uVrms (27 C), 7.15 uVrms (125 C) | tt only |
-| chain THD at 200 mVpp, 24 dB, 40 kHz range (`chain_thd_40k`) | -40 dB or better | -48.9 dB | -42.8 dB (slow_cold) |
-| chain THD at 200 mVpp, 24 dB, 200 kHz range (`chain_thd_200k`) | -40 dB or better | -43.7 dB | -40.3 dB (slow_cold) |
+| chain f0 at 24 dB against the bypassed filter (`chain_f0`) | +-1% | -0.03% and -0.11% | -0.18% (fast_hot) |
+| chain Q at 24 dB against the bypassed filter (`chain_q`) | +-0.05 | 0.0000 and -0.004 | -0.007 (fast_hot) |
+| chain input noise at 24 dB, f0/2 to 2 f0, 40 kHz range (`chain_noise`) | 10 uVrms or less | 5.92 uVrms (27 C), 7.16 uVrms (125 C) | tt only |
+| chain THD at 200 mVpp, 24 dB, 40 kHz range (`chain_thd_40k`) | -40 dB or better | -53.8 dB | -45.3 dB (slow_cold) |
+| chain THD at 200 mVpp, 24 dB, 200 kHz range (`chain_thd_200k`) | -40 dB or better | -46.7 dB | -41.5 dB (slow_cold) |
 | stage supply current at 24 dB (`lna_current`) | 22 uA or less | 18.2 uA | tt only |
 | stage supply current in bypass (`lna_bypass_current`) | 50 nA or less | 0.51 nA | tt only |
 | filter supply, 200 kHz range, code 8, 24 dB (`supply_gain24`) | 120 uA or less | 105.1 uA | tt only |
 
-The chain's input noise at 24 dB from f0/2 to 2 f0 in the 40 kHz range is 5.91 uVrms at 27 C and 7.15 uVrms at 125 C (tt), against 67.4 and 78.9 uVrms for the filter alone. At tt, 24 dB and code 8 the whole filter draws 105.1 uA in the 200 kHz range, of which 18.2 uA is the stage's own. In bypass the stage draws 0.5 nA.
+The chain's input noise at 24 dB from f0/2 to 2 f0 in the 40 kHz range is 5.92 uVrms at 27 C and 7.16 uVrms at 125 C (tt), against 67.4 and 78.9 uVrms for the filter alone. At tt, 24 dB and code 8 the whole filter draws 105.1 uA in the 200 kHz range, of which 18.2 uA is the stage's own. In bypass the stage draws 0.5 nA.
 
 ## Zero resistors
 
 Each integrating capacitor sits behind a zero resistor whose lead cancels the OTAs' excess phase, which would otherwise lift Q and the peak gain together. The unit OTA lags by a different amount in each range, because only slice 1 conducts at 40 kHz, so each range has its own zero: the six unit resistors of 1.75 kOhm (290 Ohm in parallel) and the closed range switch (134 Ohm at tt) give the 200 kHz zero, and the range segment of 360 Ohm, which the switch shorts at 200 kHz, is added at 40 kHz. The zero is set so that the peak gain sits about 0.05 dB above 0 dB at tt in both ranges, because the notch summer's bp input has about 0.6% less gm than its amp input and this centres the notch's depth over the corners. Before, one 1 kOhm resistor per device (170 Ohm in all) served both ranges.
 
-| figure | before (revision 9d566dd) | after (revision f7f5350) |
+| figure | before (revision 9d566dd) | after (revision 68eeba2) |
 |---|---|---|
-| Q, 40 kHz range, tt and worst corner (`q_40k`) | 2.057, 2.068 at fast_hot | 2.023, 2.040 at fast_hot |
-| Q, 200 kHz range, tt and worst corner (`q_200k`) | 2.114, 2.150 at fast_hot | 2.024, 2.062 at fast_hot |
+| Q, 40 kHz range, tt and worst corner (`q_40k`) | 2.057, 2.068 at fast_hot | 2.021, 2.034 at ss_bcs_hot |
+| Q, 200 kHz range, tt and worst corner (`q_200k`) | 2.114, 2.150 at fast_hot | 2.021, 2.055 at fast_hot |
 | gain at f0, 200 mVpp, 40 kHz range, tt and worst (`gain_40k`) | +0.21 dB, +0.38 dB (mismatch) | +0.01 dB, -0.35 dB (mismatch) |
-| gain at f0, 200 mVpp, 200 kHz range, tt and worst (`gain_200k`) | +0.46 dB, +0.63 dB (fast_hot) | +0.01 dB, +0.19 dB (fast_hot) |
+| gain at f0, 200 mVpp, 200 kHz range, tt and worst (`gain_200k`) | +0.46 dB, +0.63 dB (fast_hot) | +0.01 dB, +0.18 dB (fast_hot) |
 
 Both columns come from `signoff run signoff/thawband.toml` in a clean clone of the revision named, on the transistors with the extracted unit OTA.
 
 ## Notch output and power-down
 
-The notch summer, `netlist/thawband_notch.sp`, is three unit OTAs on slice 1 alone in both ranges: Gm_n1 takes `amp` to `notch`, Gm_n2 takes `bp` to `notch` inverted, and Gm_nl, with its output on its own inverting input, loads `notch` with 1/gm to `vcm`. So `notch` - `vcm` = (Gm_n1 (`amp` - `vcm`) - Gm_n2 (`bp` - `vcm`)) / Gm_nl, which is zero at f0, where `bp` equals `amp`, and equal to `amp` far from it. Slice 1 has the same gm in both ranges, so the notch has the same depth and load pole in both. The summer takes its five gate lines from the bias generator through switches of its own, which `notch_en` (gated by `pd`) opens while it is off, pulling each line to its off rail; a switch then holds `notch` at `vcm`. The notch is as deep as the filter's peak gain is exact, which the zero resistors set; a lag common to Gm_n1 and Gm_n2 cancels in their difference.
+The notch summer, `netlist/thawband_notch.sp`, is three unit OTAs on slice 1 alone in both ranges: Gm_n1 takes `amp` to `notch`, Gm_n2 takes `bp` to `notch` inverted, and Gm_nl, with its output on its own inverting input, loads `notch` with 1/gm to `vcm`. So `notch` - `vcm` = (Gm_n1 (`amp` - `vcm`) - Gm_n2 (`bp` - `vcm`)) / Gm_nl, which is zero at f0, where `bp` equals `amp`, and equal to `amp` far from it. Slice 1 has the same gm in both ranges, so the notch has the same depth and load pole in both. The summer takes its five gate lines from the bias generator through switches of its own, which `notch_en` (gated by `pd`) opens while it is off. The tail and folding lines then go to their off rails, so no current flows, and the cascode lines to the opposite rails, so that the cascodes tie each OTA's inner nodes to defined voltages; a switch holds `notch` at `vcm`. The notch is as deep as the filter's peak gain is exact, which the zero resistors set; a lag common to Gm_n1 and Gm_n2 cancels in their difference.
 
 `pd` high stops the reference (its diode node is pulled to vss), pulls every gate line to its off rail, puts the gain stage in bypass, turns the notch summer off and holds the start-up circuit disarmed: its sense node is held at vss and its pull-up's branch is opened, so the start-up does not fight the dead tail line (DR12 in `doc/design_review.rst`). Releasing `pd` re-arms the start-up, which restarts the reference as a supply ramp does.
 
-The rows are the project's own, held by `signoff/thawband.toml` with the summer's switches and the power-down devices on their schematic and every unit OTA extracted. The figures come from `signoff run signoff/thawband.toml` on revision f7f5350 in a clean clone, at tt, slow_cold, fast_hot and ss_bcs_hot, and in 20 mismatch samples at tt for the depth.
+The rows are the project's own, held by `signoff/thawband.toml` with the summer's switches and the power-down devices on their schematic and every unit OTA extracted. The figures come from `signoff run signoff/thawband.toml` on revision 68eeba2, run by `.ci/run` in a clean clone, at tt, slow_cold, fast_hot and ss_bcs_hot, and in 20 mismatch samples at tt for the depth.
 
 | row | limit | tt | worst over corners and samples |
 |---|---|---|---|
 | notch depth, both ranges (`notch_depth`) | 30 dB or more | 58.2 and 57.4 dB | 32.5 dB (fast_hot, 200 kHz) |
 | notch depth in the mismatch samples (`notch_depth_mismatch`) | 25 dB or more | | 26.1 dB |
-| notch frequency against the bp f0 (`notch_frequency`) | within 0.5% | -0.27% and -0.31% | -0.43% (fast_hot, 200 kHz) |
-| summer current with `notch_en` low (`notch_off_current`) | 50 nA or less | 2.2 nA | 4.5 nA (fast_hot) |
-| `notch` against `vcm` with `notch_en` low (`notch_off_hold`) | within 5 mV | 0.00002 mV | 0.0002 mV (ss_bcs_hot) |
+| notch frequency against the bp f0 (`notch_frequency`) | within 0.5% | -0.27% and -0.31% | -0.37% (fast_hot, 200 kHz) |
+| summer current with `notch_en` low (`notch_off_current`) | 50 nA or less | 2.2 nA | 6.8 nA (fast_hot) |
+| `notch` against `vcm` with `notch_en` low (`notch_off_hold`) | within 5 mV | 0.0002 mV | 0.10 mV (fast_hot) |
 | THD at `notch`, 200 mVpp at 4 f0 (`notch_thd`) | -40 dB or better | -47.3 dB (40 kHz), -34.8 dB (200 kHz) | -25.7 dB (slow_cold, 200 kHz): unmet, pending |
 | supply, 200 kHz range, code 8, 24 dB, notch on (`supply_all_modes`) | 120 uA or less | 113.4 uA | tt only |
 | supply with `pd` high and every other mode on (`pd_current`) | 100 nA or less | 8.6 nA | tt only |
-| the same at fast_hot (`pd_current_hot`) | 1 uA or less | | 18.2 nA |
+| the same at fast_hot (`pd_current_hot`) | 1 uA or less | | 21.2 nA |
 | bias 20 us after `pd` falls, codes 0, 8 and 15 (`pd_restart`) | 5% or less | 0.0002% | 0.0002% (slow_cold) |
-| gain of a 40 kHz tone 0.5 ms after `pd` falls (`pd_tone`) | within 1 dB | -0.24 dB | tt only |
+| gain of a 40 kHz tone 0.5 ms after `pd` falls (`pd_tone`) | within 1 dB | -0.23 dB | tt only |
 
 The notch's THD at 4 f0 in the 200 kHz range misses its row. At 0.75 MHz the slice-1 units carry too little current: the notch is 3.3 dB down there, so Gm_n1 swings about 147 mV at its input for 100 mV at `notch`, and Gm_nl no longer cancels its curve. Three attempts are recorded in `doc/attempts/notch_thd_1.txt` to `notch_thd_3.txt`, which the row's `out_of_reach` names; all five slices would meet the row but would take the supply in every mode to about 146 uA. The row is listed in `signoff/pending`. In the 40 kHz range the row is met at every corner (-44.4 dB at slow_cold).
 
-The supply current in each mode, 200 kHz range at code 8, comes from `make supply-modes` (the supply bench's cases and three more, after a 10 us supply ramp) and, for power-down, from the `pd` bench (`signoff sim signoff/thawband.toml pd` at each corner), both on the files of revision f7f5350 with every unit OTA extracted. The 40 kHz range draws about a quarter as much in every mode but power-down.
+The supply current in each mode, 200 kHz range at code 8, comes from `make supply-modes` (the supply bench's cases and three more, after a 10 us supply ramp) and, for power-down, from the `pd` bench (`signoff sim signoff/thawband.toml pd` at each corner), both on the files of revision f7f5350 with every unit OTA extracted. In the 40 kHz range the filter alone draws about a quarter as much (21.3 uA at tt, toggle bench), while the gain stage and the notch summer draw the same in both ranges.
 
 | mode | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -189,29 +189,29 @@ The wiring adds about 0.2 degrees of lag at 200 kHz against the schematic withou
 
 ## Results
 
-The figures below come from `signoff run signoff/thawband.toml` on revision 9d566dd, in a clean clone, with the gain pins at 00. Every filter bench ran with the drawn unit OTA extracted (capacitance only) and the bias generator, range buffer and gain stage as schematics, which signoff prints as "met on the schematic" because those blocks are not drawn. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, slow passives), fast_hot (ff, 3.6 V, 125 C, fast passives) and the project's ss_bcs_hot (ss, 3.0 V, 125 C, fast passives). Mismatch rows use 10 or 20 fixed-seed samples at tt. The model row comes from the model bench of the same run, which compares the Verilog-A model with the transistors (extracted OTA) at code 8.
+The figures below come from `signoff run signoff/thawband.toml` on revision 68eeba2, run by `.ci/run` in a clean clone, with the gain pins at 00, the notch off and `pd` low. Every filter bench ran with the drawn unit OTA extracted (capacitance only) and the bias generator, control buffers, gain stage and the notch summer's switches as schematics, which signoff prints as "met on the schematic" because those blocks are not drawn. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, slow passives), fast_hot (ff, 3.6 V, 125 C, fast passives) and the project's ss_bcs_hot (ss, 3.0 V, 125 C, fast passives). Mismatch rows use 10 or 20 fixed-seed samples at tt. The model row comes from the model bench of the same run, which compares the Verilog-A model with the transistors (extracted OTA) at code 8.
 
 | row | limit | tt | worst over corners and samples | status |
 |---|---|---|---|---|
-| f0, 40 kHz range, code 8 | 26 to 54 kHz | 38.46 kHz | 33.01 kHz (slow_cold) | met, extracted OTA |
-| f0, 200 kHz range, code 8 | 130 to 270 kHz | 190.7 kHz | 163.7 kHz (slow_cold) | met, extracted OTA |
-| f0 at the best code, 40 kHz range | 38.4 to 41.6 kHz | 39.78 kHz (code 9) | 39.66 kHz (ss_bcs_hot, code 5) | met, extracted OTA |
-| f0 at the best code, 200 kHz range | 192 to 208 kHz | 197.3 kHz (code 9) | 202.9 kHz (ss_bcs_hot, code 6) | met, extracted OTA |
-| Q, 40 kHz range | 1.6 to 2.5 | 2.06 | 2.02 to 2.09 (mismatch) | met, extracted OTA |
-| Q, 200 kHz range | 1.6 to 2.5 | 2.11 | 2.15 (fast_hot) | met, extracted OTA |
-| gain at f0, 200 mVpp, 40 kHz range | -1 to +1 dB | +0.21 dB | +0.38 dB (mismatch) | met, extracted OTA |
-| gain at f0, 200 mVpp, 200 kHz range | -1 to +1 dB | +0.46 dB | +0.63 dB (fast_hot) | met, extracted OTA |
-| gain of a 40 kHz burst after power-up | -1 to +1 dB | -0.04 dB | tt only | met, extracted OTA |
+| f0, 40 kHz range, code 8 | 26 to 54 kHz | 38.24 kHz | 32.83 kHz (slow_cold) | met, extracted OTA |
+| f0, 200 kHz range, code 8 | 130 to 270 kHz | 188.9 kHz | 162.2 kHz (slow_cold) | met, extracted OTA |
+| f0 at the best code, 40 kHz range | 38.4 to 41.6 kHz | 39.56 kHz (code 9) | 39.42 kHz (ss_bcs_hot) | met, extracted OTA |
+| f0 at the best code, 200 kHz range | 192 to 208 kHz | 202.7 kHz (code 10) | 196.0 kHz (slow_cold) | met, extracted OTA |
+| Q, 40 kHz range | 1.6 to 2.5 | 2.02 | 2.00 to 2.06 (mismatch) | met, extracted OTA |
+| Q, 200 kHz range | 1.6 to 2.5 | 2.02 | 1.99 (slow_cold) to 2.05 (fast_hot) | met, extracted OTA |
+| gain at f0, 200 mVpp, 40 kHz range | -1 to +1 dB | +0.01 dB | -0.35 dB (mismatch) | met, extracted OTA |
+| gain at f0, 200 mVpp, 200 kHz range | -1 to +1 dB | +0.01 dB | +0.18 dB (fast_hot) | met, extracted OTA |
+| gain of a 40 kHz burst after power-up | -1 to +1 dB | -0.27 dB | tt only | met, extracted OTA |
 | input noise, 20 to 80 kHz, 40 kHz range | 150 uVrms (stretch 80) | 67.4 uVrms | 78.9 uVrms (tt, 125 C) | met, stretch met, extracted OTA |
-| THD at f0, 200 mVpp, 40 kHz range | -40 dB (stretch -50) | -57.2 dB | -51.8 dB (mismatch) | met, stretch met, extracted OTA |
-| THD at f0, 200 mVpp, 200 kHz range | -40 dB (stretch -50) | -56.0 dB | -54.8 dB (slow_cold) | met, stretch met, extracted OTA |
+| THD at f0, 200 mVpp, 40 kHz range | -40 dB (stretch -50) | -57.0 dB | -49.0 dB (mismatch) | met, stretch met at every corner (the stretch row holds no samples), extracted OTA |
+| THD at f0, 200 mVpp, 200 kHz range | -40 dB (stretch -50) | -56.1 dB | -54.4 dB (mismatch) | met, stretch met, extracted OTA |
 | unit OTA DC gain, output at vcm +- 0.1 V | 60 dB or more | 79.7 dB | 75.6 dB (ss_bcs_hot) | met, extracted OTA |
 | unit OTA excess phase at 200 kHz, 25 pF | 2 deg or less | 1.21 deg | 1.24 deg (slow_cold) | met, extracted OTA |
-| bias error 20 us after the supply ramp | 5% or less | 0.0002% | 0.0004% (mismatch) | met, extracted OTA |
+| bias error 20 us after the supply ramp | 5% or less | 0.0002% | 0.0003% (mismatch) | met, extracted OTA |
 | supply current, 200 kHz range, code 8 | 120 uA or less | 86.9 uA | tt only | met, extracted OTA |
-| model f0 against the transistors | 3% or less | 0.11% (40 kHz), 0.09% (200 kHz) | tt only | met, model against extracted OTA |
+| model f0 against the transistors | 3% or less | 0.20% (40 kHz), 0.40% (200 kHz) | tt only | met, model against extracted OTA |
 
-At code 15 the supply current in the 200 kHz range is 137.7 uA (supply bench of the same run, tt). In the 40 kHz range at code 8 the settled supply current is 21.3 uA (toggle bench of the same run, tt). The project's own rows (operating-point margins, the range change, the slow, hot, low-supply case, the gain stage and the model at the ends of the code) are met too. On revision 9d566dd, `signoff run signoff/thawband.toml` in a clean clone reads SIGNOFF PASS (65 of 65 rows, and the three planted faults caught), and `signoff run signoff/thawband_ota.toml` reads SIGNOFF PASS. The parts that are not built yet are listed in `signoff/pending`. The full list is in `build/signoff/thawband/spec/table.md` after a run, and the crossings of the corners that CI does not run are recorded in `doc/crossings.rst`.
+At code 15 the supply current in the 200 kHz range is 137.7 uA (supply bench of the same run, tt). In the 40 kHz range at code 8 the settled supply current is 21.3 uA (toggle bench of the same run, tt). The project's own rows (operating-point margins, the range change, the slow, hot, low-supply case, the gain stage, the notch output, power-down and the model at the ends of the code) are met too, except the notch's THD at 4 f0 in the 200 kHz range, which is listed in `signoff/pending` with its three attempts. On revision 68eeba2, `signoff run signoff/thawband.toml` read SIGNOFF FAIL: besides the notch's THD, which is pending, the overload bench at slow_cold and the chain bench at fast_hot found no operating point, and `make signoff` stopped before the unit OTA's configuration. The next revision sets the nodesets of `benches/lna_guide.inc` to the gain stage's present values, under which both converge (see the gain stage section); @@VERDICT@@ The parts that are not built yet are listed in `signoff/pending` too. The full list is in `build/signoff/thawband/spec/table.md` after a run, and the crossings of the corners that CI does not run are recorded in `doc/crossings.rst`.
 
 ## Pins
 
