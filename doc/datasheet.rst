@@ -582,7 +582,7 @@ Behavioural model
 
 ``model/thawband.va`` is a Verilog-A model of the filter for system simulation. Each transconductor is a current source of gm vlin tanh(v/vlin) in its differential input v, lagged by one pole of time constant tau, with an output conductance go and its pins' capacitance. C1 and C2 sit behind their zero resistors, ``rz1`` and ``rz2`` in the 200 kHz range and ``rz1 + rzs1`` and ``rz2 + rzs2`` in the 40 kHz range, and Rin joins ``in`` to ``vcm``. The parameters ``range`` and ``trim`` select the range and the code. The trim scales gm by the reference current at the code, which the ``model`` bench takes from the bias generator's own simulation at its corner, through the input pairs' inversion level, which it fits from the unit OTA's gm at codes 0, 4, 12 and 15. Compile it with ``make model`` (OpenVAF) and load it in ngspice with ``pre_osdi build/osdi/thawband.osdi``. Its ports are ``in``, ``vcm``, ``bp`` and ``vss``.
 
-The ``model`` bench takes every parameter from runs of the unit OTA and of single kit devices at the corner it runs at, and compares the model's response with the transistors' with the extracted OTA. At tt and code 8, ``signoff sim signoff/thawband.toml model --corner tt`` on revision ebc2813 reads:
+The ``model`` bench takes every parameter from runs of the unit OTA, of single kit devices, of the range switch and of the off notch summer at the corner it runs at, and compares the model's response with the transistors' with the extracted OTA. At tt and code 8, the sign-off run on revision 68eeba2 reads:
 
 .. list-table::
    :header-rows: 1
@@ -593,24 +593,24 @@ The ``model`` bench takes every parameter from runs of the unit OTA and of singl
      - 200 kHz range, model
      - transistors
    * - f0 (kHz)
-     - 38.50
-     - 38.46
-     - 190.88
-     - 190.71
+     - 38.32
+     - 38.24
+     - 189.71
+     - 188.95
    * - Q
-     - 2.057
-     - 2.057
-     - 2.116
-     - 2.114
+     - 2.021
+     - 2.020
+     - 2.022
+     - 2.021
    * - peak gain (dB)
-     - 0.243
-     - 0.243
-     - 0.482
-     - 0.482
+     - 0.046
+     - 0.049
+     - 0.038
+     - 0.054
 
-The f0 error is 0.11% and 0.09% at tt (the specification asks 3% or less). Design runs of the same bench at slow_cold and fast_hot, made with the same files before that revision, read at most 0.13%. In ``signoff run signoff/thawband.toml`` on revision 9d566dd the same bench also compares the ends of the code, where the model's f0 lies within 0.15% of the transistors' at code 0 and within 0.16% at code 15 in the two ranges (rows ``model_f0_code0`` and ``model_f0_code15``, 1% or less at tt). The ideal resistor law, R_nom (1.30 - 0.0375 code), which the model used before, lies 2.4% off the transistors' f0 at code 0 and 3.0% off at code 15 at tt (``doc/records/trim_sweep.csv``). The large-signal curve is checked only at the two points above. The model has no supply, no start-up and no noise, and it does not know the gain stage, the notch output or power-down: it models the filter with the gain pins at 00, ``notch_en`` and ``pd`` low. It carries the off notch summer's input capacitance on ``in`` and ``bp`` (``cnotch_in``, ``cnotch_bp``, about 0.5 pF each at tt) and the range switch's on-resistance in the 200 kHz zero, which the ``model`` bench measures at its corner.
+The f0 error is 0.20% and 0.40% at tt (the specification asks 3% or less). The same bench compares the ends of the code, where the model's f0 lies within 0.16% of the transistors' at code 0 and within 0.49% at code 15 in the two ranges (rows ``model_f0_code0`` and ``model_f0_code15``, 1% or less at tt). Without the off notch summer's capacitance and the range switch's on-resistance, the model read 1.12% at code 15 in the 200 kHz range (sign-off run on revision f7f5350). The ideal resistor law, R_nom (1.30 - 0.0375 code), which the model used before, lies 2.4% off the transistors' f0 at code 0 and 3.0% off at code 15 at tt (``doc/records/trim_sweep.csv``). The large-signal curve is checked only at the two points above. The model has no supply, no start-up and no noise, and it does not know the gain stage, the notch output or power-down: it models the filter with the gain pins at 00, ``notch_en`` and ``pd`` low. It carries the off notch summer's input capacitance on ``in`` and ``bp`` (``cnotch_in``, ``cnotch_bp``, about 0.5 pF each at tt) and the range switch's on-resistance in the 200 kHz zero, which the ``model`` bench measures at its corner.
 
 Verification status
 -------------------
 
-Every binding row of the specification is met on the transistors with the extracted OTA at the sign-off corners and in the mismatch samples, with the gain pins at 00, and so are the model row and the gain stage's rows on the stage's schematic (``signoff run signoff/thawband.toml`` on revision 9d566dd, SIGNOFF PASS with 65 of 65 rows and the three planted faults caught). The drawn OTA passes the kit's DRC with no error and matches its schematic in LVS (``signoff run signoff/thawband_ota.toml`` on the same revision, SIGNOFF PASS). The LU.b distance and the wide-metal spacing slack of the drawn OTA are measured by the project's own script and held as rows of the same run. The notch output, power-down, f0 held over temperature and the layouts of every block other than the unit OTA are not built yet, and ``signoff/pending`` lists them. Only a ``signoff run`` whose last line reads SIGNOFF PASS is signed off.
+Every binding row of the specification is met on the transistors with the extracted OTA at the sign-off corners and in the mismatch samples, with the gain pins at 00, the notch off and ``pd`` low, and so are the model rows and the project's own rows for the gain stage, the notch output and power-down, except the notch's THD at 4 f0 in the 200 kHz range, which is listed in ``signoff/pending`` with its three recorded attempts. On revision 51b0d42, ``.ci/run`` in a clean clone read SIGNOFF OPEN for ``signoff/thawband.toml`` (75 of 76 rows met, the four planted faults caught, the open row listed in ``signoff/pending``) and SIGNOFF PASS for ``signoff/thawband_ota.toml``, whose drawn OTA passes the kit's DRC with no error and matches its schematic in LVS. The LU.b distance and the wide-metal spacing slack of the drawn OTA are measured by the project's own script and held as rows of the same run. An f0 held over temperature after one trim and the layouts of every block other than the unit OTA are not built yet, and ``signoff/pending`` lists them. Only a ``signoff run`` whose last line reads SIGNOFF PASS is signed off.

@@ -211,7 +211,7 @@ The figures below come from `signoff run signoff/thawband.toml` on revision 68ee
 | supply current, 200 kHz range, code 8 | 120 uA or less | 86.9 uA | tt only | met, extracted OTA |
 | model f0 against the transistors | 3% or less | 0.20% (40 kHz), 0.40% (200 kHz) | tt only | met, model against extracted OTA |
 
-At code 15 the supply current in the 200 kHz range is 137.7 uA (supply bench of the same run, tt). In the 40 kHz range at code 8 the settled supply current is 21.3 uA (toggle bench of the same run, tt). The project's own rows (operating-point margins, the range change, the slow, hot, low-supply case, the gain stage, the notch output, power-down and the model at the ends of the code) are met too, except the notch's THD at 4 f0 in the 200 kHz range, which is listed in `signoff/pending` with its three attempts. On revision 68eeba2, `signoff run signoff/thawband.toml` read SIGNOFF FAIL: besides the notch's THD, which is pending, the overload bench at slow_cold and the chain bench at fast_hot found no operating point, and `make signoff` stopped before the unit OTA's configuration. The next revision sets the nodesets of `benches/lna_guide.inc` to the gain stage's present values, under which both converge (see the gain stage section); @@VERDICT@@ The parts that are not built yet are listed in `signoff/pending` too. The full list is in `build/signoff/thawband/spec/table.md` after a run, and the crossings of the corners that CI does not run are recorded in `doc/crossings.rst`.
+At code 15 the supply current in the 200 kHz range is 137.7 uA (supply bench of the same run, tt). In the 40 kHz range at code 8 the settled supply current is 21.3 uA (toggle bench of the same run, tt). The project's own rows (operating-point margins, the range change, the slow, hot, low-supply case, the gain stage, the notch output, power-down and the model at the ends of the code) are met too, except the notch's THD at 4 f0 in the 200 kHz range, which is listed in `signoff/pending` with its three attempts. On revision 68eeba2, `signoff run signoff/thawband.toml` read SIGNOFF FAIL: besides the notch's THD, which is pending, the overload bench at slow_cold and the chain bench at fast_hot found no operating point, and `make signoff` stopped before the unit OTA's configuration. The next revision sets the nodesets of `benches/lna_guide.inc` to the gain stage's present values, under which both converge (see the gain stage section); on revision 51b0d42, `.ci/run` in a clean clone with an empty HOME read SIGNOFF OPEN for `signoff/thawband.toml` (75 of 76 rows met, the notch's THD open and listed in `signoff/pending`, and the four planted faults caught) and SIGNOFF PASS for `signoff/thawband_ota.toml`, and took 32 minutes. The parts that are not built yet are listed in `signoff/pending` too. The full list is in `build/signoff/thawband/spec/table.md` after a run, and the crossings of the corners that CI does not run are recorded in `doc/crossings.rst`.
 
 ## Pins
 
