@@ -200,9 +200,9 @@ def instance(words):
 
 
 def read_passives(text):
-    """C1, C2, their zero resistors, their range segments and Rin, grouped by instance name.
+    """C1, C2, their zero resistors, range segments and range switches, and Rin, grouped by instance name.
 
-    The groups follow the names (xc1a, xrl1a, xrs1, xrin), never the nodes, so that a
+    The groups follow the names (xc1a, xrl1a, xrs1, xms1n, xrin), never the nodes, so that a
     wiring slip in the netlist shows as a model error instead of entering the model.
     """
     capacitors, zero_resistors, segments, switches, inputs = {}, {}, {}, {}, []

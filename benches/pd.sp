@@ -46,7 +46,7 @@ set num_threads=1
 op
 let idd = -i(vdd) * 1e9
 echo "pd_idd_na = $&idd"
-* the reference and the tail line, which must both be off
+* the tail line's diode, which carries the reference current that every tail copies
 let iref = @n.xdut.xbias.xmnt.nsg13_hv_nmos[ids] * 1e9
 echo "pd_tail_line_na = $&iref"
 let notchv = (v(notch) - v(vcm)) * 1e3

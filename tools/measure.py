@@ -336,6 +336,14 @@ def read_ac(path):
     return table[:, 0], (table[:, 1] + 1j * table[:, 2]) / v_in
 
 
+def read_tone(path):
+    """The one positive tone frequency of a tone file."""
+    tone = read_table(path, TONE_COLUMNS)
+    if tone.shape[0] != 1 or not tone[0, 0] > 0:
+        raise MeasureError(f"{path}: expected one positive frequency")
+    return float(tone[0, 0])
+
+
 def read_notch(path):
     """Frequency, v(bp)/v(in) and v(notch)/v(in) from a notch ac file."""
     table = read_table(path, NOTCH_COLUMNS)
@@ -381,10 +389,7 @@ def report_noise(folder):
 
 def report_thd(folder):
     print(f"reading {folder / 'tone.txt'} and {folder / 'tran.txt'}", flush=True)
-    tone = read_table(folder / "tone.txt", TONE_COLUMNS)
-    if tone.shape[0] != 1 or not tone[0, 0] > 0:
-        raise MeasureError(f"{folder / 'tone.txt'}: expected one positive frequency")
-    freq = float(tone[0, 0])
+    freq = read_tone(folder / "tone.txt")
     table = read_table(folder / "tran.txt", TRAN_COLUMNS)
     time, v_in, v_bp = table[:, 0], table[:, 1], table[:, 2]
     gain_db, _ = tone_gain(time, v_in, v_bp, freq, THD_CYCLES)
@@ -416,10 +421,7 @@ def report_notch_thd(folder):
     for label in ("40k", "200k"):
         tone_file, tran_file = folder / f"notch_tone_{label}.txt", folder / f"notch_tran_{label}.txt"
         print(f"reading {tone_file} and {tran_file}", flush=True)
-        tone = read_table(tone_file, TONE_COLUMNS)
-        if tone.shape[0] != 1 or not tone[0, 0] > 0:
-            raise MeasureError(f"{tone_file}: expected one positive frequency")
-        freq = float(tone[0, 0])
+        freq = read_tone(tone_file)
         table = read_table(tran_file, NOTCH_TRAN_COLUMNS)
         time, v_notch = table[:, 0], table[:, 2]
         _increasing("time", time)
