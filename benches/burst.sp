@@ -42,7 +42,7 @@ cm motional2 drive 198.9p
 vsig drive stop sin(0 {amplitude} {ftone} {tstart})
 vsigstop stop 0 sin(0 {-amplitude} {ftone} {tstop})
 
-xdut vdd 0 in vcm bp notch range trim3 trim2 trim1 trim0 gain1 gain0 0 0 thawband
+xdut vdd 0 in vcm bp notch range trim3 trim2 trim1 trim0 gain1 gain0 0 0 0 thawband
 cbp bp 0 1p
 cnotch notch 0 1p
 

@@ -29,7 +29,7 @@ rgain0 gainset0 gain0 1k
 * tone of 5 mV peak at in
 vsmall in mid dc 0 ac 1 sin(0 5m 40k)
 
-xdut vdd 0 in vcm bp notch range trim3 trim2 trim1 trim0 gain1 gain0 0 0 thawband
+xdut vdd 0 in vcm bp notch range trim3 trim2 trim1 trim0 gain1 gain0 0 0 0 thawband
 cbp bp 0 1p
 cnotch notch 0 1p
 

@@ -29,7 +29,7 @@ l1 motional1 motional2 79.58m
 cm motional2 sig 198.9p
 vsig sig 0 dc 0
 
-xdut vdd 0 in vcm bp notch range trim3 trim2 trim1 trim0 gain1 gain0 0 0 thawband
+xdut vdd 0 in vcm bp notch range trim3 trim2 trim1 trim0 gain1 gain0 0 0 0 thawband
 cbp bp 0 1p
 cnotch notch 0 1p
 

@@ -27,7 +27,7 @@ xrin in vcm 0 rppd w=1u l=116.3u b=0
 * stage, loaded by the gates of Gm_in
 * The stage runs alone here, because inside the filter Newton needs gmin stepping,
 * which loses the operating point guide, and the 12 and 18 dB points are not found.
-xdut in amp vcm ntail gain1 gain0 0 vdd 0 thawband_lna
+xdut in amp vcm ntail gain1 gain0 vdd 0 vdd 0 thawband_lna
 camp amp 0 1p
 
 * operating point guide

@@ -23,7 +23,7 @@ vsig sig 0 dc 0 ac 1
 rin in vcm 30k noisy=0
 
 * stage, loaded by the gates of Gm_in
-xdut in amp vcm ntail gain1 gain0 0 vdd 0 thawband_lna
+xdut in amp vcm ntail gain1 gain0 vdd 0 vdd 0 thawband_lna
 camp amp 0 1p
 
 * operating point guide

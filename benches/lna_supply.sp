@@ -30,7 +30,7 @@ cm motional2 0 198.9p
 xrin in vcm 0 rppd w=1u l=116.3u b=0
 
 * gain stage, loaded by the gates of Gm_in
-xlna in amp vcm ntail gain1 gain0 0 vddlna 0 thawband_lna
+xlna in amp vcm ntail gain1 gain0 vddlna 0 vddlna 0 thawband_lna
 camp amp 0 1p
 
 * step limit for the first 40 us

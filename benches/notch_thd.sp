@@ -37,7 +37,7 @@ vsig sig vcm dc 0 ac 1
 btone in sig v = v(toneamp) * 0.5 * (1 - cos(3.14159265358979 * min(1, time * 1e3 * v(tonefreq) / 5)))
 + * sin(2 * 3.14159265358979 * 1e3 * v(tonefreq) * time)
 
-xdut vdd 0 in vcm bp notch range trim3 trim2 trim1 trim0 gain1 gain0 notch_en 0 thawband
+xdut vdd 0 in vcm bp notch range trim3 trim2 trim1 trim0 gain1 gain0 notch_en 0 0 thawband
 cbp bp 0 1p
 cnotch notch 0 1p
 

@@ -31,7 +31,7 @@ vsmall in burst dc 0 ac 1 sin(0 5m 40k)
 vburston burst burstoff sin(0 0.7 40k 0.2m)
 vburstoff burstoff mid sin(0 -0.7 40k 0.7m)
 
-xdut vdd 0 in vcm bp notch range trim3 trim2 trim1 trim0 gain1 gain0 0 0 thawband
+xdut vdd 0 in vcm bp notch range trim3 trim2 trim1 trim0 gain1 gain0 0 0 0 thawband
 cbp bp 0 1p
 cnotch notch 0 1p
 

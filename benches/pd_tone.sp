@@ -44,7 +44,7 @@ l1 motional1 motional2 79.58m
 cm motional2 drive 198.9p
 vsig drive 0 sin(0 {amplitude} {ftone} 0)
 
-xdut vdd 0 in vcm bp notch range trim3 trim2 trim1 trim0 gain1 gain0 notch_en pd thawband
+xdut vdd 0 in vcm bp notch range trim3 trim2 trim1 trim0 gain1 gain0 notch_en pd 0 thawband
 cbp bp 0 1p
 cnotch notch 0 1p
 

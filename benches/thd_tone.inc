@@ -10,7 +10,7 @@ btone drive sig v = v(toneamp) * 0.5 * (1 - cos(3.14159265358979 * min(1, time *
 + * sin(2 * 3.14159265358979 * 1e3 * v(tonefreq) * time)
 vsig sig 0 dc 0 ac 1
 
-xdut vdd 0 in vcm bp notch range trim3 trim2 trim1 trim0 gain1 gain0 0 0 thawband
+xdut vdd 0 in vcm bp notch range trim3 trim2 trim1 trim0 gain1 gain0 0 0 0 thawband
 cbp bp 0 1p
 cnotch notch 0 1p
 

@@ -39,7 +39,7 @@ cm motional2 drive 198.9p
 vtonelow drive tonemid sin(0 0.29 40k 0)
 vtonehigh tonemid 0 sin(0 0.057 200k 0)
 
-xdut vdd 0 in vcm bp notch range trim3 trim2 trim1 trim0 gain1 gain0 0 0 thawband
+xdut vdd 0 in vcm bp notch range trim3 trim2 trim1 trim0 gain1 gain0 0 0 0 thawband
 cbp bp 0 1p
 cnotch notch 0 1p
 

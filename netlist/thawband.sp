@@ -3,14 +3,14 @@
 .include thawband_lna.sp
 .include thawband_notch.sp
 
-.subckt thawband vdd vss in vcm bp notch range trim3 trim2 trim1 trim0 gain1 gain0 notch_en pd
+.subckt thawband vdd vss in vcm bp notch range trim3 trim2 trim1 trim0 gain1 gain0 notch_en pd blank
 
 * bias, and the buffers of the range and power-down pins
 xbias trim3 trim2 trim1 trim0 pd_hi pd_lo ntail ptail pfold ncas pcas vdd vss thawband_bias
 xctrl range pd range_hi range_lo pd_hi pd_lo vdd vss thawband_ctrl
 
 * gain stage, or the bypass switch from in to amp
-xlna in amp vcm ntail gain1 gain0 pd_hi vdd vss thawband_lna
+xlna in amp vcm ntail gain1 gain0 pd_lo blank vdd vss thawband_lna
 
 * input transconductor, Gm_in
 xgin amp vcm bp ntail ptail pfold ncas pcas range_hi range_lo vdd vss thawband_ota

@@ -1,6 +1,6 @@
 * thawband gain stage network
 
-.subckt thawband_lna_net in amp fb vcm ntail gain1 gain0 pd_hi en enb hold vdd vss
+.subckt thawband_lna_net in amp fb vcm ntail gain1 gain0 pd_lo blank en enb hold vdd vss
 
 * gain decode
 * enb = NOR(gain1, gain0) OR pd: power-down puts the stage in bypass, off.
