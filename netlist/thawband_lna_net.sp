@@ -3,13 +3,13 @@
 .subckt thawband_lna_net in amp fb vcm ntail gain1 gain0 pd_lo blank en enb hold vdd vss
 
 * gain decode
-* enb = NOR(gain1, gain0) OR pd: power-down puts the stage in bypass, off.
-xmnrp0 nr0 pd_hi vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1
-xmnrp1 nr1 gain1 nr0 vdd sg13_hv_pmos w=2u l=0.4u ng=1
+* enb = NAND(gain1 OR gain0, pd_lo): the stage is bypassed and off at 00 and in power-down.
+xmnrp0 enb pd_lo vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+xmnrp1 nr1 gain1 vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1
 xmnrp2 enb gain0 nr1 vdd sg13_hv_pmos w=2u l=0.4u ng=1
-xmnrn1 enb gain1 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-xmnrn2 enb gain0 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-xmnrn0 enb pd_hi vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xmnrn0 enb pd_lo nr0 vss sg13_hv_nmos w=1u l=0.45u ng=1
+xmnrn1 nr0 gain1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xmnrn2 nr0 gain0 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 xmenp en enb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
 xmenn en enb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 xmndp1 sel24b gain1 vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
@@ -58,19 +58,37 @@ xm3vp g3 sel24b vcm vdd sg13_hv_pmos w=16u l=0.4u ng=2
 xm3in g3 sel24b in vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 xm3ip g3 sel24 in vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
 
-* delayed release of the bypass and hold switches
-* The switches open about 45 us after en rises (tt), once the amplifier has started.
-* Opened at once, the pair's gate charge, which changes as its source and wells
-* rise from vss, was left on fb and put 0.4 V on amp, which the servo took 1 ms to
-* clear. The sink is gated by en, so that nothing flows in bypass.
+* reset timer
+* hold joins amp and fb to in while dly is high. dly is pulled to vdd while the stage
+* is off or blanked, and its capacitor to vdd carries it up through a supply ramp, so
+* every start begins in reset. The ntail sink discharges it only once the bias runs
+* and vcm is above a threshold, and hold falls about 15 us later (tt).
+xmbkp blankb blank vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+xmbkn blankb blank vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 xmdp dly en vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
-xmdn dly en ds vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xmdk dly blankb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+xmdn dly en dn1 vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xmdb dn1 blankb dn2 vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xmdv dn2 vcm ds vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 xmds ds ntail vss vss sg13_hv_nmos w=0.5u l=40u ng=1
-xcd dly vss cap_cmim w=14u l=14u
+xcd dly vdd cap_cmim w=8u l=8u
 xmdbp dlyb dly vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
 xmdbn dlyb dly vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 xmhdp hold dlyb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
 xmhdn hold dlyb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+
+* precharge of in to vcm during a reset at start, not while blanked
+* pre = hold AND en AND NOT blank
+xmprp1 preb hold vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+xmprp2 preb en vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+xmprp3 preb blankb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+xmprn1 preb hold pr1 vss sg13_hv_nmos w=1u l=0.45u ng=1
+xmprn2 pr1 en pr2 vss sg13_hv_nmos w=1u l=0.45u ng=1
+xmprn3 pr2 blankb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xmpop pre preb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+xmpon pre preb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xmpcn in pre vcm vss sg13_hv_nmos w=4u l=0.45u ng=1
+xmpcp in preb vcm vdd sg13_hv_pmos w=8u l=0.4u ng=1
 
 * bypass switch
 xmbyn in hold amp vss sg13_hv_nmos w=4u l=0.45u ng=1
