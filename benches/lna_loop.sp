@@ -26,8 +26,8 @@ xrin in vcm 0 rppd w=1u l=116.3u b=0
 * amplifier and network, with the loop broken between fb and the inverting input
 * Middlebrook's double injection: vinject in series, iinject into the amplifier
 * side, one at a time. Both carry no DC, so the servo still closes the DC loop.
-xamp in fbamp amp ntail en enb hold vdd 0 thawband_lna_amp
-xnet in amp fbnet vcm ntail gain1 gain0 vdd 0 en enb hold vdd 0 thawband_lna_net
+xamp in fbamp amp pbias ntail en enb hold vdd 0 thawband_lna_amp
+xnet in amp fbnet vcm pbias ntail gain1 gain0 vdd 0 en enb hold vdd 0 thawband_lna_net
 vinject fbamp fbnet dc 0 ac 0
 iinject 0 fbamp dc 0 ac 0
 camp amp 0 1p

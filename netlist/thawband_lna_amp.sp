@@ -1,6 +1,6 @@
 * thawband gain stage amplifier
 
-.subckt thawband_lna_amp inp inn out ntail en enb hold vdd vss
+.subckt thawband_lna_amp inp inn out pbias ntail en enb hold vdd vss
 
 * local bias line, one tail unit from ntail
 xmbn bn ntail vss vss sg13_hv_nmos w=2u l=4u ng=1

@@ -1,6 +1,6 @@
 * thawband gain stage network
 
-.subckt thawband_lna_net in amp fb vcm ntail gain1 gain0 pd_lo blank en enb hold vdd vss
+.subckt thawband_lna_net in amp fb vcm pbias ntail gain1 gain0 pd_lo blank en enb hold vdd vss
 
 * gain decode
 * enb = NAND(gain1 OR gain0, pd_lo): the stage is bypassed and off at 00 and in power-down.
@@ -98,46 +98,48 @@ xmbyp in dlyb amp vdd sg13_hv_pmos w=8u l=0.4u ng=1
 xmhn fb hold in vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 xmhp fb dlyb in vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
 
-* servo bias, 1/40 of a tail unit
-xmsn sb ntail vss vss sg13_hv_nmos w=0.5u l=40u ng=1
-xmss sp en sb vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-xmsp sp sp vdd vdd sg13_hv_pmos w=3u l=2u ng=1
-xmsu sp en vdd vdd sg13_hv_pmos w=0.5u l=0.45u ng=1
+* DC path from amp to fb
+* A degenerated PMOS pair whose side currents are divided by 34 acts as about 35 MOhm
+* from amp to fb (R Cf about 35 us at tt), linear to about 0.2 V, so that the 200 mVpp
+* tone at amp is neither clipped nor rectified. rq is rppd like the bias resistor, so
+* the resistance holds within about +-25% over the corners.
+xmqa qa pbias vdd vdd sg13_hv_pmos w=4u l=12u ng=1
+xmqb qb pbias vdd vdd sg13_hv_pmos w=4u l=12u ng=1
+xmqpa da amp qa qa sg13_hv_pmos w=4u l=4u ng=1
+xmqpb db fb qb qb sg13_hv_pmos w=4u l=4u ng=1
+xrq qa qb vss rppd w=0.5u l=1300u b=0
 
-* servo transconductor, the DC path from amp to fb
-* It compares amp with vcm, so the amplifier's own offset stays off the output.
-* Two pairs skewed 8:1 in opposite senses widen the linear range. A single pair
-* clipped on the 200 mVpp output and set THD at -48 dB at slow_cold, and with a
-* 4:1 skew the tone still pulled amp 23 mV off vcm, which set the chain's THD at
-* -39.8 dB at slow_cold in the 200 kHz range.
-* The pair's wells are on vdd. With wells on rs, a railed amp pulled rs below fb
-* and the drain junction of the fb-side device drained tens of nA from fb during
-* power-up.
-* The tails and the mirror are long and wide for matching. At the 8:1 skew a
-* mismatch of their currents moves amp by roughly 15 mV per 10% (hand estimate),
-* and at a quarter of this area amp sat 26 mV off vcm in one of ten samples.
-xmsta rsa sp vdd vdd sg13_hv_pmos w=3u l=80u ng=1
-xmra1 ra amp rsa vdd sg13_hv_pmos w=8u l=8u ng=1
-xmrb1 fb vcm rsa vdd sg13_hv_pmos w=1u l=8u ng=1
-* xmstb is 18% wider than xmsta. That puts amp 3 mV below vcm at tt without a signal
-* (9 mV above with equal tails), which centres the offset of the mismatch samples, and
-* takes about 12 mV off the rise that a 200 mVpp tone gives amp through the servo; that
-* rise set the chain's THD at -37.2 dB at slow_cold in the 200 kHz range (-41.5 dB now).
-xmstb rsb sp vdd vdd sg13_hv_pmos w=3.55u l=80u ng=1
-xmra2 ra amp rsb vdd sg13_hv_pmos w=1u l=8u ng=1
-xmrb2 fb vcm rsb vdd sg13_hv_pmos w=8u l=8u ng=1
-xmrc ra ra vss vss sg13_hv_nmos w=1u l=20u ng=1
-xmrd fb ra vss vss sg13_hv_nmos w=1u l=20u ng=1
+* side currents, divided into fb
+* Both sides divide through identical NMOS outputs, and side b turns round in a 1:1
+* PMOS pair, so the standing currents at fb match by construction. The output and
+* mirror devices are small on purpose: each 100 um^2 output device carried a
+* transcapacitive current at 40 kHz comparable to its signal current, and with the slow
+* mirror it lifted the stage's gain by 0.8 dB.
+xmqda da da vss vss sg13_hv_nmos w=6.8u l=20u ng=1
+xmqdb db db vss vss sg13_hv_nmos w=6.8u l=20u ng=1
+xmqoa fb da vss vss sg13_hv_nmos w=0.5u l=50u ng=1
+xmqob pm db vss vss sg13_hv_nmos w=0.5u l=50u ng=1
+xmqmp pm pm vdd vdd sg13_hv_pmos w=1u l=10u ng=1
+xmqop fb pm vdd vdd sg13_hv_pmos w=1u l=10u ng=1
+
+* clamps, conducting beyond about a threshold either way
+* They pull a railed amp back to within a threshold of fb in microseconds, where the
+* divided pair alone slews at 7 nA, and they give Newton a DC path when amp starts far
+* from fb.
+xmcla fb fb amp amp sg13_hv_pmos w=1u l=1u ng=1
+xmclb amp amp fb fb sg13_hv_pmos w=1u l=1u ng=1
+
+* DC path off in bypass
+xmqg pm en vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
 
 * estimated wire and bottom-plate loads
 cwfb fb vss 30f
 cwamp amp vss 40f
 cwg2 g2 vss 40f
 cwg3 g3 vss 70f
-cwsp sp vdd 10f
-cwrsa rsa vss 10f
-cwrsb rsb vss 10f
-cwra ra vss 10f
+cwqa qa vss 20f
+cwqb qb vss 20f
+cwpm pm vss 10f
 cwdly dly vss 10f
 
 .ends
