@@ -138,6 +138,21 @@ class ToneWindows(unittest.TestCase):
             self.assertAlmostEqual(figures["step_db"][0], 0.0, delta=0.01)
             self.assertAlmostEqual(figures["step_db"][1], 6.02, delta=0.01)
 
+    def test_one_name_for_each_window(self):
+        print("checking that a list of names gives each window its own figure")
+        time, v_in, v_out = tone_steps([2.0, 1.0])
+        period = 1 / 40e3
+        with tempfile.TemporaryDirectory() as name:
+            folder = Path(name)
+            write_windows(folder, time, v_in, v_out, [(80 * period, 40e3, 4, 0.0), (40 * period, 40e3, 4, 0.0)])
+            code, figures, error = run_cli("windows", "gain_db,goal_gain_db", folder=folder)
+            self.assertEqual(code, 0, error)
+            self.assertAlmostEqual(figures["gain_db"][0], 0.0, delta=0.01)
+            self.assertAlmostEqual(figures["goal_gain_db"][0], 6.02, delta=0.01)
+            code, _, error = run_cli("windows", "gain_db,goal_gain_db,late_db", folder=folder)
+            self.assertEqual(code, 1)
+            self.assertIn("3 figure names for 2 windows", error)
+
     def test_window_outside_the_data_fails(self):
         print("checking that a window past the end of the run fails")
         time, v_in, v_out = tone_steps([1.0])

@@ -468,21 +468,26 @@ def window_gains(time, v_in, v_out, windows):
     return errors
 
 
-def report_windows(folder, name):
-    if not name.isidentifier():
-        raise MeasureError(f"figure name {name!r} is not a plain word")
+def report_windows(folder, names):
+    # One name serves every window, or a comma-separated list names each window in turn
+    names = names.split(",")
+    for name in names:
+        if not name.isidentifier():
+            raise MeasureError(f"figure name {name!r} is not a plain word")
     print(f"reading {folder / 'windows.txt'} and {folder / 'tran.txt'}", flush=True)
     windows = read_table(folder / "windows.txt", WINDOW_COLUMNS)
+    if len(names) > 1 and len(names) != len(windows):
+        raise MeasureError(f"{len(names)} figure names for {len(windows)} windows")
     table = read_table(folder / "tran.txt", TRAN_COLUMNS)
     time, v_in, v_bp = table[:, 0], table[:, 1], table[:, 2]
     _increasing("time", time)
-    for error in window_gains(time, v_in, v_bp, windows):
-        _show(name, error)
+    for index, error in enumerate(window_gains(time, v_in, v_bp, windows)):
+        _show(names[index] if len(names) > 1 else names[0], error)
 
 
 COMMANDS = {"ac": report_ac, "noise": report_noise, "thd": report_thd, "chain": report_chain,
             "windows": report_windows, "notch": report_notch, "notch_thd": report_notch_thd}
-ARGUMENTS = {"windows": ("figure name",)}
+ARGUMENTS = {"windows": ("figure names",)}
 
 
 def main(arguments):
