@@ -37,9 +37,6 @@ xdut vdd 0 in vcm bp notch range trim3 trim2 trim1 trim0 gain1 gain0 0 0 0 thawb
 cbp bp 0 1p
 cnotch notch 0 1p
 
-* operating point guide for the stage
-.include benches/lna_guide.inc
-
 .options method=gear reltol=1e-4
 
 .control

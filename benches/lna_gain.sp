@@ -24,14 +24,9 @@ cm motional2 sig 198.9p
 vsig sig 0 dc 0 ac 1
 xrin in vcm 0 rppd w=1u l=116.3u b=0
 
-* stage, loaded by the gates of Gm_in
-* The stage runs alone here, because inside the filter Newton needs gmin stepping,
-* which loses the operating point guide, and the 12 and 18 dB points are not found.
+* stage alone, loaded by the gates of Gm_in
 xdut in amp vcm ntail gain1 gain0 vdd 0 vdd 0 thawband_lna
 camp amp 0 1p
-
-* operating point guide
-.include benches/lna_block_guide.inc
 
 .options method=gear reltol=1e-4
 .save v(in) v(amp) v(vcm)

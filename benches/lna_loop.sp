@@ -25,19 +25,12 @@ xrin in vcm 0 rppd w=1u l=116.3u b=0
 
 * amplifier and network, with the loop broken between fb and the inverting input
 * Middlebrook's double injection: vinject in series, iinject into the amplifier
-* side, one at a time. Both carry no DC, so the servo still closes the DC loop.
+* side, one at a time. Both carry no DC, so the stage's DC path still closes the loop.
 xamp in fbamp amp ntail en enb hold vdd 0 thawband_lna_amp
 xnet in amp fbnet vcm ntail gain1 gain0 vdd 0 en enb hold vdd 0 thawband_lna_net
 vinject fbamp fbnet dc 0 ac 0
 iinject 0 fbamp dc 0 ac 0
 camp amp 0 1p
-
-* operating point guide
-* Newton does not find the servo's DC point unaided, because fb is held only by
-* a sub-nA transconductor.
-.nodeset v(in)={vdd/2} v(amp)={vdd/2} v(fbnet)={vdd/2} v(fbamp)={vdd/2} v(xamp.x)=0.75
-+ v(xamp.s)={vdd/2+0.74} v(xamp.d1)=1.15 v(xamp.cz)={vdd/2} v(xamp.pbias)={vdd-0.95}
-+ v(xnet.ra)=0.59 v(xnet.rsa)={vdd/2+0.9} v(xnet.rsb)={vdd/2+0.9} v(xnet.sp)={vdd-0.71}
 
 .options method=gear reltol=1e-4
 

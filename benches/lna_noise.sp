@@ -26,9 +26,6 @@ rin in vcm 30k noisy=0
 xdut in amp vcm ntail gain1 gain0 vdd 0 vdd 0 thawband_lna
 camp amp 0 1p
 
-* operating point guide
-.include benches/lna_block_guide.inc
-
 .options method=gear reltol=1e-4
 
 .control

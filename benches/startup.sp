@@ -39,13 +39,6 @@ xctrl range pd range_hi range_lo pd_hi pd_lo vdd 0 thawband_ctrl
 xota vcm out out ntail ptail pfold ncas pcas range_hi range_lo vddota 0 thawband_ota
 cout out 0 25p
 
-* hint for the on-state operating point
-* The PMOS gate line is set near its on voltage to start the operating point, so
-* that the on state is found without the start-up device. A nodeset only guides
-* the first iterations, and the power-off runs, with every source at 0, have no
-* other solution than 0 V.
-.nodeset v(ptail)={vdd - 0.9}
-
 .options rshunt=1e12 method=gear reltol=1e-4 noinit
 .save i(vota) @n.xbias.xmsu.nsg13_hv_nmos[ids] @n.xbias.xmr1.nsg13_hv_nmos[ids]
 

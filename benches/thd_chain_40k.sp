@@ -2,6 +2,5 @@ Thawband distortion of the chain at 24 dB at f0 in the 40 kHz range
 
 * gain stage at 24 dB
 .param gainbit=1
-.include benches/lna_guide.inc
 .include benches/thd_40k.inc
 .end
