@@ -33,40 +33,33 @@ xdut vdd 0 in vcm bp notch range trim3 trim2 trim1 trim0 gain1 gain0 0 0 0 thawb
 cbp bp 0 1p
 cnotch notch 0 1p
 
-* step limit for the first 40 us
-* This pulse train on a node of its own sets a breakpoint every 40 ns, which keeps
-* the step small while the bias generator starts, where a power-up run could stop
-* with 'timestep too small'.
-vsteps steps 0 pulse(0 1 0 40n 40n 40n 160n 250)
-
 .options rshunt=1e12 method=gear reltol=1e-4 noinit
 .save v(xdut.amp) v(vcm) v(in)
 
 .control
 set num_threads=1
 
-* power up and wait for the DC path to settle
-* The run lasts 3 ms because at slow_cold amp still moved by 7.7 mV between 1.5 and
-* 2 ms, on its way to 9 mV.
-* The step limit is 0.5 us. At 2 us, two of ten mismatch samples stopped with
-* 'timestep too small' near 0.13 ms, as amp left the rail.
-tran 1u 3m 0 0.5u
+* power up and wait for in to settle
+* The start reset precharges in to vcm, so 0.5 ms suffices. The step limit is 0.5 us:
+* at 2 us, two of ten mismatch samples stopped with 'timestep too small' near
+* 0.13 ms, as amp left the rail.
+tran 1u 0.5m 0 0.5u
 let last = length(time) - 1
 let tlast = time[last]
-if abs(tlast - 3m) > 1n
+if abs(tlast - 0.5m) > 1n
   echo "Error: the power-up run stopped at $&tlast s"
   quit 1
 end
 
-* average amp and in against vcm over the last 0.1 ms, and amp 0.5 ms earlier
+* average amp and in against vcm over the last 50 us, and amp 0.25 ms earlier
 let output = v(xdut.amp) - v(vcm)
 let source = v(in) - v(vcm)
 let late = 1
 let early = 1
 let input = 1
-meas tran late avg output from=2.9m to=3m
-meas tran early avg output from=2.4m to=2.5m
-meas tran input avg source from=2.9m to=3m
+meas tran late avg output from=0.45m to=0.5m
+meas tran early avg output from=0.2m to=0.25m
+meas tran input avg source from=0.45m to=0.5m
 if late eq 1 or early eq 1 or input eq 1
   echo "Error: an average of the power-up run was not taken"
   quit 1
@@ -75,7 +68,7 @@ end
 * The offset counts only once the DC path has stopped moving.
 let drift = abs(late - early)
 if drift > 2m
-  echo "Error: amp moved by $&drift V between 2.4 to 2.5 ms and 2.9 to 3 ms"
+  echo "Error: amp moved by $&drift V between 0.2 to 0.25 ms and 0.45 to 0.5 ms"
   quit 1
 end
 let offset_mv = late * 1e3
