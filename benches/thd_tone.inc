@@ -21,6 +21,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* amp against vcm at rest, and whether the stage is on
+op
+let rest = v(xdut.amp) - v(vcm)
+let stage = v(gainset1)
+set rest = "$&rest"
+set stage = "$&stage"
+
 * find f0 from the in pin
 ac dec 200 $&sweep_start $&sweep_stop
 let gain = db(v(bp) / v(in))
@@ -70,5 +77,19 @@ if found > 0
   wrdata tran.txt v(in) v(bp)
   echo "frequency" > tone.txt
   echo "$ftone" >> tone.txt
+
+  * shift of amp's average under the tone over the last 10 cycles, with the stage on
+  if $stage > 0.1
+    let tfrom = tstop - 10 / $ftone
+    let output = v(xdut.amp) - v(vcm)
+    let amp_average = 10
+    meas tran amp_average avg output from=$&tfrom to=$&tstop
+    if amp_average > 5
+      echo "Error: amp's average under the tone was not taken"
+      quit 1
+    end
+    let shift_mv = (amp_average - $rest) * 1e3
+    echo "amp_shift_mv = $&shift_mv"
+  end
 end
 .endc
