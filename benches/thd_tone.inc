@@ -80,10 +80,11 @@ if found > 0
 
   * shift of amp's average under the tone over the last 10 cycles, with the stage on
   if $stage > 0.1
-    let tfrom = tstop - 10 / $ftone
+    let tend = time[length(time) - 1]
+    let tfrom = tend - 10 / $ftone
     let output = v(xdut.amp) - v(vcm)
     let amp_average = 10
-    meas tran amp_average avg output from=$&tfrom to=$&tstop
+    meas tran amp_average avg output from=$&tfrom to=$&tend
     if amp_average > 5
       echo "Error: amp's average under the tone was not taken"
       quit 1
