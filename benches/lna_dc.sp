@@ -40,10 +40,9 @@ cnotch notch 0 1p
 set num_threads=1
 
 * power up and wait for in to settle
-* The start reset precharges in to vcm, so 0.5 ms suffices. The step limit is 0.5 us:
-* at 2 us, two of ten mismatch samples stopped with 'timestep too small' near
-* 0.13 ms, as amp left the rail.
-tran 1u 0.5m 0 0.5u
+* The start reset precharges in to vcm, so 0.5 ms suffices. The step limit is 0.1 us:
+* at 0.5 us the run stopped with 'timestep too small' at vcm during the ramp (tt).
+tran 1u 0.5m 0 0.1u
 let last = length(time) - 1
 let tlast = time[last]
 if abs(tlast - 0.5m) > 1n
@@ -65,17 +64,18 @@ if late eq 1 or early eq 1 or input eq 1
   quit 1
 end
 
-* The offset counts only once the DC path has stopped moving.
 let drift = abs(late - early)
-if drift > 2m
-  echo "Error: amp moved by $&drift V between 0.2 to 0.25 ms and 0.45 to 0.5 ms"
-  quit 1
-end
 let offset_mv = late * 1e3
 let input_mv = input * 1e3
 let drift_mv = drift * 1e3
 echo "amp_offset_mv = $&offset_mv"
 echo "amp_drift_mv = $&drift_mv"
 echo "in_offset_mv = $&input_mv"
+
+* The offset counts only once the DC path has stopped moving.
+if drift > 2m
+  echo "Error: amp moved by $&drift V between 0.2 to 0.25 ms and 0.45 to 0.5 ms"
+  quit 1
+end
 .endc
 .end
