@@ -46,7 +46,9 @@ optran 1 1 1 0 0 0
 * read the timing back
 let tone = @vsig[sin]
 let ftone = tone[2]
-let tmax = 1 / ftone / 100
+* The step limit is 0.1 us. At 0.25 us the supply ramp's run stopped with 'timestep
+* too small' at 0.18 ms (tt).
+let tmax = 1 / ftone / 250
 let tstop = tcheck
 if tgoal > tcheck
   let tstop = tgoal
