@@ -61,6 +61,8 @@ set tstop = "$&tstop"
 set tmax = "$&tmax"
 
 * small-signal gain from in to bp at the tone, every source at its final value
+* The reference comes from the same corner's ac run, as in the overload bench, so the
+* untrimmed f0 of each corner cancels and no run has to wait for the steady state.
 ac lin 1 $ftone $ftone
 strcmp unchanged $curplot const
 if $unchanged eq 0
