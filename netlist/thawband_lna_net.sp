@@ -74,29 +74,48 @@ xmds ds ntail vss vss sg13_hv_nmos w=0.5u l=40u ng=1
 xcd dly vdd cap_cmim w=8u l=8u
 xmdbp dlyb dly vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
 xmdbn dlyb dly vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-xmhdp hold dlyb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
-xmhdn hold dlyb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 
-* precharge of in to vcm during a reset at start, not while blanked
-* pre = hold AND en AND NOT blank
-xmprp1 preb hold vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+* precharge timer
+* pdly rises with the supply and falls about 100 us after the bias and vcm are up. It
+* is cleared while the stage is off, so a wake from power-down or a gain change, where
+* in already sits at vcm, skips the precharge.
+xmpk pdly enb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xmpv pdly vcm ps vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xmps ps ntail vss vss sg13_hv_nmos w=0.5u l=80u ng=1
+xcp pdly vdd cap_cmim w=17u l=17u
+xmpbp pdlyb pdly vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+xmpbn pdlyb pdly vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+
+* hold = dly OR pdly
+xmhdp1 hold dlyb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+xmhdp2 hold pdlyb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+xmhdn1 hold dlyb hd1 vss sg13_hv_nmos w=1u l=0.45u ng=1
+xmhdn2 hd1 pdlyb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xmhbp holdb hold vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+xmhbn holdb hold vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+
+* precharge of in to vcm, pre = pdly AND en AND NOT blank
+* The switch is weak on purpose, so that in settles with about 16 us: a hard precharge
+* rang the transducer's motional branch, and the stage amplified the ringing at in
+* (about 70 mV) onto the rails.
+xmprp1 preb pdly vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
 xmprp2 preb en vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
 xmprp3 preb blankb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
-xmprn1 preb hold pr1 vss sg13_hv_nmos w=1u l=0.45u ng=1
+xmprn1 preb pdly pr1 vss sg13_hv_nmos w=1u l=0.45u ng=1
 xmprn2 pr1 en pr2 vss sg13_hv_nmos w=1u l=0.45u ng=1
 xmprn3 pr2 blankb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 xmpop pre preb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
 xmpon pre preb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-xmpcn in pre vcm vss sg13_hv_nmos w=4u l=0.45u ng=1
-xmpcp in preb vcm vdd sg13_hv_pmos w=8u l=0.4u ng=1
+xmpcn in pre vcm vss sg13_hv_nmos w=1u l=1u ng=1
+xmpcp in preb vcm vdd sg13_hv_pmos w=2u l=1u ng=1
 
 * bypass switch
 xmbyn in hold amp vss sg13_hv_nmos w=4u l=0.45u ng=1
-xmbyp in dlyb amp vdd sg13_hv_pmos w=8u l=0.4u ng=1
+xmbyp in holdb amp vdd sg13_hv_pmos w=8u l=0.4u ng=1
 
 * feedback node held at the input in bypass
 xmhn fb hold in vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-xmhp fb dlyb in vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
+xmhp fb holdb in vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
 
 * DC path from amp to fb
 * A degenerated PMOS pair whose side currents are divided by 34 acts as about 35 MOhm
@@ -141,5 +160,6 @@ cwqa qa vss 20f
 cwqb qb vss 20f
 cwpm pm vss 10f
 cwdly dly vss 10f
+cwpdly pdly vss 10f
 
 .ends
