@@ -385,7 +385,7 @@ The figures below come from the gain stage's schematic with the extracted unit O
 
 The input noise of the chain at 24 dB from f0/2 to 2 f0 in the 40 kHz range is 5.92 uVrms at 27 C and 7.16 uVrms at 125 C (tt, ``noise_chain`` bench), against 67.4 and 78.9 uVrms for the filter alone. At tt, 24 dB and code 8 the whole filter draws 105.1 uA in the 200 kHz range, of which 18.2 uA is the stage's own, and in bypass the stage draws 0.5 nA (``supply`` and ``lna_supply`` benches).
 
-Note that the simulator does not find the stage's DC operating point unaided, because the feedback node is held only by the sub-nA servo. The testbenches add nodesets and a 10 GOhm resistor from the feedback node to ``amp`` (``benches/lna_guide.inc``), which moves the high-pass corner by about 16 Hz. Your own decks with the stage on will need the same.
+Note that the testbenches carry no nodesets or guide elements. The ``op_unaided`` bench runs ``.op`` on the IP in a plain deck, at 24 dB with the notch on and bypassed, and fails when the simulator needs its transient fallback to find the point.
 
 Notch output
 ------------

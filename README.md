@@ -56,7 +56,7 @@ The amplifier (`thawband_lna_amp`) has a PMOS input pair of 240 um by 1 um near 
 
 The Verilog-A model does not yet know the gain stage. It models the filter alone, as it is with the gain pins at 00.
 
-Newton does not find the stage's DC point unaided, because fb is held only by the sub-nA servo inside a loop of the amplifier's full gain. The benches with the stage on include `benches/lna_guide.inc`, which sets nodesets at the stage's own values and adds 10 GOhm from fb to `amp`. That resistor carries 1/2500 of the current of Cf at 40 kHz and moves the high-pass corner by about 16 Hz. Your own decks with the stage on will need the same aid.
+No bench carries a nodeset or a guide element. The `op_unaided` bench runs `.op` on the macro in a plain deck, at 24 dB with the notch on and bypassed, and fails when Newton, with gmin and source stepping, does not find the point. ngspice would otherwise fall back to a transient operating point and report it only as a note in its log.
 
 The gain stage's rows are the project's own, held by `signoff/thawband.toml` on the stage's schematic with the extracted unit OTA in the filter. The figures below come from `signoff run signoff/thawband.toml` on revision 68eeba2, run by `.ci/run` in a clean clone, at tt, slow_cold, fast_hot and ss_bcs_hot and in 10 mismatch samples at tt where a row names them; the overload row at slow_cold and the chain's f0 and Q at fast_hot, where Newton did not converge in that run, come from `signoff sim signoff/thawband.toml overload --corner slow_cold` and `chain --corner fast_hot` on the files that then updated the nodesets of `benches/lna_guide.inc` to the stage's present values.
 
@@ -251,11 +251,11 @@ Every filter bench drives `in` from a Butterworth-Van Dyke transducer model (40 
 | model | the Verilog-A model's f0, Q and gain against the transistors' in both ranges at codes 0, 8 and 15, with the unit OTA's parameters and the reference current at each code from the bench's own runs | 19 s | 60 s |
 | lna_gain | the gain stage alone: gain from `in` to `amp` at 40 and 200 kHz at every setting, the low corner, the bandwidth and the feedback node's parasitic | 2 s | |
 | lna_loop | phase margin of the stage's loop at 12, 18 and 24 dB, broken at the amplifier's inverting input | 2 s | |
-| lna_dc | `amp` against `vcm` 3 ms after a supply ramp, 24 dB | 120 s | |
+| lna_dc | `amp` against `vcm` 0.5 ms after a supply ramp, 24 dB, and its drift over the last 0.25 ms | 100 s | |
 | lna_supply | the stage's own supply current at 24 dB and in bypass | 9 s | |
 | chain | f0 and Q at 24 dB against the bypassed filter, both ranges | 39 s | |
 | noise_chain | input noise of the chain at 24 dB, f0/2 to 2 f0, 40 kHz range | 28 s | |
-| thd_chain_40k, thd_chain_200k | THD at f0 and 200 mVpp at bp, 24 dB | 104 s, 75 s | |
+| thd_chain_40k, thd_chain_200k | THD at f0 and 200 mVpp at bp, 24 dB, and the shift of `amp`'s average under the tone | 153 s, 124 s | |
 | overload | gain from `in` to `bp` before and 1 ms after a 20-cycle 1.4 Vpp burst at 24 dB | 330 s | |
 | gainstep | gain from `in` to `bp` 1 ms after the gain pins step from 00 to 11 and back | 190 s | |
 | notch | the notch's depth (its deepest point against the lower of its levels at f0/4 and 4 f0) and its frequency against the bp f0, both ranges, from a wide sweep and a fine one of 0.07% steps | 43 s | |
@@ -263,8 +263,13 @@ Every filter bench drives `in` from a Butterworth-Van Dyke transducer model (40 
 | notch_off | the summer alone: its supply current and `notch` against `vcm` with `notch_en` low, and its current and offset when on | 2 s | |
 | pd | supply current of the whole filter with `pd` high and every other mode on (200 kHz range, 24 dB, notch on) | 4 s | |
 | pd_tone | gain of a 40 kHz tone from `in` to `bp` over the 10 cycles that end 0.5 ms after `pd` falls | 112 s | |
+| op_unaided | `amp`, `bp` and `notch` against `vcm` from `.op` alone, by Newton with gmin and source stepping, 24 dB with the notch on and bypassed | 32 s | |
+| wake_pd | gain of a 40 kHz tone from `in` to `bp` at 24 dB with the notch on, over the 10 cycles that end 0.3 ms after `pd` falls, against the small-signal gain | 131 s | |
+| wake_supply | the same over the 10 cycles that end 0.5 ms after a 10 us supply ramp with every pin tied to the supply or to vss, and over those that end 0.3 ms after it as the goal | 150 s | |
+| wake_vcm | the same with `vcm` held at 0 V for 0.5 ms after the supply ramp, 0.5 ms and 0.3 ms after `vcm` rises in 10 us | 232 s | |
+| echo_recovery | gain of a 1 mVpp echo from `in` to `bp` over the 4 cycles that end 0.2 ms after a 20-cycle 1.4 Vpp burst, with `blank` high over the burst, 24 dB, against the small-signal gain, and `amp` against `vcm` where those cycles start | 237 s | |
 
-The model bench's time was measured alone, on revision ebc2813. The times of the notch and power-down benches and of the four-case supply bench are wall times per run with one to three other runs beside them, from `signoff sim ... --corner tt --samples 0` on the files of revision f7f5350. The `overload` and `gainstep` benches drive `in` straight from a source at mid-rail, so that the burst and the tone reach it whole. The times of the gain stage's benches and of the supply bench are wall times per run with four or more other runs beside them, taken from `signoff sim ... --samples 0` on the files of revision 9d566dd, and for lna_dc and overload from the sign-off run on that revision. The gain stage was added after the plan, which gives no times for its benches. The extracted OTA adds about 330 capacitors and 16 dummy devices to each of the six OTAs, so the transient benches supply, toggle and thd_200k now run past the plan's CPU figures. The toggle bench needs 50 points a cycle at 200 kHz for its gain, which sets its step. The opmargin bench reads device operating points by name, which extraction renumbers, so it runs on the OTA's schematic; a capacitance-only extraction moves no DC point.
+The model bench's time was measured alone, on revision ebc2813. The times of the notch and power-down benches and of the four-case supply bench are wall times per run with one to three other runs beside them, from `signoff sim ... --corner tt --samples 0` on the files of revision f7f5350. The `overload`, `gainstep` and `echo_recovery` benches drive `in` straight from a source at mid-rail, so that the burst and the tone reach it whole. The times of op_unaided, the wake and echo benches, lna_dc and the chain's THD benches are wall times per run with one other run beside them, from `signoff sim ... --corner tt --samples 0` on the files of revision 98440ef. The times of the gain stage's benches and of the supply bench are wall times per run with four or more other runs beside them, taken from `signoff sim ... --samples 0` on the files of revision 9d566dd, and for lna_dc and overload from the sign-off run on that revision. The gain stage was added after the plan, which gives no times for its benches. The extracted OTA adds about 330 capacitors and 16 dummy devices to each of the six OTAs, so the transient benches supply, toggle and thd_200k now run past the plan's CPU figures. The toggle bench needs 50 points a cycle at 200 kHz for its gain, which sets its step. The opmargin bench reads device operating points by name, which extraction renumbers, so it runs on the OTA's schematic; a capacitance-only extraction moves no DC point.
 
 Design runs and records too long for CI sit in `design/thawband_design.toml`. `make crossings` runs each block's shortest bench at the crossings of the corners, and `make noise-groups` prints the noise contributors at f0. `make records` writes the trim sweep (f0 and supply current at every code, three corners), noise against temperature, supply and vcm rejection at f0, the response curves and the notch response to `doc/records/`, `make supply-modes` runs the supply bench's cases with gain 12 dB, gain 18 dB and the notch alone added, at three corners, `make record-thd` writes the model's THD against amplitude with two transistor checks, and `make datasheet-plots` draws the datasheet's curves from those files. Each record file names its target, revision, netlist view and any failed run.
 
@@ -283,7 +288,7 @@ Design runs and records too long for CI sit in `design/thawband_design.toml`. `m
 | layout/thawband_ota.py | the unit OTA's layout script |
 | layout/plot_layout.py | draws doc/thawband_ota_layout.png from the GDS |
 | benches/ | ngspice testbenches and their post scripts |
-| benches/lna_guide.inc, benches/lna_block_guide.inc | operating point aid for the decks with the gain stage on, in the filter and alone |
+| benches/wake.inc | the wake-up tone at 24 dB with the notch on, shared by the wake_pd, wake_supply and wake_vcm benches |
 | benches/supply.inc | the supply current bench, shared by the supply bench (four cases) and the design run supply_modes (seven) |
 | tools/measure.py | f0, Q, gain, THD, noise and notch measurements |
 | tools/noise_groups.py | noise contributors by device group |
