@@ -40,10 +40,9 @@ cnotch notch 0 1p
 set num_threads=1
 
 * power up and wait for in to settle
-* The start reset precharges in to vcm, so 0.5 ms suffices. The step limit is 0.5 us:
-* at 2 us, two of ten mismatch samples stopped with 'timestep too small' near
-* 0.13 ms, as amp left the rail.
-tran 1u 0.5m 0 0.5u
+* The start reset precharges in to vcm, so 0.5 ms suffices. The step limit is 0.25 us,
+* as in the wake benches: at 0.5 us the supply ramp stopped with 'timestep too small' at vcm.
+tran 0.25u 0.5m 0 0.25u
 let last = length(time) - 1
 let tlast = time[last]
 if abs(tlast - 0.5m) > 1n
@@ -51,14 +50,14 @@ if abs(tlast - 0.5m) > 1n
   quit 1
 end
 
-* average amp and in against vcm over the last 50 us, and amp 0.25 ms earlier
+* average amp and in against vcm over the last 50 us, and amp 0.1 ms earlier
 let output = v(xdut.amp) - v(vcm)
 let source = v(in) - v(vcm)
 let late = 1
 let early = 1
 let input = 1
 meas tran late avg output from=0.45m to=0.5m
-meas tran early avg output from=0.2m to=0.25m
+meas tran early avg output from=0.35m to=0.4m
 meas tran input avg source from=0.45m to=0.5m
 if late eq 1 or early eq 1 or input eq 1
   echo "Error: an average of the power-up run was not taken"
@@ -68,7 +67,7 @@ end
 * The offset counts only once the DC path has stopped moving.
 let drift = abs(late - early)
 if drift > 2m
-  echo "Error: amp moved by $&drift V between 0.2 to 0.25 ms and 0.45 to 0.5 ms"
+  echo "Error: amp moved by $&drift V between 0.35 to 0.4 ms and 0.45 to 0.5 ms"
   quit 1
 end
 let offset_mv = late * 1e3

@@ -123,11 +123,23 @@ foreach case 1 2 3 4 5 6 7
   reset
 
   * power up
-  echo "$figure: 36 us from power-off"
-  tran 0.1u 36u 0 120n
+  * With the gain stage on, the run lasts until its precharge and reset have ended
+  * (about 150 us at tt) and averages the last 80 us.
+  let tend = 36u
+  if $gain > 0
+    let tend = 250u
+  end
+  let tmid = tend - 8u
+  let tfirst = tend - 16u
+  if $gain > 0
+    let tmid = tend - 40u
+    let tfirst = tend - 80u
+  end
+  echo "$figure: $&tend s from power-off"
+  tran 0.1u $&tend 0 120n
   let last = length(time) - 1
   let tlast = time[last]
-  if abs(tlast - 36u) > 1n
+  if abs(tlast - tend) > 1n
     echo "Error: $figure run stopped at $&tlast s"
     set failed = 1
     continue
@@ -136,8 +148,8 @@ foreach case 1 2 3 4 5 6 7
   * average the supply current and check that it has settled
   let late = 0
   let early = 0
-  meas tran late avg i(vdd) from=28u to=36u
-  meas tran early avg i(vdd) from=20u to=28u
+  meas tran late avg i(vdd) from=$&tmid to=$&tend
+  meas tran early avg i(vdd) from=$&tfirst to=$&tmid
   let idd = -late
   let drift = abs(late - early) / max(abs(late), 1p)
   if idd < 1u
@@ -146,7 +158,7 @@ foreach case 1 2 3 4 5 6 7
     continue
   end
   if drift > 0.01
-    echo "Error: $figure moved by $&drift of itself between 20 to 28 us and 28 to 36 us"
+    echo "Error: $figure moved by $&drift of itself over the last two windows"
     set failed = 1
     continue
   end

@@ -73,17 +73,19 @@ if found > 0
   let tstep = 1 / $ftone / 100
   let tstart = settle_time
   let tstop = tstart + 12 / $ftone
-  tran $&tstep $&tstop $&tstart $&tstep
+  set tstop = "$&tstop"
+  tran $&tstep $tstop $&tstart $&tstep
   wrdata tran.txt v(in) v(bp)
   echo "frequency" > tone.txt
   echo "$ftone" >> tone.txt
 
   * shift of amp's average under the tone over the last 10 cycles, with the stage on
   if $stage > 0.1
-    let tfrom = tstop - 10 / $ftone
+    * The tone's vectors belong to the ac plot, so the window is taken from strings.
+    let tfrom = $tstop - 10 / $ftone
     let output = v(xdut.amp) - v(vcm)
     let amp_average = 10
-    meas tran amp_average avg output from=$&tfrom to=$&tstop
+    meas tran amp_average avg output from=$&tfrom to=$tstop
     if amp_average > 5
       echo "Error: amp's average under the tone was not taken"
       quit 1

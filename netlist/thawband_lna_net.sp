@@ -141,13 +141,6 @@ xmqob pm db vss vss sg13_hv_nmos w=0.5u l=50u ng=1
 xmqmp pm pm vdd vdd sg13_hv_pmos w=1u l=10u ng=1
 xmqop fb pm vdd vdd sg13_hv_pmos w=1u l=10u ng=1
 
-* clamps, conducting beyond about a threshold either way
-* They pull a railed amp back to within a threshold of fb in microseconds, where the
-* divided pair alone slews at 7 nA, and they give Newton a DC path when amp starts far
-* from fb.
-xmcla fb fb amp amp sg13_hv_pmos w=1u l=1u ng=1
-xmclb amp amp fb fb sg13_hv_pmos w=1u l=1u ng=1
-
 * DC path off in bypass
 xmqg pm en vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
 
