@@ -18,10 +18,11 @@ INPUT_LEVELS_MVPP = (50, 100, 200, 400, 600, 800, 1000, 1400, 2000)
 CHECK_RANGE = "40k"
 CHECK_LEVELS_MVPP = (200, 600)
 
-# Run the large check level with trapezoidal integration. Under gear the transistor filter stops with
-# "Timestep too small" at node vcm near the end of the tone's rise (113 us at tt), at reltol 1e-4 and 1e-3.
-TRAPEZOIDAL_LEVELS = (600,)
 SPECTRUM_LEVEL_MVPP = 200
+
+# Raise the 40 kHz tones over 20 cycles, because under the decks' five the ringing transducer overloads the OTAs
+# abruptly and ngspice stops with "Timestep too small" at node vcm at 600 mVpp. The 200 kHz range settles too briefly.
+RISE_CYCLES = {"40k": 20, "200k": 5}
 
 # Steps and kept cycles as in the thd decks, and a longer, finer run for the spectrum
 KEPT_CYCLES = 12
@@ -146,11 +147,13 @@ def model_tones(header, cells, folder, osdi, card):
 
 # Write the tone runs
 
-def tone_run(frequency, gain, level_mvpp, result, cycles=KEPT_CYCLES, points=POINTS_PER_CYCLE):
-    """Control lines of one tone at level_mvpp on the in pin, kept for cycles after the deck's settling time."""
+def tone_run(frequency, gain, level_mvpp, result, rise, cycles=KEPT_CYCLES, points=POINTS_PER_CYCLE):
+    """Control lines of one tone at level_mvpp on the in pin, rising over rise cycles and kept for cycles
+    after the deck's settling time."""
     step = 1 / (frequency * points)
     return [f"alter vtoneamp dc = {level_mvpp * 1e-3 / 2 / gain:.9g}",
             f"alter vtonefreq dc = {frequency / 1e3:.9g}",
+            f"alter vtonerise dc = {rise:g}",
             "let tstart = settle_time",
             f"let tstop = tstart + {cycles / frequency:.9g}",
             f"tran {step:.6g} $&tstop $&tstart {step:.6g}",
@@ -175,9 +178,9 @@ def run_model(label, setting, header, cells, folder, osdi, card):
     spectrum = folder / f"thd_model_{label}_spectrum.txt"
     control = [f"pre_osdi {osdi}", "set wr_singlescale", "set wr_vecnames"]
     for level, path in files.items():
-        control += tone_run(frequency, gain, level, path)
-    control += tone_run(frequency, gain, SPECTRUM_LEVEL_MVPP, spectrum, SPECTRUM_CYCLES + SPARE_CYCLES,
-                        SPECTRUM_POINTS_PER_CYCLE)
+        control += tone_run(frequency, gain, level, path, RISE_CYCLES[label])
+    control += tone_run(frequency, gain, SPECTRUM_LEVEL_MVPP, spectrum, RISE_CYCLES[label],
+                        SPECTRUM_CYCLES + SPARE_CYCLES, SPECTRUM_POINTS_PER_CYCLE)
     for path in (*files.values(), spectrum):
         path.unlink(missing_ok=True)
     deck = folder / f"thd_model_{label}.sp"
@@ -211,9 +214,7 @@ def run_transistors(label, header, cells, folder):
     control = ["set wr_singlescale", "set wr_vecnames"]
     for level, path in files.items():
         path.unlink(missing_ok=True)
-        if level in TRAPEZOIDAL_LEVELS:
-            control.append("option method=trap")
-        control += tone_run(frequency, gain, level, path)
+        control += tone_run(frequency, gain, level, path, RISE_CYCLES[label])
     deck = folder / f"thd_transistor_{label}.sp"
     record_deck.write_deck(deck, f"Thawband transistor THD, {label} range", header, cells, netlist, control)
     print(f"running {deck.name}", flush=True)

@@ -1,12 +1,14 @@
 * thawband THD tone, shared by thd_40k and thd_200k
 
 * tone in series with the ac source
-* The tone's amplitude (V) and frequency (kHz) are node voltages, so that the
-* control block can set them with alter and no reset.
-* The tone rises over five cycles under a raised cosine to soften its start.
+* The tone's amplitude (V), frequency (kHz) and rise (cycles) are node voltages,
+* so that the control block can set them with alter and no reset.
+* The tone rises under a raised cosine, over five cycles unless the control block
+* sets another count, to soften its start.
 vtoneamp toneamp 0 dc 0
 vtonefreq tonefreq 0 dc 0
-btone drive sig v = v(toneamp) * 0.5 * (1 - cos(3.14159265358979 * min(1, time * 1e3 * v(tonefreq) / 5)))
+vtonerise tonerise 0 dc 5
+btone drive sig v = v(toneamp) * 0.5 * (1 - cos(3.14159265358979 * min(1, time * 1e3 * v(tonefreq) / v(tonerise))))
 + * sin(2 * 3.14159265358979 * 1e3 * v(tonefreq) * time)
 vsig sig 0 dc 0 ac 1
 

@@ -90,6 +90,24 @@ class FilesTest(unittest.TestCase):
         self.assertEqual(netlist[-1], ".model thawband_filter thawband trim=8 range=1")
         self.assertIn("c0 in 0 1n", netlist)
 
+    def test_tone_run(self):
+        print("checking the control lines of one tone run and its rise")
+        lines = record_thd.tone_run(40e3, 0.5, 600, Path("tone.txt"), 20)
+        self.assertIn("alter vtoneamp dc = 0.6", lines)
+        self.assertIn("alter vtonefreq dc = 40", lines)
+        self.assertIn("alter vtonerise dc = 20", lines)
+        self.assertEqual(lines[-1], "wrdata tone.txt v(in) v(bp)")
+        self.assertFalse(any("method" in line for line in lines))
+        tone = (ROOT / "benches" / "thd_tone.inc").read_text().splitlines()
+        self.assertIn("vtonerise tonerise 0 dc 5", tone)
+
+    def test_rise_ends_before_the_kept_cycles(self):
+        print("checking that every tone has risen within two thirds of its settling time")
+        for label, nominal in (("40k", 40e3), ("200k", 200e3)):
+            text = (ROOT / "benches" / f"thd_{label}.inc").read_text()
+            settle = float(text.split("settle_time=")[1].split()[0])
+            self.assertLess(record_thd.RISE_CYCLES[label] / nominal, settle * 2 / 3, label)
+
 
 class LevelsTest(unittest.TestCase):
 

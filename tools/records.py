@@ -550,8 +550,9 @@ def collect_thd(folder, corners, status):
                  ["corner", "range", "input_mvpp", "model_thd_db", "transistor_thd_db", "model_amplitude_mvpp",
                   "transistor_amplitude_mvpp"], checks,
                  [method, "The transistor filter finds its own f0 and drive in the same way, and both columns of "
-                  "THD and swing are taken over the last 10 cycles. The 600 mVpp transistor run uses trapezoidal "
-                  "integration, because under gear it stops with a time step too small as the tone rises."],
+                  "THD and swing are taken over the last 10 cycles. In the 40 kHz range every tone rises over 20 "
+                  "cycles, because under a five-cycle rise the 600 mVpp transistor run stops with a time step too "
+                  "small."],
                  run_notes=False)
     write_record(RECORDS / "thd_spectrum.csv", "record-thd", scripts, found, failures, 0,
                  ["corner", "range", "harmonic", "level_dbc"], spectrum,
