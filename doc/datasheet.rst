@@ -3,7 +3,7 @@ Thawband band-pass filter
 
 Thawband is a second-order band-pass filter for the receive channel of an ultrasonic level and flow sensor on IHP SG13G2. It takes the transducer's signal at ``in``, passes a band around 40 kHz or 200 kHz with a Q of 2 and 0 dB of gain at its centre, and gives the result at ``bp`` about the mid-rail reference ``vcm``. You choose the range with the static pin ``range`` and trim the centre frequency with the static code ``trim3..trim0``. The filter runs from 3.0 to 3.6 V and from -40 to 125 C on sg13_hv devices, and its input-referred noise in the 40 kHz range is 67 uVrms at 27 C. A low-noise gain stage ahead of the filter gives 12, 18 or 24 dB, chosen by the static pins ``gain1 gain0``, and at 24 dB the whole chain's input noise is about 6 uVrms. With ``gain1 gain0`` at 00 the stage is off and bypassed.
 
-Every figure in this datasheet names the run that made it and whether it comes from the transistors with the drawn unit OTA extracted (capacitance only), from the schematic, or from the Verilog-A model. Unless a section says otherwise, figures come from ``signoff run signoff/thawband.toml`` on revision 68eeba2, run by ``.ci/run`` in a clean clone, with the gain pins at 00, ``notch_en`` and ``pd`` low, in which every filter bench ran on the transistors with the extracted OTA and with the bias generator, control buffers, gain stage and the notch summer's switches as schematics. The records of ``make records`` were simulated in clean clones, each on the revision that its file names: the trim sweep on revision c251caa, which still had the notch summer's cascodes off while it is off, noise, rejection and response on revision 4c33d64, and the notch response on revision 4decb10. A rerun of ``make record-thd`` on revision 9d566dd stopped in its 40 kHz transistor check with "timestep too small" at node vcm, so its records and the distortion curve below still come from revision 35540b1 plus uncommitted changes, before the gain stage, the zero resistors and the notch were added, as their files say. That rerun is listed in ``signoff/pending``.
+Every figure in this datasheet names the run that made it and whether it comes from the transistors with the drawn unit OTA extracted (capacitance only), from the schematic, or from the Verilog-A model. Unless a section says otherwise, figures come from ``signoff run signoff/thawband.toml`` on revision 68eeba2, run by ``.ci/run`` in a clean clone, with the gain pins at 00, ``notch_en`` and ``pd`` low, in which every filter bench ran on the transistors with the extracted OTA and with the bias generator, control buffers, gain stage and the notch summer's switches as schematics. The records of ``make records`` were simulated in clean clones, each on the revision that its file names: the trim sweep on revision c251caa, which still had the notch summer's cascodes off while it is off, noise, rejection and response on revision 4c33d64, and the notch response on revision 4decb10. The distortion records and their curve come from ``make record-thd`` on revision dbd7795, in a working copy without uncommitted changes.
 
 Operation
 ---------
@@ -575,7 +575,7 @@ At 200 mVpp and f0 the THD is -57.2 dB in the 40 kHz range and -56.0 dB in the 2
 
 .. image:: thd_amplitude.png
 
-The curve comes from the Verilog-A model at tt (``make record-thd``), with two points of the transistor filter beside it. THD stays below -50 dB up to about 250 mVpp at ``bp``, reaches -40 dB near 340 mVpp, and the output stops growing near 480 mVpp, where each transconductor's current saturates. At 200 mVpp at the input the model reads -54.7 dB and the transistors -56.9 dB. At 600 mVpp at the input the transistors read -27.2 dB against the model's -33.4 dB, mostly in the second harmonic, because the transistor output clips unevenly on its two sides while the model's curve is symmetric. The model's long spectrum at 200 mVpp gives -54.6 dBc at the third harmonic and -84.7 dBc at the fifth in the 40 kHz range (``doc/records/thd_spectrum.csv``).
+The curve comes from the Verilog-A model at tt (``make record-thd``), with two points of the transistor filter beside it. THD stays below -50 dB up to about 250 mVpp at ``bp``, reaches -40 dB near 345 mVpp, and the output stops growing near 480 mVpp, where each transconductor's current saturates. At 200 mVpp at the input the model reads -55.2 dB and the transistors -57.0 dB. At 600 mVpp at the input the transistors read -27.5 dB against the model's -33.8 dB, mostly in the second harmonic, because the transistor output clips unevenly on its two sides while the model's curve is symmetric. The model's long spectrum at 200 mVpp gives -55.1 dBc at the third harmonic and -84.7 dBc at the fifth in the 40 kHz range (``doc/records/thd_spectrum.csv``).
 
 Behavioural model
 -----------------
