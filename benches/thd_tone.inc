@@ -1,12 +1,14 @@
 * thawband THD tone, shared by thd_40k and thd_200k
 
 * tone in series with the ac source
-* The tone's amplitude (V) and frequency (kHz) are node voltages, so that the
-* control block can set them with alter and no reset.
-* The tone rises over five cycles under a raised cosine to soften its start.
+* The tone's amplitude (V), frequency (kHz) and rise (cycles) are node voltages,
+* so that the control block can set them with alter and no reset.
+* The tone rises under a raised cosine, over five cycles unless the control block
+* sets another count, to soften its start.
 vtoneamp toneamp 0 dc 0
 vtonefreq tonefreq 0 dc 0
-btone drive sig v = v(toneamp) * 0.5 * (1 - cos(3.14159265358979 * min(1, time * 1e3 * v(tonefreq) / 5)))
+vtonerise tonerise 0 dc 5
+btone drive sig v = v(toneamp) * 0.5 * (1 - cos(3.14159265358979 * min(1, time * 1e3 * v(tonefreq) / v(tonerise))))
 + * sin(2 * 3.14159265358979 * 1e3 * v(tonefreq) * time)
 vsig sig 0 dc 0 ac 1
 
@@ -73,18 +75,19 @@ if found > 0
   let tstep = 1 / $ftone / 100
   let tstart = settle_time
   let tstop = tstart + 12 / $ftone
-  tran $&tstep $&tstop $&tstart $&tstep
+  set tstop = "$&tstop"
+  tran $&tstep $tstop $&tstart $&tstep
   wrdata tran.txt v(in) v(bp)
   echo "frequency" > tone.txt
   echo "$ftone" >> tone.txt
 
   * shift of amp's average under the tone over the last 10 cycles, with the stage on
   if $stage > 0.1
-    let tend = time[length(time) - 1]
-    let tfrom = tend - 10 / $ftone
+    * The tone's vectors belong to the ac plot, so the window is taken from strings.
+    let tfrom = $tstop - 10 / $ftone
     let output = v(xdut.amp) - v(vcm)
     let amp_average = 10
-    meas tran amp_average avg output from=$&tfrom to=$&tend
+    meas tran amp_average avg output from=$&tfrom to=$tstop
     if amp_average > 5
       echo "Error: amp's average under the tone was not taken"
       quit 1
