@@ -33,7 +33,7 @@ xdut vdd 0 in vcm bp notch range trim3 trim2 trim1 trim0 gain1 gain0 0 0 0 thawb
 cbp bp 0 1p
 cnotch notch 0 1p
 
-.options rshunt=1e12 method=gear reltol=1e-4 noinit
+.options rshunt=1e12 method=gear reltol=1e-4 noinit trtol=1
 .save v(xdut.amp) v(vcm) v(in)
 
 .control
