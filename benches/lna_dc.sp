@@ -40,12 +40,13 @@ cnotch notch 0 1p
 set num_threads=1
 
 * power up and wait for in to settle
-* The start reset precharges in to vcm, so 0.5 ms suffices. The step limit is 0.25 us:
-* at 0.5 us the supply ramp stopped with 'timestep too small' at vcm.
-tran 0.25u 0.5m 0 0.25u
+* The start reset precharges in to vcm, but at ss_bcs_hot its timer ends with in still
+* 0.1 V short, and amp moved by 11 mV between 0.35 and 0.5 ms, so the run lasts 0.8 ms.
+* The step limit is 0.25 us, as in the wake benches.
+tran 0.25u 0.8m 0 0.25u
 let last = length(time) - 1
 let tlast = time[last]
-if abs(tlast - 0.5m) > 1n
+if abs(tlast - 0.8m) > 1n
   echo "Error: the power-up run stopped at $&tlast s"
   quit 1
 end
@@ -56,9 +57,9 @@ let source = v(in) - v(vcm)
 let late = 1
 let early = 1
 let input = 1
-meas tran late avg output from=0.45m to=0.5m
-meas tran early avg output from=0.35m to=0.4m
-meas tran input avg source from=0.45m to=0.5m
+meas tran late avg output from=0.75m to=0.8m
+meas tran early avg output from=0.65m to=0.7m
+meas tran input avg source from=0.75m to=0.8m
 if late eq 1 or early eq 1 or input eq 1
   echo "Error: an average of the power-up run was not taken"
   quit 1
@@ -67,7 +68,7 @@ end
 * The offset counts only once the DC path has stopped moving.
 let drift = abs(late - early)
 if drift > 2m
-  echo "Error: amp moved by $&drift V between 0.35 to 0.4 ms and 0.45 to 0.5 ms"
+  echo "Error: amp moved by $&drift V between 0.65 to 0.7 ms and 0.75 to 0.8 ms"
   quit 1
 end
 let offset_mv = late * 1e3

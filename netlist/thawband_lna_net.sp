@@ -118,28 +118,32 @@ xmhn fb hold in vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 xmhp fb holdb in vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
 
 * DC path from amp to fb
-* A degenerated PMOS pair whose side currents are divided by 34 acts as about 35 MOhm
-* from amp to fb (R Cf about 35 us at tt), linear to about 0.2 V, so that the 200 mVpp
-* tone at amp is neither clipped nor rectified. rq is rppd like the bias resistor, so
-* the resistance holds within about +-25% over the corners.
-xmqa qa pbias vdd vdd sg13_hv_pmos w=4u l=12u ng=1
-xmqb qb pbias vdd vdd sg13_hv_pmos w=4u l=12u ng=1
+* A degenerated PMOS pair whose side currents are divided by 34 acts as about 37 MOhm
+* from amp to fb (R Cf about 37 us at tt, 26 to 51 us over the corners), linear to
+* about 0.15 V, so that the 200 mVpp tone at amp is neither clipped nor rectified. rq is
+* rppd like the bias resistor, and the pair's 1/gm follows the constant-gm bias.
+* The divided standing current at fb is about 4.4 nA a side, so a mismatch of the two
+* sides moves amp by about 70 mV times that mismatch. The 0.15 uA tails keep the
+* linear range, and with it that factor, no wider than the tone needs.
+xmqa qa pbias vdd vdd sg13_hv_pmos w=4u l=20u ng=1
+xmqb qb pbias vdd vdd sg13_hv_pmos w=4u l=20u ng=1
 xmqpa da amp qa qa sg13_hv_pmos w=4u l=4u ng=1
 xmqpb db fb qb qb sg13_hv_pmos w=4u l=4u ng=1
-xrq qa qb vss rppd w=0.5u l=1300u b=0
+xrq qa qb vss rppd w=0.5u l=1000u b=0
 
 * side currents, divided into fb
 * Both sides divide through identical NMOS outputs, and side b turns round in a 1:1
-* PMOS pair, so the standing currents at fb match by construction. The output and
-* mirror devices are small on purpose: each 100 um^2 output device carried a
-* transcapacitive current at 40 kHz comparable to its signal current, and with the slow
-* mirror it lifted the stage's gain by 0.8 dB.
+* PMOS pair, so the standing currents at fb match by construction. The PMOS pair is long
+* and narrow, near moderate inversion, because its mismatch dominated amp's offset in
+* weak inversion. The output and mirror devices stay small: each 100 um^2 output device
+* carried a transcapacitive current at 40 kHz comparable to its signal current and,
+* with a slow mirror, lifted the stage's gain by 0.8 dB.
 xmqda da da vss vss sg13_hv_nmos w=6.8u l=20u ng=1
 xmqdb db db vss vss sg13_hv_nmos w=6.8u l=20u ng=1
 xmqoa fb da vss vss sg13_hv_nmos w=0.5u l=50u ng=1
 xmqob pm db vss vss sg13_hv_nmos w=0.5u l=50u ng=1
-xmqmp pm pm vdd vdd sg13_hv_pmos w=1u l=10u ng=1
-xmqop fb pm vdd vdd sg13_hv_pmos w=1u l=10u ng=1
+xmqmp pm pm vdd vdd sg13_hv_pmos w=0.5u l=20u ng=1
+xmqop fb pm vdd vdd sg13_hv_pmos w=0.5u l=20u ng=1
 
 * clamps, conducting once amp and fb are more than about 1.2 V apart
 * They give Newton a path when amp starts far from fb, where the divided pair alone
