@@ -38,7 +38,7 @@ xdut vdd 0 in vcm bp notch range trim3 trim2 trim1 trim0 gain1 gain0 notch_en pd
 cbp bp 0 1p
 cnotch notch 0 1p
 
-.options method=gear reltol=1e-4 trtol=1
+.options method=gear reltol=1e-4
 .save v(in) v(bp) v(xdut.amp) v(vcm)
 
 .control

@@ -61,7 +61,7 @@ echo "0.5e-3 40e3 4 $bypassed" >> windows.txt
 echo "1.5e-3 40e3 4 $amplified" >> windows.txt
 echo "3.0e-3 40e3 4 $bypassed" >> windows.txt
 
-tran 0.25u 3m 0 0.25u
+tran 0.5u 3m 0 0.5u
 wrdata tran.txt v(in) v(bp)
 .endc
 .end

@@ -46,9 +46,9 @@ optran 1 1 1 0 0 0
 * read the timing back
 let tone = @vsig[sin]
 let ftone = tone[2]
-* The step limit is 0.1 us. At 0.25 us the supply ramp's run stopped with 'timestep
-* too small' at 0.18 ms (tt).
-let tmax = 1 / ftone / 250
+* The step limit is 50 points a cycle. The power-up stopped with 'timestep too small'
+* at fast_hot and ss_bcs_hot at 0.25 us, and finishes at 0.5 us under trtol=1.
+let tmax = 1 / ftone / 50
 let tstop = tcheck
 if tgoal > tcheck
   let tstop = tgoal

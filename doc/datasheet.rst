@@ -84,6 +84,10 @@ Pins
      - input, static
      - vdd CMOS
      - 1 powers the IP down, 0 restarts it as a supply ramp does
+   * - blank
+     - input
+     - vdd CMOS
+     - 1 holds the gain stage in reset (``amp`` and its feedback node joined to ``in``); drive it high over the transmit burst, and tie it low if you do not use it
 
 The vcm source impedance matters because Rin returns its signal current through the same pin that every OTA uses as its reference. At 200 Ohm the gain error is about 0.1 dB, and a 5 kOhm source would lift the gain at f0 by about 2.4 dB.
 

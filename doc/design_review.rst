@@ -129,6 +129,36 @@ These findings came from reading the plan for the gain stage, the notch output a
      - The corner 1/(2 pi R Cf) is held at 2 kHz or less at every corner, and Cf at least four times the feedback node's parasitic capacitance, which adds to Cg.
      - ``lna_gain`` prints ``lowcorner_db``, the gain at 20 kHz against the gain at 40 kHz at 24 dB. Row ``lna_low_corner`` needs 0.5 dB or less at every corner, fast_hot included, where a MOS DC path is lowest. The gain rows ``lna_gain_12``, ``lna_gain_18`` and ``lna_gain_24`` catch a parasitic that adds to Cg.
 
+Gain stage as built
+-------------------
+
+These findings came from reading the gain stage, the notch output and power-down as built and from simulating the cases that a user meets first with ``signoff sim`` on the transistors with the extracted unit OTA. DR18 to DR20, DR22 and DR23 concern the supply at the trimmed code, vcm noise and the notch summer, and are kept for that step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DR16
+     - The servo that was the stage's only DC path carried about 1 nA into fb. A plain deck at 24 dB with the notch on found no operating point by Newton at tt and fast_hot, and the transient fallback left ``amp`` 1.6 to 1.8 V from vcm. After a 10 us ramp with the gain pins tied high ``bp`` carried nothing until about 0.3 ms, a late vcm left the chain dead for more than 5 ms, and a 1 mVpp echo read -20 dB 0.3 ms after a 1.4 Vpp burst.
+     - serious
+     - A linear DC path from ``amp`` to fb, a degenerated PMOS pair whose side currents are divided by 34 (about 37 MOhm, R Cf 26 to 51 us over the corners), with clamps that conduct beyond about 1.2 V. A reset holds ``amp`` and fb at ``in`` on every start: the supply ramp with any pin state, ``pd`` falling, the gain pins leaving 00, vcm rising above a threshold and the new ``blank`` pin, which the transmit controller drives over the burst. After a supply ramp or a late vcm a weak switch precharges ``in`` to vcm for about 100 us first. The guide files and every nodeset are gone from the benches.
+     - ``op_unaided`` (``.op`` by Newton alone, 24 dB with the notch on and bypassed, every corner), ``wake_supply``, ``wake_vcm``, ``wake_pd`` and ``echo_recovery`` at every corner, ``lna_dc`` with ``lna_offset`` and ``lna_offset_mismatch`` at 7 mV, and ``lna_low_corner`` for the DC path's corner.
+   * - DR17
+     - The enable gate was a three-input NOR of ``pd`` and the gain pins, so with ``pd`` high at a gain setting the stage stayed out of bypass with its bias gone and fb floating, and it woke railed (3.8 mV/ms of recovery) or stopped the simulator at a 10 ns edge.
+     - serious
+     - enb = NAND(gain1 OR gain0, pd_lo), so power-down bypasses the stage and its release runs the reset.
+     - ``wake_pd`` at every corner. The planted fault ``tests/faults/lna_enable_ignores_pd.patch`` ties the gate's ``pd`` input off and is caught by ``wake_pd``.
+   * - DR21
+     - At 24 dB in the 200 kHz range at slow_cold the chain's THD was -41.5 dB, almost all second harmonic, while the filter alone read -55.0 dB. The servo rectified the tone and moved ``amp``'s DC by about 21 mV, and Gm_in, off its centre, made the second harmonic. The class-A output stage was not the cause: doubling its current moved the THD at ``bp`` by 0.1 dB.
+     - serious
+     - The linear DC path of DR16 carries the tone without rectifying it. ``amp`` moves by less than 0.1 mV under the tone.
+     - ``thd_chain_40k`` and ``thd_chain_200k`` at every corner, at -46 dB, printing ``amp_shift_mv``; ``lna_offset`` and ``lna_offset_mismatch`` for the static offset.
+
 Crossings and layout
 --------------------
 

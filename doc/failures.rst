@@ -210,3 +210,38 @@ Trim record time-out
 --------------------
 
 ``make record-trim`` on revision f7f5350 ran out of its time while other runs shared the machine, at code 14 of the 200 kHz range, and wrote no rows. The trim record and its curves are still those of revision 9d566dd, before the zero resistors and the notch summer.
+
+Gain stage: the servo rectified the tone
+----------------------------------------
+
+With the skewed servo the chain's THD at 24 dB in the 200 kHz range read -41.5 dB at slow_cold, almost all second harmonic, while the filter alone read -55.0 dB. Copies of the ``thd_chain_200k`` deck that also wrote ``amp`` showed ``amp`` clean (h2 -58.3 dB) and its cycle average climbing about 0.12 mV/us under the tone: 21.5 mV above vcm at the end of the bench's window, and -29.9 dB of THD at ``bp`` after a 0.6 ms tone. The servo compared a signal-carrying ``amp`` with ``vcm`` through two skewed pairs and rectified it. With the servo replaced in a scratch copy by a linear 30 MOhm resistor the same case read -54.2 dB, and doubling the output stage's current changed it by 0.1 dB, so the class-A output stage was not the cause. The servo was replaced by a linear DC path from ``amp`` to fb (below). The chain then read -54.3 dB at slow_cold and -55.3 dB at tt in that range, with ``amp`` moving by less than 0.1 mV under the tone.
+
+Gain stage: DC path mirrors of different geometry
+-------------------------------------------------
+
+The first linear DC path, a degenerated PMOS pair whose side currents are divided into fb, divided side a through an NMOS mirror and side b through an NMOS mirror at a quarter of its current and a PMOS mirror, each with its own device lengths. The stage bench read ``amp`` 26 mV below vcm at tt, and after trimming one width to centre tt the offset still spread from -21 to -7 mV over slow_cold and fast_hot. A 1% error in the ratio of the two divided currents moves ``amp`` by about half the DC path's linear range times 1%, and the NMOS and PMOS ratios drifted apart with the corner. Both sides now divide through identical NMOS outputs, and side b turns round in a 1:1 PMOS pair at the divided current, so the two standing currents match by construction. The systematic offset fell to 2 mV or less at every corner.
+
+Gain stage: slow output devices in the DC path
+----------------------------------------------
+
+With output devices of 1 um by 100 um to 1 um by 200 um (for matching) the stage's gain at 40 kHz rose by 0.4 to 0.8 dB (stage bench, tt), and with the PMOS turnaround fed at the divided current by 0.9 dB at 5 kHz. A long device at a few nA carries a transcapacitive drain current at 40 kHz comparable to its signal current, and the turnaround's 0.4 pF gate node put a pole near 30 kHz in one half. A lag in the DC path acts as a negative capacitance across Cf of about its conductance over the pole frequency. The output devices went back to 0.5 um by 50 um (NMOS) and 0.5 um by 20 um (PMOS), and the gain error to about +0.1 dB.
+
+Gain stage: the precharge rang the transducer
+---------------------------------------------
+
+The first start reset precharged ``in`` to vcm through a strong switch. At release ``in`` swung by about 70 mV at the transducer's resonance, because the fast step had set the motional branch ringing with its 159 us time constant, and the stage drove ``amp`` from rail to rail (``wake_supply``, tt). That run also stopped with "timestep too small" at 184 us. The precharge switch is now weak (about 16 us with C0 at tt) and runs for about 100 us on a timer of its own, and the hold releases with it. The first cut of that timer was too short (38 us), and ``in`` was still 0.45 V short of vcm at release (-3.3 dB in ``wake_supply``).
+
+Gain stage: Newton and the clamps
+---------------------------------
+
+Two PMOS diodes from ``amp`` to fb, with each well on its own source, were added to pull a railed ``amp`` back within a threshold. In the chain's noise bench at 125 C (tt) Newton then failed every gmin and source step, and ngspice's transient fallback left the stage in its reset, so the bench read a response 36 dB low. With the clamps removed that case converged, but Newton failed in the stage bench in one of ten mismatch samples and at slow_cold, where the divided pair alone carries at most 15 nA, and the fallback again left ``amp`` 0.78 V and 0.52 V from vcm. With the clamps' wells on vdd they conduct only beyond about 1.2 V, and both cases and every corner converged by Newton alone (``op_unaided``, ``lna_gain``, ``lna_loop``, ``noise_chain`` at tt and 125 C).
+
+Gain stage: power-up runs without a step aid
+--------------------------------------------
+
+With the pulse train that forced small steps removed from ``lna_dc``, its power-up stopped with "timestep too small" at node vcm at slow_cold, at fast_hot and in three of ten mismatch samples (maximum step 0.25 us), and ``wake_supply`` stopped the same way at fast_hot and ss_bcs_hot. The failures moved with the run's length and were not tied to one device. A tighter truncation error (``trtol=1``) in the power-up and event decks (``lna_dc``, ``gainstep``, ``echo_recovery`` and the wake decks) let every such run finish; ``trtol`` sets the accuracy of the step control and adds no element to the deck.
+
+Gain stage: offset read before the precharge had ended
+------------------------------------------------------
+
+At ss_bcs_hot the precharge timer ends after about 75 us with ``in`` still about 0.1 V short of vcm (the switch is weakest there), and ``amp`` moved by 11 mV between 0.35 and 0.5 ms after the ramp. The ``lna_dc`` bench now reads the offset 0.8 ms after the ramp.

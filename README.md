@@ -227,6 +227,7 @@ At code 15 the supply current in the 200 kHz range is 137.7 uA (supply bench of 
 | notch | output | vcm +- 100 mV | notch output, amp less bp through the summer, unbuffered, capacitive load of 1 pF or less; held at vcm while the summer is off |
 | notch_en | input, static | vdd CMOS | 1 turns the notch summer on, 0 turns it off (under 50 nA) |
 | pd | input, static | vdd CMOS | 1 powers the IP down: the reference stops, every gate line goes to its off rail, the gain stage and the notch summer are off; 0 restarts it as a supply ramp does |
+| blank | input | vdd CMOS | 1 holds the gain stage in reset, with `amp` and its feedback node joined to `in`; the transmit controller drives it high over the burst, and it is tied low when unused |
 
 The vcm source impedance matters because Rin returns its signal current through the same pin that every OTA uses as its reference. At 200 Ohm the gain error is about 0.1 dB. A source of 5 kOhm at f0 would lift the gain by about 2.4 dB.
 
@@ -283,7 +284,7 @@ Design runs and records too long for CI sit in `design/thawband_design.toml`. `m
 | netlist/thawband_ctrl.sp | range and power-down buffers |
 | netlist/thawband_lna.sp | gain stage, built from the two cells below |
 | netlist/thawband_lna_amp.sp | gain stage amplifier |
-| netlist/thawband_lna_net.sp | gain stage capacitors, switches, gain decode and servo |
+| netlist/thawband_lna_net.sp | gain stage capacitors, switches, gain decode, reset, precharge and DC path |
 | netlist/thawband_notch.sp | notch summer: its three unit OTAs, their gate lines and switches, and the hold of `notch` |
 | layout/thawband_ota.py | the unit OTA's layout script |
 | layout/plot_layout.py | draws doc/thawband_ota_layout.png from the GDS |
