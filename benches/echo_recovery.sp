@@ -38,7 +38,7 @@ xdut vdd 0 in vcm bp notch range trim3 trim2 trim1 trim0 gain1 gain0 notch_en pd
 cbp bp 0 1p
 cnotch notch 0 1p
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 trtol=1
 .save v(in) v(bp) v(xdut.amp) v(vcm)
 
 .control
@@ -74,10 +74,11 @@ set reference = "$&reference"
 echo "small-signal gain from in to bp at $ftone Hz: $reference dB"
 
 * run through the burst
-* The step limit is 0.1 us, as in the overload bench, for the burst's edges.
+* The step limit is 0.5 us under trtol=1. Without trtol the burst's start stopped the run
+* with 'timestep too small' at vcm at tt, slow_cold and ss_bcs_hot, even at 0.25 us.
 set previous = $curplot
 echo "burst ends at $tquiet s, echo read until $tcheck s"
-tran 0.1u $tcheck 0 0.1u
+tran 0.5u $tcheck 0 0.5u
 strcmp unchanged $curplot $previous
 if $unchanged eq 0
   echo "Error: the transient run did not start"

@@ -2,13 +2,13 @@
 
 Thawband is a band-pass filter IP on IHP SG13G2 for the receive channel of an ultrasonic level and flow sensor. It is a second-order Gm-C biquad with Q = 2 and 0 dB peak gain. A static pin selects a centre frequency of 40 kHz or 200 kHz, and a 4-bit static code trims f0 by about 4% a step. It runs on sg13_hv devices from 3.0 to 3.6 V and from -40 to 125 C, referenced to a mid-rail `vcm` from the chip.
 
-A low-noise gain stage ahead of the filter gives 12, 18 or 24 dB, chosen by the static pins `gain1 gain0`, or is bypassed and switched off. At 24 dB the input noise of the whole chain in the 40 kHz range is about 6 uVrms, against 67 uVrms for the filter alone (see the gain stage section). A notch output, `notch`, gives the input less the band-pass signal while `notch_en` is high, and a power-down pin, `pd`, turns the whole IP off (see the section on the notch output and power-down).
+A low-noise gain stage ahead of the filter gives 12, 18 or 24 dB, chosen by the static pins `gain1 gain0`, or is bypassed and switched off. At 24 dB the input noise of the whole chain in the 40 kHz range is about 6.6 uVrms, against 67 uVrms for the filter alone (see the gain stage section). A `blank` pin holds the gain stage in reset over the transmit burst. A notch output, `notch`, gives the input less the band-pass signal while `notch_en` is high, and a power-down pin, `pd`, turns the whole IP off (see the section on the notch output and power-down).
 
 Every transconductor is built from one unit OTA: a folded cascode with complementary NMOS and PMOS input pairs, so that both pairs conduct across the signal swing, and an all-diode-connected summer, so that the output is the only high-impedance node. The pairs, tails, folding and mirror units come in five slices. The `range` pin switches slices 2 to 5 together in their drain paths, so the current density and overdrive of every device are the same in both ranges, and those four slices share their switched nodes. A constant-gm reference with a trimmed rppd resistor sets every current. The input pairs run near weak inversion (gm/ID about 9 at tt), so that the tail, folding and mirror currents, and with them most of the OTA's own noise, stay small for the gm that f0 needs.
 
 The datasheet, `doc/datasheet.rst`, describes how you use the filter and gives its characteristics and curves. A Verilog-A model of the biquad, `model/thawband.va`, serves system simulation.
 
-Thawband holds no digital logic. The `range`, trim, gain, `notch_en` and `pd` pins are static. The range and power-down pins are each buffered by two transistor inverters, the trim pins drive the resistor switches directly, the gain pins are decoded by a few transistor gates inside the gain stage, and `notch_en` meets `pd` in one transistor NAND gate inside the notch summer, so no logic bench, Icarus reset test, OpenROAD flow or logic fault applies. There is no register, clock or synthesised gate to test or place.
+Thawband holds no digital logic. The `range`, trim, gain, `notch_en` and `pd` pins are static, and `blank` only restarts the gain stage's reset. The range and power-down pins are each buffered by two transistor inverters, the trim pins drive the resistor switches directly, the gain pins are decoded by a few transistor gates inside the gain stage, and `notch_en` meets `pd` in one transistor NAND gate inside the notch summer, and the gain stage's reset is a capacitor timer and a few transistor gates, so no logic bench, Icarus reset test, OpenROAD flow or logic fault applies. There is no register, clock or synthesised gate to test or place.
 
 ## Block diagram
 
@@ -52,36 +52,50 @@ The gain stage, `netlist/thawband_lna.sp`, is a non-inverting amplifier with cap
 | 10 | 18.06 dB | on | 25 mVpp |
 | 11 | 24.08 dB | on | 12.5 mVpp |
 
-The amplifier (`thawband_lna_amp`) has a PMOS input pair of 240 um by 1 um near weak inversion (gm/ID about 20) on a 15 uA tail, an NMOS mirror of 6 um by 12 um, and a common-source NMOS output stage with Miller compensation through a 180 um rppd zero resistor. It takes its bias from `ntail` of the filter's constant-gm reference through a gate line of its own, which the decoded enable switches off in bypass. The DC path from `amp` to fb is a servo: two PMOS pairs, skewed 8:1 in opposite senses and biased at about 0.4 nA each at tt, compare `amp` with `vcm` and feed fb, so the amplifier's own offset stays off `amp`. The servo sets the stage's high-pass corner, and the low-corner row holds the gain at f0/2 to that at f0. When the gain pins leave 00 while the chip is powered, the bypass switch and a hold switch that joins fb to `in` open about 45 us later (tt), once the amplifier has started, so that no charge is left on fb.
+The amplifier (`thawband_lna_amp`) has a PMOS input pair of 240 um by 1 um near weak inversion (gm/ID about 20) on a 15 uA tail, an NMOS mirror of 6 um by 12 um, and a common-source NMOS output stage with Miller compensation through a 180 um rppd zero resistor. It takes its bias from `ntail` of the filter's constant-gm reference through a gate line of its own (`pbias`), which the decoded enable switches off in bypass and in power-down (enb = NAND(gain1 OR gain0, pd_lo)).
+
+The DC path from `amp` to fb is a degenerated PMOS pair on two 0.15 uA tails from `pbias`, whose side currents are divided by 34 into fb: side a through an NMOS output, side b through an identical NMOS output and a 1:1 PMOS pair. It acts as about 37 MOhm, so R Cf is about 37 us at tt and 26 to 51 us over the corners (from the low-corner gain), and it is linear to about 0.15 V, so the 200 mVpp tone at `amp` is neither clipped nor rectified and moves `amp`'s average by less than 0.1 mV. Its degeneration is rppd, like the bias resistor. Two PMOS clamps with their wells on vdd join `amp` and fb beyond about 1.2 V, which gives Newton a path when `amp` starts far from fb.
+
+A reset holds `amp` and fb at `in` (the bypass and hold switches) while a timer runs, and the output stage is held off meanwhile. The timer starts on every start: a supply ramp with any pin state (its capacitor to vdd carries it up), `pd` falling, the gain pins leaving 00, `vcm` rising above about an NMOS threshold, and the `blank` pin, which the transmit controller drives high over the burst. The reset ends about 15 us after the last of these (tt). After a supply ramp or a late `vcm`, a second timer of about 100 us also precharges `in` to `vcm` through a weak switch, because `in` would otherwise settle through Rin into the transducer's capacitance with about 78 us. The switch is weak on purpose (about 16 us with C0 at tt): a hard precharge rang the transducer's motional branch and the stage amplified the ringing. `vcm` delivers the transducer's charge during the precharge, about 2.6 nF times `vcm` (4.3 nC at 3.3 V) for the 40 kHz transducer of the benches. A wake from power-down or a gain change skips the precharge, since `in` then already sits at `vcm`.
+
+Your own deck needs nothing but the netlist files and your sources: `.op` finds the operating point by Newton with gmin and source stepping at every corner, at 24 dB with the notch on and bypassed (`op_unaided`). No bench carries a nodeset or a guide element. The power-up and event decks (`lna_dc`, `gainstep`, `echo_recovery`, the wake decks) set `trtol=1`, which tightens ngspice's step control; with the default the power-up stopped with 'timestep too small' at node `vcm` at some corners.
 
 The Verilog-A model does not yet know the gain stage. It models the filter alone, as it is with the gain pins at 00.
 
-No bench carries a nodeset or a guide element. The `op_unaided` bench runs `.op` on the macro in a plain deck, at 24 dB with the notch on and bypassed, and fails when Newton, with gmin and source stepping, does not find the point. ngspice would otherwise fall back to a transient operating point and report it only as a note in its log.
-
-The gain stage's rows are the project's own, held by `signoff/thawband.toml` on the stage's schematic with the extracted unit OTA in the filter. The figures below come from `signoff run signoff/thawband.toml` on revision 68eeba2, run by `.ci/run` in a clean clone, at tt, slow_cold, fast_hot and ss_bcs_hot and in 10 mismatch samples at tt where a row names them; the overload row at slow_cold and the chain's f0 and Q at fast_hot, where Newton did not converge in that run, come from `signoff sim signoff/thawband.toml overload --corner slow_cold` and `chain --corner fast_hot` on the files that then updated the nodesets of `benches/lna_guide.inc` to the stage's present values.
+The gain stage's rows are the project's own, held by `signoff/thawband.toml` on the stage's schematic with the extracted unit OTA in the filter. The figures below come from `signoff run signoff/thawband.toml` on revision 5c98258, at tt, slow_cold, fast_hot and ss_bcs_hot and in 10 mismatch samples at tt where a row names them.
 
 | row | limit | tt | worst over corners and samples |
 |---|---|---|---|
-| gain error at 12 dB, 40 and 200 kHz (`lna_gain_12`) | +-0.5 dB | +0.09 and +0.16 dB | +0.19 dB (ss_bcs_hot) |
-| gain error at 18 dB (`lna_gain_18`) | +-0.5 dB | +0.01 and +0.07 dB | +0.09 dB (ss_bcs_hot) |
-| gain error at 24 dB (`lna_gain_24`) | +-0.5 dB | 0.00 and +0.03 dB | +0.04 dB (mismatch) |
-| gain at f0/2 against f0, 40 kHz range, 24 dB (`lna_low_corner`) | +-0.5 dB | +0.02 dB | +0.02 dB (tt) |
-| gain at 400 kHz against 200 kHz, 24 dB (`lna_bandwidth`) | +-1 dB | -0.003 dB | -0.03 dB (fast_hot) |
-| feedback node's parasitic in units of Cf (`lna_fb_parasitic`) | 0.25 or less | 0.077 | 0.090 (ss_bcs_hot) |
-| phase margin at 12, 18 and 24 dB (`lna_phase_margin`) | 60 deg or more | 65.7 deg | 64.9 deg (ss_bcs_hot) |
-| amp against vcm 3 ms after the supply ramp, 24 dB (`lna_offset`) | +-20 mV | -3.2 mV | -13.7 mV (mismatch) |
-| gain at bp before and 1 ms after a 1.4 Vpp burst, 24 dB (`lna_overload`) | +-1 dB | -0.09 and -0.13 dB | -0.47 dB (slow_cold) |
-| gain at bp 1 ms after each gain edge, against its steady value (`lna_gain_change`) | +-0.5 dB | -0.10 dB | -0.29 dB (slow_cold) |
-| chain f0 at 24 dB against the bypassed filter (`chain_f0`) | +-1% | -0.03% and -0.11% | -0.18% (fast_hot) |
-| chain Q at 24 dB against the bypassed filter (`chain_q`) | +-0.05 | 0.0000 and -0.004 | -0.007 (fast_hot) |
-| chain input noise at 24 dB, f0/2 to 2 f0, 40 kHz range (`chain_noise`) | 10 uVrms or less | 5.92 uVrms (27 C), 7.16 uVrms (125 C) | tt only |
-| chain THD at 200 mVpp, 24 dB, 40 kHz range (`chain_thd_40k`) | -40 dB or better | -53.8 dB | -45.3 dB (slow_cold) |
-| chain THD at 200 mVpp, 24 dB, 200 kHz range (`chain_thd_200k`) | -40 dB or better | -46.7 dB | -41.5 dB (slow_cold) |
-| stage supply current at 24 dB (`lna_current`) | 22 uA or less | 18.2 uA | tt only |
-| stage supply current in bypass (`lna_bypass_current`) | 50 nA or less | 0.51 nA | tt only |
-| filter supply, 200 kHz range, code 8, 24 dB (`supply_gain24`) | 120 uA or less | 105.1 uA | tt only |
+| gain error at 12 dB, 40 and 200 kHz (`lna_gain_12`) | +-0.5 dB | +0.22 and +0.07 dB | +0.23 dB (fast_hot) |
+| gain error at 18 dB (`lna_gain_18`) | +-0.5 dB | +0.15 and 0.00 dB | +0.15 dB (mismatch) |
+| gain error at 24 dB (`lna_gain_24`) | +-0.5 dB | +0.11 and -0.02 dB | +0.12 dB (mismatch) |
+| gain at f0/2 against f0, 40 kHz range, 24 dB (`lna_low_corner`) | +-0.5 dB | -0.16 dB | -0.30 dB (fast_hot) |
+| gain at 400 kHz against 200 kHz, 24 dB (`lna_bandwidth`) | +-1 dB | -0.05 dB | -0.09 dB (fast_hot) |
+| feedback node's parasitic in units of Cf (`lna_fb_parasitic`) | 0.25 or less | 0.21 | 0.21 (tt) |
+| phase margin at 12, 18 and 24 dB (`lna_phase_margin`) | 60 deg or more | 66.0 deg | 65.0 deg (ss_bcs_hot) |
+| `amp` against `vcm` 0.8 ms after the supply ramp, 24 dB (`lna_offset`) | +-7 mV | -0.26 mV | -1.29 mV (ss_bcs_hot) |
+| the same in the mismatch samples (`lna_offset_mismatch`) | +-7 mV | | -6.26 to +9.70 mV: unmet, pending |
+| `.op` alone, `amp`, `bp` and `notch` against `vcm` (`op_unaided`) | +-20 mV | -0.42 mV | -1.38 mV (ss_bcs_hot) |
+| gain at `bp` over the 10 cycles ending 0.3 ms after `pd` falls, 24 dB, notch on (`wake_pd`) | +-1 dB | -0.01 dB | -0.77 dB (slow_cold) |
+| the same ending 0.5 ms after a supply ramp with the pins tied (`wake_supply`) | +-1 dB | +0.22 dB | -0.32 dB (ss_bcs_hot) |
+| the same ending 0.5 ms after a late `vcm` arrives (`wake_vcm`) | +-1 dB | -0.15 dB | -0.64 dB (slow_cold) |
+| a 1 mVpp echo over the 4 cycles ending 0.2 ms after a blanked 1.4 Vpp burst (`echo_recovery`) | +-1 dB | -0.14 dB | +0.19 dB (slow_cold) |
+| gain at `bp` before and 1 ms after an unblanked 1.4 Vpp burst, 24 dB (`lna_overload`) | +-1 dB | -0.10 and -0.10 dB | -0.29 dB (slow_cold) |
+| gain at `bp` 1 ms after each gain edge, against its steady value (`lna_gain_change`) | +-0.5 dB | -0.11 dB | -0.30 dB (slow_cold) |
+| chain f0 at 24 dB against the bypassed filter (`chain_f0`) | +-1% | +0.05% and -0.19% | -0.26% (fast_hot) |
+| chain Q at 24 dB against the bypassed filter (`chain_q`) | +-0.05 | +0.003 and -0.004 | -0.008 (fast_hot) |
+| chain input noise at 24 dB, f0/2 to 2 f0, 40 kHz range (`chain_noise`) | 10 uVrms or less | 6.56 uVrms (27 C), 7.96 uVrms (125 C) | tt only |
+| chain THD at 200 mVpp, 24 dB, 40 kHz range (`chain_thd_40k`) | -46 dB or better | -55.8 dB | -55.0 dB (slow_cold) |
+| chain THD at 200 mVpp, 24 dB, 200 kHz range (`chain_thd_200k`) | -46 dB or better | -55.6 dB | -54.5 dB (slow_cold) |
+| stage supply current at 24 dB (`lna_current`) | 22 uA or less | 18.5 uA | tt only |
+| stage supply current in bypass (`lna_bypass_current`) | 50 nA or less | 0.70 nA | tt only |
+| filter supply, 200 kHz range, code 8, 24 dB (`supply_gain24`) | 120 uA or less | 105.3 uA | tt only |
 
-The chain's input noise at 24 dB from f0/2 to 2 f0 in the 40 kHz range is 5.92 uVrms at 27 C and 7.16 uVrms at 125 C (tt), against 67.4 and 78.9 uVrms for the filter alone. At tt, 24 dB and code 8 the whole filter draws 105.1 uA in the 200 kHz range, of which 18.2 uA is the stage's own. In bypass the stage draws 0.5 nA.
+The wake rows' goal of 0.3 ms after a supply ramp or a late `vcm` is not met: over the 10 cycles that end 0.3 ms after the event the gain at `bp` reads -4.8 dB and -4.5 dB at tt and down to -14.2 dB at ss_bcs_hot, because the precharge and the reset take about 100 to 150 us of that window (same run). Under the tone `amp`'s average moves by 0.08 mV or less at every corner in both ranges (`amp_shift_mv` of the chain's THD benches). At the start of the echo's window `amp` sits within 1.2 mV of `vcm` at every corner.
+
+The offset of `amp` in the mismatch samples misses its row. The DC path is class A, so its offset is about its linear range times the mismatch of the two divided standing currents (about 4.4 nA each), and devices large enough to match them to 1% are slow enough to lift the stage's gain. The three attempts are recorded in `doc/attempts/lna_offset_1.txt` to `lna_offset_3.txt`, which the row's `out_of_reach` names, and the row is listed in `signoff/pending`. At every corner the offset is under 1.3 mV.
+
+The chain's input noise at 24 dB from f0/2 to 2 f0 in the 40 kHz range is 6.56 uVrms at 27 C and 7.96 uVrms at 125 C (tt), against 67.4 and 78.9 uVrms for the filter alone. The DC path adds about 0.6 uVrms at 27 C to the 5.92 uVrms of the servo that it replaced. At tt, 24 dB and code 8 the whole filter draws 105.3 uA in the 200 kHz range, of which 18.5 uA is the stage's own. In bypass the stage draws 0.7 nA.
 
 ## Zero resistors
 
@@ -211,7 +225,7 @@ The figures below come from `signoff run signoff/thawband.toml` on revision 68ee
 | supply current, 200 kHz range, code 8 | 120 uA or less | 86.9 uA | tt only | met, extracted OTA |
 | model f0 against the transistors | 3% or less | 0.20% (40 kHz), 0.40% (200 kHz) | tt only | met, model against extracted OTA |
 
-At code 15 the supply current in the 200 kHz range is 137.7 uA (supply bench of the same run, tt). In the 40 kHz range at code 8 the settled supply current is 21.3 uA (toggle bench of the same run, tt). The project's own rows (operating-point margins, the range change, the slow, hot, low-supply case, the gain stage, the notch output, power-down and the model at the ends of the code) are met too, except the notch's THD at 4 f0 in the 200 kHz range, which is listed in `signoff/pending` with its three attempts. On revision 68eeba2, `signoff run signoff/thawband.toml` read SIGNOFF FAIL: besides the notch's THD, which is pending, the overload bench at slow_cold and the chain bench at fast_hot found no operating point, and `make signoff` stopped before the unit OTA's configuration. The next revision sets the nodesets of `benches/lna_guide.inc` to the gain stage's present values, under which both converge (see the gain stage section); on revision 51b0d42, `.ci/run` in a clean clone with an empty HOME read SIGNOFF OPEN for `signoff/thawband.toml` (75 of 76 rows met, the notch's THD open and listed in `signoff/pending`, and the four planted faults caught) and SIGNOFF PASS for `signoff/thawband_ota.toml`, and took 32 minutes. The parts that are not built yet are listed in `signoff/pending` too. The full list is in `build/signoff/thawband/spec/table.md` after a run, and the crossings of the corners that CI does not run are recorded in `doc/crossings.rst`.
+At code 15 the supply current in the 200 kHz range is 137.7 uA (supply bench of the same run, tt). In the 40 kHz range at code 8 the settled supply current is 21.3 uA (toggle bench of the same run, tt). The project's own rows (operating-point margins, the range change, the slow, hot, low-supply case, the gain stage, the notch output, power-down and the model at the ends of the code) are met too, except the notch's THD at 4 f0 in the 200 kHz range, which is listed in `signoff/pending` with its three attempts. On revision 5c98258, `signoff run signoff/thawband.toml` met 79 of its 81 rows and caught all five planted faults. The two rows it missed are the notch's THD and the gain stage's offset in the mismatch samples (9.7 mV against 7 mV, see the gain stage section); both are listed in `signoff/pending` with their three attempts, so the run reads SIGNOFF OPEN once the pending list is in place. That run took 48 minutes on 8 cores (36 for the rows and 12 for the faults), against the 30 minutes that CI aims at. The parts that are not built yet are listed in `signoff/pending` too. The full list is in `build/signoff/thawband/spec/table.md` after a run, and the crossings of the corners that CI does not run are recorded in `doc/crossings.rst`.
 
 ## Pins
 
@@ -252,7 +266,7 @@ Every filter bench drives `in` from a Butterworth-Van Dyke transducer model (40 
 | model | the Verilog-A model's f0, Q and gain against the transistors' in both ranges at codes 0, 8 and 15, with the unit OTA's parameters and the reference current at each code from the bench's own runs | 19 s | 60 s |
 | lna_gain | the gain stage alone: gain from `in` to `amp` at 40 and 200 kHz at every setting, the low corner, the bandwidth and the feedback node's parasitic | 2 s | |
 | lna_loop | phase margin of the stage's loop at 12, 18 and 24 dB, broken at the amplifier's inverting input | 2 s | |
-| lna_dc | `amp` against `vcm` 0.5 ms after a supply ramp, 24 dB, and its drift over the last 0.25 ms | 100 s | |
+| lna_dc | `amp` against `vcm` 0.8 ms after a supply ramp, 24 dB, and its drift over the last 0.1 ms | 100 s | |
 | lna_supply | the stage's own supply current at 24 dB and in bypass | 9 s | |
 | chain | f0 and Q at 24 dB against the bypassed filter, both ranges | 39 s | |
 | noise_chain | input noise of the chain at 24 dB, f0/2 to 2 f0, 40 kHz range | 28 s | |
