@@ -25,6 +25,9 @@ xm3 d1 d1 vss vss sg13_hv_nmos w=6u l=12u ng=1
 xm4 x d1 vss vss sg13_hv_nmos w=6u l=12u ng=1
 
 * output stage
+* Class A on 2.25 uA. It leaves h2 at amp near -58 dB at f0 in the 200 kHz range,
+* and doubling its current moved THD at bp by less than 0.2 dB. The chain's second
+* harmonic came from amp's DC shift under the tone, which Gm_in's curvature converts.
 xm6 out x vss vss sg13_hv_nmos w=5u l=1u ng=1
 xm7 o7 pbias vdd vdd sg13_hv_pmos w=12u l=4u ng=2
 xm7s out hold o7 vdd sg13_hv_pmos w=4u l=0.4u ng=1
