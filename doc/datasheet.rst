@@ -1,7 +1,7 @@
 Thawband band-pass filter
 =========================
 
-Thawband is a second-order band-pass filter for the receive channel of an ultrasonic level and flow sensor on IHP SG13G2. It takes the transducer's signal at ``in``, passes a band around 40 kHz or 200 kHz with a Q of 2 and 0 dB of gain at its centre, and gives the result at ``bp`` about the mid-rail reference ``vcm``. You choose the range with the static pin ``range`` and trim the centre frequency with the static code ``trim3..trim0``. The filter runs from 3.0 to 3.6 V and from -40 to 125 C on sg13_hv devices, and its input-referred noise in the 40 kHz range is 67 uVrms at 27 C. A low-noise gain stage ahead of the filter gives 12, 18 or 24 dB, chosen by the static pins ``gain1 gain0``, and at 24 dB the whole chain's input noise is about 6 uVrms. With ``gain1 gain0`` at 00 the stage is off and bypassed.
+Thawband is a second-order band-pass filter for the receive channel of an ultrasonic level and flow sensor on IHP SG13G2. It takes the transducer's signal at ``in``, passes a band around 40 kHz or 200 kHz with a Q of 2 and 0 dB of gain at its centre, and gives the result at ``bp`` about the mid-rail reference ``vcm``. You choose the range with the static pin ``range`` and trim the centre frequency with the static code ``trim3..trim0``. The filter runs from 3.0 to 3.6 V and from -40 to 125 C on sg13_hv devices, and its input-referred noise in the 40 kHz range is 67 uVrms at 27 C. A low-noise gain stage ahead of the filter gives 12, 18 or 24 dB, chosen by the static pins ``gain1 gain0``, and at 24 dB the whole chain's input noise is about 6.6 uVrms. With ``gain1 gain0`` at 00 the stage is off and bypassed.
 
 Every figure in this datasheet names the run that made it and whether it comes from the transistors with the drawn unit OTA extracted (capacitance only), from the schematic, or from the Verilog-A model. Unless a section says otherwise, figures come from ``signoff run signoff/thawband.toml`` on revision 68eeba2, run by ``.ci/run`` in a clean clone, with the gain pins at 00, ``notch_en`` and ``pd`` low, in which every filter bench ran on the transistors with the extracted OTA and with the bias generator, control buffers, gain stage and the notch summer's switches as schematics. The records of ``make records`` were simulated in clean clones, each on the revision that its file names: the trim sweep on revision c251caa, which still had the notch summer's cascodes off while it is off, noise, rejection and response on revision 4c33d64, and the notch response on revision 4decb10. The distortion records and their curve come from ``make record-thd`` on revision dbd7795, in a working copy without uncommitted changes.
 
@@ -301,11 +301,23 @@ The gain stage amplifies ``in`` onto the filter's input node ``amp`` by 1 + Cg/C
      - on
      - 12.5 mVpp
 
-The stage is an amplifier with a PMOS input pair near weak inversion and capacitive feedback, biased from the filter's constant-gm reference. A servo feeds the feedback node from the difference between ``amp`` and ``vcm``, so ``amp`` sits at ``vcm`` and the stage passes no DC from ``in``. You can change the gain pins while the chip is powered. On a change from 00 the bypass and hold switches open about 45 us after the stage starts (tt), and the gain at ``bp`` is within 0.5 dB of its steady value 1 ms after each edge (``gainstep`` bench). The stage recovers from an input of 1.4 Vpp at 24 dB, which drives it far beyond its output range, and passes the small signal within 1 dB of its normal gain 1 ms after the burst (``overload`` bench).
+The stage is an amplifier with a PMOS input pair near weak inversion and capacitive feedback, biased from the filter's constant-gm reference. Its DC path is a linear transconductor from ``amp`` to the feedback node, about 37 MOhm (R Cf about 37 us at tt, 26 to 51 us over the corners), so ``amp`` follows ``in`` at DC and the stage's gain rises to its full value above a few kHz. The path is linear over the 200 mVpp tone, so the tone does not move ``amp``'s average (0.08 mV or less at every corner). Beyond about 1.2 V between ``amp`` and the feedback node two clamps conduct.
+
+A reset holds ``amp`` and the feedback node at ``in`` on every start of the stage:
+
+- a supply ramp, whatever the pins,
+- ``pd`` falling,
+- the gain pins leaving 00,
+- ``vcm`` rising through about 0.6 to 0.9 V,
+- ``blank`` high, and for about 15 us after it falls.
+
+The reset lasts about 15 us after the bias and ``vcm`` are up (tt). After a supply ramp or a late ``vcm`` the stage also precharges ``in`` to ``vcm`` through a weak switch for about 100 us, so that the stage starts with ``in`` at ``vcm`` instead of amplifying its slow settling through Rin. ``vcm`` must deliver that charge, about the transducer's capacitance times ``vcm`` (4.3 nC for 2.6 nF at 1.65 V). Drive ``blank`` high over the transmit burst: the stage then passes the burst as in bypass and resumes, and an echo 0.2 ms after the burst is within 0.2 dB of its normal gain. Without ``blank`` the stage recovers from an input of 1.4 Vpp at 24 dB within 1 ms (``overload`` bench). You can change the gain pins while the chip is powered, and the gain at ``bp`` is within 0.5 dB of its steady value 1 ms after each edge (``gainstep`` bench). In power-down the stage is bypassed and off, and its release runs the reset.
+
+Your own deck needs nothing but the netlist files and your sources. ``.op`` finds the operating point by Newton with gmin and source stepping at every corner, at 24 dB with the notch on and bypassed (``op_unaided`` bench). A power-up of the whole IP can stop ngspice with "timestep too small" at ``vcm`` under its default step control; ``.options trtol=1`` cures it in every bench here.
 
 The Verilog-A model does not yet know the gain stage. It models the filter alone, as it is with the gain pins at 00.
 
-The figures below come from the gain stage's schematic with the extracted unit OTA in the filter, from ``signoff run signoff/thawband.toml`` on revision 68eeba2, run by ``.ci/run`` in a clean clone, at tt, slow_cold, fast_hot and ss_bcs_hot and in 10 mismatch samples at tt where a row names them; the overload row at slow_cold and the chain's f0 and Q at fast_hot, where Newton did not converge in that run, come from ``signoff sim signoff/thawband.toml overload --corner slow_cold`` and ``chain --corner fast_hot`` on the files that then updated the nodesets of ``benches/lna_guide.inc`` to the stage's present values.
+The figures below come from the gain stage's schematic with the extracted unit OTA in the filter, from ``signoff run signoff/thawband.toml`` on revision 5c98258, at tt, slow_cold, fast_hot and ss_bcs_hot and in 10 mismatch samples at tt where a row names them.
 
 .. list-table::
    :header-rows: 1
@@ -316,80 +328,106 @@ The figures below come from the gain stage's schematic with the extracted unit O
      - worst over corners and samples
    * - gain error at 12 dB, 40 and 200 kHz (``lna_gain_12``)
      - +-0.5 dB
-     - +0.09 and +0.16 dB
-     - +0.19 dB (ss_bcs_hot)
+     - +0.22 and +0.07 dB
+     - +0.23 dB (fast_hot)
    * - gain error at 18 dB (``lna_gain_18``)
      - +-0.5 dB
-     - +0.01 and +0.07 dB
-     - +0.09 dB (ss_bcs_hot)
+     - +0.15 and 0.00 dB
+     - +0.15 dB (mismatch)
    * - gain error at 24 dB (``lna_gain_24``)
      - +-0.5 dB
-     - 0.00 and +0.03 dB
-     - +0.04 dB (mismatch)
+     - +0.11 and -0.02 dB
+     - +0.12 dB (mismatch)
    * - gain at f0/2 against f0, 40 kHz range, 24 dB (``lna_low_corner``)
      - +-0.5 dB
-     - +0.02 dB
-     - +0.02 dB (tt)
+     - -0.16 dB
+     - -0.30 dB (fast_hot)
    * - gain at 400 kHz against 200 kHz, 24 dB (``lna_bandwidth``)
      - +-1 dB
-     - -0.003 dB
-     - -0.03 dB (fast_hot)
+     - -0.05 dB
+     - -0.09 dB (fast_hot)
    * - feedback node's parasitic in units of Cf (``lna_fb_parasitic``)
      - 0.25 or less
-     - 0.077
-     - 0.090 (ss_bcs_hot)
+     - 0.21
+     - 0.21 (tt)
    * - phase margin at 12, 18 and 24 dB (``lna_phase_margin``)
      - 60 deg or more
-     - 65.7 deg
-     - 64.9 deg (ss_bcs_hot)
-   * - amp against vcm 3 ms after the supply ramp, 24 dB (``lna_offset``)
+     - 66.0 deg
+     - 65.0 deg (ss_bcs_hot)
+   * - ``amp`` against ``vcm`` 0.8 ms after the supply ramp, 24 dB (``lna_offset``)
+     - +-7 mV
+     - -0.26 mV
+     - -1.29 mV (ss_bcs_hot)
+   * - the same in the mismatch samples (``lna_offset_mismatch``)
+     - +-7 mV
+     -
+     - -6.26 to +9.70 mV: unmet, pending
+   * - ``.op`` alone, ``amp``, ``bp`` and ``notch`` against ``vcm`` (``op_unaided``)
      - +-20 mV
-     - -3.2 mV
-     - -13.7 mV (mismatch)
-   * - gain at bp before and 1 ms after a 1.4 Vpp burst, 24 dB (``lna_overload``)
+     - -0.42 mV
+     - -1.38 mV (ss_bcs_hot)
+   * - gain at ``bp`` over the 10 cycles ending 0.3 ms after ``pd`` falls, 24 dB, notch on (``wake_pd``)
      - +-1 dB
-     - -0.09 and -0.13 dB
-     - -0.47 dB (slow_cold)
-   * - gain at bp 1 ms after each gain edge, against its steady value (``lna_gain_change``)
-     - +-0.5 dB
-     - -0.10 dB
+     - -0.01 dB
+     - -0.77 dB (slow_cold)
+   * - the same ending 0.5 ms after a supply ramp with the pins tied (``wake_supply``)
+     - +-1 dB
+     - +0.22 dB
+     - -0.32 dB (ss_bcs_hot)
+   * - the same ending 0.5 ms after a late ``vcm`` arrives (``wake_vcm``)
+     - +-1 dB
+     - -0.15 dB
+     - -0.64 dB (slow_cold)
+   * - a 1 mVpp echo over the 4 cycles ending 0.2 ms after a blanked 1.4 Vpp burst (``echo_recovery``)
+     - +-1 dB
+     - -0.14 dB
+     - +0.19 dB (slow_cold)
+   * - gain at ``bp`` before and 1 ms after an unblanked 1.4 Vpp burst, 24 dB (``lna_overload``)
+     - +-1 dB
+     - -0.10 and -0.10 dB
      - -0.29 dB (slow_cold)
+   * - gain at ``bp`` 1 ms after each gain edge, against its steady value (``lna_gain_change``)
+     - +-0.5 dB
+     - -0.11 dB
+     - -0.30 dB (slow_cold)
    * - chain f0 at 24 dB against the bypassed filter (``chain_f0``)
      - +-1%
-     - -0.03% and -0.11%
-     - -0.18% (fast_hot)
+     - +0.05% and -0.19%
+     - -0.26% (fast_hot)
    * - chain Q at 24 dB against the bypassed filter (``chain_q``)
      - +-0.05
-     - 0.0000 and -0.004
-     - -0.007 (fast_hot)
+     - +0.003 and -0.004
+     - -0.008 (fast_hot)
    * - chain input noise at 24 dB, f0/2 to 2 f0, 40 kHz range (``chain_noise``)
      - 10 uVrms or less
-     - 5.92 uVrms (27 C), 7.16 uVrms (125 C)
+     - 6.56 uVrms (27 C), 7.96 uVrms (125 C)
      - tt only
    * - chain THD at 200 mVpp, 24 dB, 40 kHz range (``chain_thd_40k``)
-     - -40 dB or better
-     - -53.8 dB
-     - -45.3 dB (slow_cold)
+     - -46 dB or better
+     - -55.8 dB
+     - -55.0 dB (slow_cold)
    * - chain THD at 200 mVpp, 24 dB, 200 kHz range (``chain_thd_200k``)
-     - -40 dB or better
-     - -46.7 dB
-     - -41.5 dB (slow_cold)
+     - -46 dB or better
+     - -55.6 dB
+     - -54.5 dB (slow_cold)
    * - stage supply current at 24 dB (``lna_current``)
      - 22 uA or less
-     - 18.2 uA
+     - 18.5 uA
      - tt only
    * - stage supply current in bypass (``lna_bypass_current``)
      - 50 nA or less
-     - 0.51 nA
+     - 0.70 nA
      - tt only
    * - filter supply, 200 kHz range, code 8, 24 dB (``supply_gain24``)
      - 120 uA or less
-     - 105.1 uA
+     - 105.3 uA
      - tt only
 
-The input noise of the chain at 24 dB from f0/2 to 2 f0 in the 40 kHz range is 5.92 uVrms at 27 C and 7.16 uVrms at 125 C (tt, ``noise_chain`` bench), against 67.4 and 78.9 uVrms for the filter alone. At tt, 24 dB and code 8 the whole filter draws 105.1 uA in the 200 kHz range, of which 18.2 uA is the stage's own, and in bypass the stage draws 0.5 nA (``supply`` and ``lna_supply`` benches).
+After a supply ramp or a late ``vcm`` the gain is within 1 dB only 0.5 ms after the event. Over the 10 cycles that end 0.3 ms after it the gain reads -4.8 dB (supply) and -4.5 dB (``vcm``) at tt and down to -14.2 dB at ss_bcs_hot, because the precharge and the reset take 100 to 150 us (same run). After ``pd`` falls, where no precharge runs, the gain is within 0.8 dB 0.3 ms after the edge at every corner.
 
-Note that the testbenches carry no nodesets or guide elements. The ``op_unaided`` bench runs ``.op`` on the IP in a plain deck, at 24 dB with the notch on and bypassed, and fails when the simulator needs its transient fallback to find the point.
+The offset of ``amp`` in the mismatch samples reaches 9.7 mV against the project's row of 7 mV, while every corner reads 1.3 mV or less. An offset at ``amp`` turns the input transconductor's curvature into second harmonic at about 4.4e-4 per mV at slow_cold, so 10 mV costs about -47 dB of THD at 200 mVpp in the worst part.
+
+The input noise of the chain at 24 dB from f0/2 to 2 f0 in the 40 kHz range is 6.56 uVrms at 27 C and 7.96 uVrms at 125 C (tt, ``noise_chain`` bench), against 67.4 and 78.9 uVrms for the filter alone. At tt, 24 dB and code 8 the whole filter draws 105.3 uA in the 200 kHz range, of which 18.5 uA is the stage's own, and in bypass the stage draws 0.7 nA (``supply`` and ``lna_supply`` benches).
 
 Notch output
 ------------

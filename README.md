@@ -95,7 +95,7 @@ The wake rows' goal of 0.3 ms after a supply ramp or a late `vcm` is not met: ov
 
 The offset of `amp` in the mismatch samples misses its row. The DC path is class A, so its offset is about its linear range times the mismatch of the two divided standing currents (about 4.4 nA each), and devices large enough to match them to 1% are slow enough to lift the stage's gain. The three attempts are recorded in `doc/attempts/lna_offset_1.txt` to `lna_offset_3.txt`, which the row's `out_of_reach` names, and the row is listed in `signoff/pending`. At every corner the offset is under 1.3 mV.
 
-The chain's input noise at 24 dB from f0/2 to 2 f0 in the 40 kHz range is 6.56 uVrms at 27 C and 7.96 uVrms at 125 C (tt), against 67.4 and 78.9 uVrms for the filter alone. The DC path adds about 0.6 uVrms at 27 C to the 5.92 uVrms of the servo that it replaced. At tt, 24 dB and code 8 the whole filter draws 105.3 uA in the 200 kHz range, of which 18.5 uA is the stage's own. In bypass the stage draws 0.7 nA.
+The chain's input noise at 24 dB from f0/2 to 2 f0 in the 40 kHz range is 6.56 uVrms at 27 C and 7.96 uVrms at 125 C (tt), against 67.4 and 78.9 uVrms for the filter alone. With the DC path in place of the servo the figure at 27 C rose from 5.92 uVrms (revision 68eeba2) to 6.56 uVrms. At tt, 24 dB and code 8 the whole filter draws 105.3 uA in the 200 kHz range, of which 18.5 uA is the stage's own. In bypass the stage draws 0.7 nA.
 
 ## Zero resistors
 
