@@ -126,32 +126,32 @@ class ToneWindows(unittest.TestCase):
         self.assertAlmostEqual(errors[0], 0.0, delta=0.01)
         self.assertAlmostEqual(errors[1], -6.02, delta=0.01)
 
-    def test_both_orders(self):
-        print("checking that the windows come out in the order given")
+    def run_late_then_early(self, *names):
+        """Run the windows command on a gain step of 2 to 1, the later window listed first."""
         time, v_in, v_out = tone_steps([2.0, 1.0])
         period = 1 / 40e3
         with tempfile.TemporaryDirectory() as name:
             folder = Path(name)
             write_windows(folder, time, v_in, v_out, [(80 * period, 40e3, 4, 0.0), (40 * period, 40e3, 4, 0.0)])
-            code, figures, error = run_cli("windows", "step_db", folder=folder)
-            self.assertEqual(code, 0, error)
-            self.assertAlmostEqual(figures["step_db"][0], 0.0, delta=0.01)
-            self.assertAlmostEqual(figures["step_db"][1], 6.02, delta=0.01)
+            return [run_cli("windows", figure, folder=folder) for figure in names]
+
+    def test_both_orders(self):
+        print("checking that the windows come out in the order given")
+        [(code, figures, error)] = self.run_late_then_early("step_db")
+        self.assertEqual(code, 0, error)
+        self.assertAlmostEqual(figures["step_db"][0], 0.0, delta=0.01)
+        self.assertAlmostEqual(figures["step_db"][1], 6.02, delta=0.01)
 
     def test_one_name_for_each_window(self):
         print("checking that a list of names gives each window its own figure")
-        time, v_in, v_out = tone_steps([2.0, 1.0])
-        period = 1 / 40e3
-        with tempfile.TemporaryDirectory() as name:
-            folder = Path(name)
-            write_windows(folder, time, v_in, v_out, [(80 * period, 40e3, 4, 0.0), (40 * period, 40e3, 4, 0.0)])
-            code, figures, error = run_cli("windows", "gain_db,goal_gain_db", folder=folder)
-            self.assertEqual(code, 0, error)
-            self.assertAlmostEqual(figures["gain_db"][0], 0.0, delta=0.01)
-            self.assertAlmostEqual(figures["goal_gain_db"][0], 6.02, delta=0.01)
-            code, _, error = run_cli("windows", "gain_db,goal_gain_db,late_db", folder=folder)
-            self.assertEqual(code, 1)
-            self.assertIn("3 figure names for 2 windows", error)
+        listed, extra = self.run_late_then_early("gain_db,goal_gain_db", "gain_db,goal_gain_db,late_db")
+        code, figures, error = listed
+        self.assertEqual(code, 0, error)
+        self.assertAlmostEqual(figures["gain_db"][0], 0.0, delta=0.01)
+        self.assertAlmostEqual(figures["goal_gain_db"][0], 6.02, delta=0.01)
+        code, _, error = extra
+        self.assertEqual(code, 1)
+        self.assertIn("3 figure names for 2 windows", error)
 
     def test_window_outside_the_data_fails(self):
         print("checking that a window past the end of the run fails")
