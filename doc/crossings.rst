@@ -240,3 +240,63 @@ The gain stage's two short benches were run at the same crossings with ``signoff
      - -0.07
 
 Every figure holds its row (60 degrees or more, 0.5 dB, 0.5 dB and 1 dB). The first runs read 59.6 degrees at ss_bcs and 59.9 degrees at ff_high_cold, and the zero resistor of the stage's amplifier was lengthened from 150 um to 180 um for that.
+
+Gain stage with the DC path and reset
+-------------------------------------
+
+After the servo was replaced by the linear DC path and the reset, the stage's short benches and ``op_unaided`` were run again at the same crossings with ``signoff sim design/thawband_design.toml BENCH --corner ... --samples 0`` on the files of revision 379bb79, on the stage's schematic with the extracted unit OTA. Each figure is the worst over the gain settings and both ranges.
+
+.. list-table:: ``lna_loop``, ``lna_gain`` and ``op_unaided`` benches
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - crossing
+     - phase margin (deg)
+     - gain error 12 dB (dB)
+     - gain error 18 dB (dB)
+     - gain error 24 dB (dB)
+     - low corner (dB)
+     - feedback node parasitic (Cf)
+     - ``.op`` offset (mV)
+   * - ff_low_hot
+     - 66.8
+     - 0.23
+     - 0.15
+     - 0.11
+     - -0.29
+     - 0.21
+     - 1.23
+   * - ff_high_cold
+     - 63.8
+     - 0.23
+     - 0.15
+     - 0.11
+     - -0.21
+     - 0.21
+     - -0.60
+   * - ss_bcs
+     - 63.4
+     - 0.22
+     - 0.15
+     - no point
+     - no point
+     - no point
+     - -0.10
+   * - ff_wcs
+     - 69.3
+     - 0.21
+     - 0.15
+     - 0.12
+     - -0.12
+     - 0.22
+     - 1.50
+   * - ss_low_hot
+     - 68.1
+     - 0.21
+     - 0.14
+     - 0.12
+     - -0.12
+     - 0.22
+     - -0.85
+
+One case misses. At ss_bcs the ``lna_gain`` bench, the stage alone with its bias generator, found no operating point at 24 dB: dynamic gmin, true gmin and source stepping failed, and ngspice's transient fallback left ``amp`` 406 mV below ``vcm``, so the bench stopped with its own error. The 12 and 18 dB settings converged in the same run, and the whole IP's ``.op`` at 24 dB with the notch on converged at that crossing (``op_unaided``). The case is listed in ``signoff/pending`` (``lna_newton_ss_bcs``).

@@ -225,7 +225,7 @@ The figures below come from `signoff run signoff/thawband.toml` on revision 68ee
 | supply current, 200 kHz range, code 8 | 120 uA or less | 86.9 uA | tt only | met, extracted OTA |
 | model f0 against the transistors | 3% or less | 0.20% (40 kHz), 0.40% (200 kHz) | tt only | met, model against extracted OTA |
 
-At code 15 the supply current in the 200 kHz range is 137.7 uA (supply bench of the same run, tt). In the 40 kHz range at code 8 the settled supply current is 21.3 uA (toggle bench of the same run, tt). The project's own rows (operating-point margins, the range change, the slow, hot, low-supply case, the gain stage, the notch output, power-down and the model at the ends of the code) are met too, except the notch's THD at 4 f0 in the 200 kHz range, which is listed in `signoff/pending` with its three attempts. On revision 5c98258, `signoff run signoff/thawband.toml` met 79 of its 81 rows and caught all five planted faults. The two rows it missed are the notch's THD and the gain stage's offset in the mismatch samples (9.7 mV against 7 mV, see the gain stage section); both are listed in `signoff/pending` with their three attempts, so the run reads SIGNOFF OPEN once the pending list is in place. That run took 48 minutes on 8 cores (36 for the rows and 12 for the faults), against the 30 minutes that CI aims at. The parts that are not built yet are listed in `signoff/pending` too. The full list is in `build/signoff/thawband/spec/table.md` after a run, and the crossings of the corners that CI does not run are recorded in `doc/crossings.rst`.
+At code 15 the supply current in the 200 kHz range is 137.7 uA (supply bench of the same run, tt). In the 40 kHz range at code 8 the settled supply current is 21.3 uA (toggle bench of the same run, tt). The project's own rows (operating-point margins, the range change, the slow, hot, low-supply case, the gain stage, the notch output, power-down and the model at the ends of the code) are met too, except the notch's THD at 4 f0 in the 200 kHz range, which is listed in `signoff/pending` with its three attempts. On revision 5c98258, `signoff run signoff/thawband.toml` met 79 of its 81 rows and caught all five planted faults. The two rows it missed are the notch's THD and the gain stage's offset in the mismatch samples (9.7 mV against 7 mV, see the gain stage section); both are listed in `signoff/pending` with their three attempts, so the run reads SIGNOFF OPEN once the pending list is in place. That run took 48 minutes on 8 cores (36 for the rows and 12 for the faults). On revision 379bb79, `.ci/run` in a clean clone with an empty HOME passed the unit tests, read SIGNOFF OPEN for `signoff/thawband.toml` (79 of 81 rows met, the two misses listed in `signoff/pending`, five of five planted faults caught) and SIGNOFF PASS for `signoff/thawband_ota.toml`, and took 43.7 minutes (35 for the rows, 8 for the faults), against the 30 minutes that CI aims at. Most of that time goes to the transient benches of the whole filter: the THD benches with their mismatch samples, the overload and gain-change runs, the offset's power-up runs and the wake and echo benches. The parts that are not built yet are listed in `signoff/pending` too. The full list is in `build/signoff/thawband/spec/table.md` after a run, and the crossings of the corners that CI does not run are recorded in `doc/crossings.rst`.
 
 ## Pins
 
