@@ -59,7 +59,7 @@ xm3in g3 sel24b in vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 xm3ip g3 sel24 in vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
 
 * reset timer
-* hold joins amp and fb to in while dly is high. dly is pulled to vdd while the stage
+* hold joins amp and fb to in while dly or pdly is high. dly is pulled to vdd while the stage
 * is off or blanked, and its capacitor to vdd carries it up through a supply ramp, so
 * every start begins in reset. The ntail sink discharges it only once the bias runs
 * and vcm is above a threshold, and hold falls about 15 us later (tt).
