@@ -244,7 +244,7 @@ Every figure holds its row (60 degrees or more, 0.5 dB, 0.5 dB and 1 dB). The fi
 Gain stage with the DC path and reset
 -------------------------------------
 
-After the servo was replaced by the linear DC path and the reset, the stage's short benches and ``op_unaided`` were run again at the same crossings with ``signoff sim design/thawband_design.toml BENCH --corner ... --samples 0`` on the files of revision 9acfaba, on the stage's schematic with the extracted unit OTA. Each figure is the worst over the gain settings and both ranges.
+After the servo was replaced by the linear DC path and the reset, the stage's short benches and ``op_unaided`` were run again at the same crossings with ``signoff sim design/thawband_design.toml BENCH --corner ... --samples 0`` on the files of revision 379bb79, on the stage's schematic with the extracted unit OTA. Each figure is the worst over the gain settings and both ranges.
 
 .. list-table:: ``lna_loop``, ``lna_gain`` and ``op_unaided`` benches
    :header-rows: 1
@@ -260,43 +260,43 @@ After the servo was replaced by the linear DC path and the reset, the stage's sh
      - ``.op`` offset (mV)
    * - ff_low_hot
      - 66.8
-     - 0.24
+     - 0.23
      - 0.15
      - 0.11
      - -0.29
-     - 0.20
-     - 0.55
+     - 0.21
+     - 1.23
    * - ff_high_cold
-     - 63.7
-     - 0.24
+     - 63.8
+     - 0.23
      - 0.15
      - 0.11
      - -0.21
-     - 0.20
+     - 0.21
      - -0.60
    * - ss_bcs
-     - no point
-     - 0.23
+     - 63.4
+     - 0.22
      - 0.15
-     - 0.10
-     - -0.22
-     - 0.19
+     - no point
+     - no point
+     - no point
      - -0.10
    * - ff_wcs
-     - 69.2
+     - 69.3
      - 0.21
-     - 0.14
-     - 0.11
+     - 0.15
+     - 0.12
      - -0.12
-     - 0.21
-     - 0.55
+     - 0.22
+     - 1.50
    * - ss_low_hot
      - 68.1
      - 0.21
      - 0.14
-     - 0.11
+     - 0.12
      - -0.12
-     - 0.21
-     - -1.58
+     - 0.22
+     - -0.85
 
-One case misses. At ss_bcs the ``lna_loop`` bench, which breaks the stage's loop at the amplifier's input and so holds the stage alone, found no operating point at 12 dB: dynamic gmin, true gmin and source stepping failed, and ngspice's transient fallback left ``amp`` 557 mV below ``vcm``, so the bench stopped with its own error. On revision 379bb79, with clamps of 1 um by 1 um, the same crossing passed in ``lna_loop`` (63.4 degrees) and missed in ``lna_gain`` at 24 dB (``amp`` 406 mV below ``vcm``); the clamps were widened to 4 um, which cured ``lna_gain`` there and moved the miss. The whole IP's ``.op`` converges at that crossing at 24 dB with the notch on and bypassed (``op_unaided``), and every bench converges at the four sign-off corners. The case is listed in ``signoff/pending`` (``lna_newton_ss_bcs``).
+One case misses. At ss_bcs the ``lna_gain`` bench, the stage alone with its bias generator, found no operating point at 24 dB: dynamic gmin, true gmin and source stepping failed, and ngspice's transient fallback left ``amp`` 406 mV below ``vcm``, so the bench stopped with its own error. The 12 and 18 dB settings converged in the same run, and the whole IP's ``.op`` at 24 dB with the notch on converged at that crossing (``op_unaided``). Clamps of 4 um instead of 1 um cured that case (revision 9acfaba), but ``lna_loop`` then missed at 12 dB at the same crossing and ``overload`` stopped with 'timestep too small' at slow_cold in the sign-off run, so the clamps stayed at 1 um. The case is listed in ``signoff/pending`` (``lna_newton_ss_bcs``).

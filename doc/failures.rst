@@ -249,4 +249,4 @@ At ss_bcs_hot the precharge timer ends after about 75 us with ``in`` still about
 Gain stage: Newton at the slow, cold crossing
 ---------------------------------------------
 
-The crossing runs at slow transistors, fast passives, 3.0 V and -40 C found no operating point for the stage alone at 24 dB (``lna_gain``, revision 379bb79): ``amp`` sat 406 mV below ``vcm`` after ngspice's transient fallback. The clamps conduct only beyond about 1.2 V, and at -40 C their threshold rises further. Clamps of 4 um by 1 um converged there, but the loop bench at the same crossing then missed at 12 dB (revision 9acfaba). The case is listed in ``signoff/pending``; the whole IP's ``.op`` converges at that crossing.
+The crossing runs at slow transistors, fast passives, 3.0 V and -40 C found no operating point for the stage alone at 24 dB (``lna_gain``, revision 379bb79): ``amp`` sat 406 mV below ``vcm`` after ngspice's transient fallback. The clamps conduct only beyond about 1.2 V, and at -40 C their threshold rises further. Clamps of 4 um by 1 um converged there, but the loop bench at the same crossing then missed at 12 dB, and the sign-off run on that revision (9acfaba) stopped the overload bench at slow_cold with "timestep too small". The clamps went back to 1 um, and the case is listed in ``signoff/pending``; the whole IP's ``.op`` converges at that crossing.

@@ -148,10 +148,9 @@ xmqop fb pm vdd vdd sg13_hv_pmos w=0.5u l=20u ng=1
 * clamps, conducting once amp and fb are more than about 1.2 V apart
 * They give Newton a path when amp starts far from fb, where the divided pair alone
 * carries at most about 9 nA. Their wells sit on vdd: with each well on its own source the
-* clamps started conducting near 0.7 V, and Newton failed at tt and 125 C. At 1 um wide
-* Newton failed at 24 dB at the slow, cold crossing with fast passives.
-xmcla fb fb amp vdd sg13_hv_pmos w=4u l=1u ng=1
-xmclb amp amp fb vdd sg13_hv_pmos w=4u l=1u ng=1
+* clamps started conducting near 0.7 V, and Newton failed at tt and 125 C.
+xmcla fb fb amp vdd sg13_hv_pmos w=1u l=1u ng=1
+xmclb amp amp fb vdd sg13_hv_pmos w=1u l=1u ng=1
 
 * DC path off in bypass
 xmqg pm en vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
