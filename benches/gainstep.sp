@@ -18,12 +18,12 @@ rtrim1 trimset1 trim1 1k
 vtrim0 trimset0 0 0
 rtrim0 trimset0 trim0 1k
 
-* gain pins, a static level for the ac runs and a step from 00 to 11 at 0.5 ms and back at 2 ms
+* gain pins, a static level for the ac runs and a step from 00 to 11 at 0.3 ms and back at 0.6 ms
 egain1 gainstatic1 0 vdd 0 0
-vgainstep1 gainset1 gainstatic1 pwl(0 0 0.5m 0 0.5001m {vdd} 2m {vdd} 2.0001m 0)
+vgainstep1 gainset1 gainstatic1 pwl(0 0 0.3m 0 0.3001m {vdd} 0.6m {vdd} 0.6001m 0)
 rgain1 gainset1 gain1 1k
 egain0 gainstatic0 0 vdd 0 0
-vgainstep0 gainset0 gainstatic0 pwl(0 0 0.5m 0 0.5001m {vdd} 2m {vdd} 2.0001m 0)
+vgainstep0 gainset0 gainstatic0 pwl(0 0 0.3m 0 0.3001m {vdd} 0.6m {vdd} 0.6001m 0)
 rgain0 gainset0 gain0 1k
 
 * tone of 5 mV peak at in
@@ -55,13 +55,13 @@ destroy all
 alter egain1 gain = 0
 alter egain0 gain = 0
 
-* windows of four cycles, before the first edge and 1 ms after each edge
+* windows of four cycles, before the first edge and 0.3 ms after each edge
 echo "end frequency cycles reference_db" > windows.txt
-echo "0.5e-3 40e3 4 $bypassed" >> windows.txt
-echo "1.5e-3 40e3 4 $amplified" >> windows.txt
-echo "3.0e-3 40e3 4 $bypassed" >> windows.txt
+echo "0.3e-3 40e3 4 $bypassed" >> windows.txt
+echo "0.6e-3 40e3 4 $amplified" >> windows.txt
+echo "0.9e-3 40e3 4 $bypassed" >> windows.txt
 
-tran 0.5u 3m 0 0.5u
+tran 0.5u 0.9m 0 0.5u
 wrdata tran.txt v(in) v(bp)
 .endc
 .end

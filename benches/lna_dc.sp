@@ -1,40 +1,36 @@
 Thawband gain stage output offset after power-up at 24 dB
-.include netlist/thawband.sp
+.include netlist/thawband_lna.sp
 
 * supply and common mode, ramped from zero in 10 us
 vdd vdd 0 pwl(0 0 10u {vdd})
 vmid mid 0 pwl(0 0 10u {vdd/2})
 rvcm mid vcm 200
 
-* range, trim and gain pins, 40 kHz range at code 8 and 24 dB
-vrange rangeset 0 0
-rrange rangeset range 1k
+* bias generator at code 8
 vtrim3 trimset3 0 pwl(0 0 10u {vdd})
 rtrim3 trimset3 trim3 1k
-vtrim2 trimset2 0 0
-rtrim2 trimset2 trim2 1k
-vtrim1 trimset1 0 0
-rtrim1 trimset1 trim1 1k
-vtrim0 trimset0 0 0
-rtrim0 trimset0 trim0 1k
+xbias trim3 0 0 0 0 vdd ntail ptail pfold ncas pcas vdd 0 thawband_bias
+
+* gain pins at 24 dB
 vgain1 gainset1 0 pwl(0 0 10u {vdd})
 rgain1 gainset1 gain1 1k
 vgain0 gainset0 0 pwl(0 0 10u {vdd})
 rgain0 gainset0 gain0 1k
 
-* transducer, 40 kHz values, with the source at rest
+* transducer, 40 kHz values, with the source at rest, and the filter's input resistor
 c0 in 0 2.4n
 r1 in motional1 1k
 l1 motional1 motional2 79.58m
-cm motional2 sig 198.9p
-vsig sig 0 dc 0
+cm motional2 0 198.9p
+xrin in vcm 0 rppd w=1u l=116.3u b=0
 
-xdut vdd 0 in vcm bp notch range trim3 trim2 trim1 trim0 gain1 gain0 0 0 0 thawband
-cbp bp 0 1p
-cnotch notch 0 1p
+* gain stage alone, loaded by the gates of Gm_in and Gm_n1
+* The filter draws no DC current from amp, so the stage sets the offset by itself.
+xlna in amp vcm ntail gain1 gain0 vdd 0 vdd 0 thawband_lna
+camp amp 0 1p
 
 .options rshunt=1e12 method=gear reltol=1e-4 noinit trtol=1
-.save v(xdut.amp) v(vcm) v(in)
+.save v(amp) v(vcm) v(in)
 
 .control
 set num_threads=1
@@ -52,7 +48,7 @@ if abs(tlast - 0.8m) > 1n
 end
 
 * average amp and in against vcm over the last 50 us, and amp 0.1 ms earlier
-let output = v(xdut.amp) - v(vcm)
+let output = v(amp) - v(vcm)
 let source = v(in) - v(vcm)
 let late = 1
 let early = 1

@@ -49,14 +49,14 @@ let reference = db(v(bp) / v(in))
 set reference = "$&reference"
 destroy all
 
-* windows of four cycles, before the burst and 1 ms after it
+* windows of four cycles, before the burst and 0.3 ms after it
 echo "end frequency cycles reference_db" > windows.txt
 echo "0.2e-3 40e3 4 $reference" >> windows.txt
-echo "1.7e-3 40e3 4 $reference" >> windows.txt
+echo "1.0e-3 40e3 4 $reference" >> windows.txt
 
 * The step limit is 0.1 us. At 0.25 us the slow_cold run stopped with 'timestep too
 * small' during the burst.
-tran 0.25u 1.7m 0 0.1u
+tran 0.25u 1.0m 0 0.1u
 wrdata tran.txt v(in) v(bp)
 .endc
 .end

@@ -250,3 +250,18 @@ Gain stage: Newton at the slow, cold crossing
 ---------------------------------------------
 
 The crossing runs at slow transistors, fast passives, 3.0 V and -40 C found no operating point for the stage alone at 24 dB (``lna_gain``, revision 379bb79): ``amp`` sat 406 mV below ``vcm`` after ngspice's transient fallback. The clamps conduct only beyond about 1.2 V, and at -40 C their threshold rises further. Clamps of 4 um by 1 um converged there, but the loop bench at the same crossing then missed at 12 dB, and the sign-off run on that revision (9acfaba) stopped the overload bench at slow_cold with "timestep too small". The clamps went back to 1 um, and the case is listed in ``signoff/pending``; the whole IP's ``.op`` converges at that crossing.
+
+Gain stage: timer sink nodes that wandered in a ramp
+----------------------------------------------------
+
+Without the 40 ns breakpoint train in ``lna_supply``, its power-up stopped with "timestep too small" at 6.2 us at slow_cold. A dump of every node showed the node between the precharge timer's vcm switch and its ntail sink at 5.3 V, and the matching node of the reset timer at 2.4 V, halfway up a 3.0 V ramp. With both devices of a sink off, those nodes held only their junctions, and their voltage was free within Newton's current tolerance. Each now carries 10 fF, and the same run finishes with both nodes below 0.75 V. The breakpoint trains and ``trtol=1`` stay in the benches, because other power-up and event runs still stopped without them (below).
+
+Idle slices parked at the rails
+-------------------------------
+
+Two switches that held the idle slices' pair sources at the rails in the 40 kHz range let ``echo_recovery`` run without ``trtol=1`` at tt and ss_bcs_hot, in half the time. They also moved the filter's state in power-down: with the tails off, an NMOS pair whose gate sat near vdd conducted from the parked source into its folding node, ``bp`` rested at 3.10 V instead of 2.98 V at fast_hot, and ``wake_pd`` read +1.32 dB against 1 dB. Switches holding ``bp`` and ``lp`` at vcm in power-down cured that (+0.26 dB), but made the release stop with "timestep too small" in ``pd_tone`` at tt, with gear and with trapezoidal integration alike. Without ``trtol=1`` the gain change, overload, echo at slow_cold and supply power-up runs still stopped. Both changes were withdrawn, and the drawn OTA is unchanged.
+
+Notch summer: parked sources and Newton at slow_cold
+----------------------------------------------------
+
+The first summer unit held its pair sources at the rails through two switches while off, as a guard against floating nodes. With the notch on at 24 dB, ngspice then found no operating point at slow_cold by gmin or source stepping (``op_unaided`` and the three wake benches in the sign-off run of the working copy). Without the two switches, or with the unit OTA's full-size cascodes, Newton converged there. The switches were removed, and the off summer's pair sources float as slice 1 of the old summer OTAs did.
