@@ -46,61 +46,51 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* 40 kHz range: a wide sweep for the levels at f0/4 and 4 f0, then a fine one
-* for the notch's minimum and the bp f0 with its half-power points, from 0.7 to
-* 1.45 times the wide sweep's deepest point in steps of 0.075% of that point
-ac dec 100 5k 320k
-wrdata notch_40k_wide.txt v(bp) v(notch) v(in)
-let range_start = 20k
-let range_stop = 64k
-let response = mag(v(notch) / v(in))
-let points = length(response)
-let deepest = 0
-let index = 1
-while index < points
-  if response[index] < response[deepest]
-    let deepest = index
+* each range: a wide sweep for the levels at f0/4 and 4 f0, then a fine one for the
+* notch's minimum and the bp f0 with its half-power points, from 0.7 to 1.45 times
+* the wide sweep's deepest point in steps of 0.075% of that point
+foreach band 40k 200k
+  if $band eq 40k
+    set wide = "5k 320k"
+    let band_start = 20k
+    let band_stop = 64k
+  else
+    * 200 kHz range and its transducer
+    alter erange gain = 1
+    alter c0 = 1n
+    alter r1 = 400
+    alter l1 = 3.183m
+    alter cm = 198.9p
+    set wide = "25k 1.6meg"
+    let band_start = 100k
+    let band_stop = 320k
   end
-  let index = index + 1
-end
-let centre = real(frequency[deepest])
-if centre < range_start or centre > range_stop
-  echo "Error: the notch's deepest point in the wide sweep lies outside the range's band"
-  quit 1
-end
-let fine_start = 0.7 * centre
-let fine_stop = 1.45 * centre
-ac lin 1001 $&fine_start $&fine_stop
-wrdata notch_40k_fine.txt v(bp) v(notch) v(in)
+  set band_start = "$&band_start"
+  set band_stop = "$&band_stop"
 
-* 200 kHz range and its transducer
-alter erange gain = 1
-alter c0 = 1n
-alter r1 = 400
-alter l1 = 3.183m
-alter cm = 198.9p
-ac dec 100 25k 1.6meg
-wrdata notch_200k_wide.txt v(bp) v(notch) v(in)
-let range_start = 100k
-let range_stop = 320k
-let response = mag(v(notch) / v(in))
-let points = length(response)
-let deepest = 0
-let index = 1
-while index < points
-  if response[index] < response[deepest]
-    let deepest = index
+  ac dec 100 $wide
+  wrdata notch_{$band}_wide.txt v(bp) v(notch) v(in)
+
+  * deepest point of the wide sweep
+  let response = mag(v(notch) / v(in))
+  let points = length(response)
+  let deepest = 0
+  let index = 1
+  while index < points
+    if response[index] < response[deepest]
+      let deepest = index
+    end
+    let index = index + 1
   end
-  let index = index + 1
+  let centre = real(frequency[deepest])
+  if centre < $band_start or centre > $band_stop
+    echo "Error: the notch's deepest point in the wide sweep lies outside the $band range's band"
+    quit 1
+  end
+  let fine_start = 0.7 * centre
+  let fine_stop = 1.45 * centre
+  ac lin 1001 $&fine_start $&fine_stop
+  wrdata notch_{$band}_fine.txt v(bp) v(notch) v(in)
 end
-let centre = real(frequency[deepest])
-if centre < range_start or centre > range_stop
-  echo "Error: the notch's deepest point in the wide sweep lies outside the range's band"
-  quit 1
-end
-let fine_start = 0.7 * centre
-let fine_stop = 1.45 * centre
-ac lin 1001 $&fine_start $&fine_stop
-wrdata notch_200k_fine.txt v(bp) v(notch) v(in)
 .endc
 .end

@@ -31,7 +31,9 @@ xdut vdd 0 in vcm bp notch range trim3 trim2 trim1 trim0 gain1 gain0 notch_en 0 
 cbp bp 0 1p
 cnotch notch 0 1p
 
-.options rshunt=1e12 method=gear reltol=1e-4 noinit
+* The run stopped with 'timestep too small' 2 us after the turn-on at slow_cold under
+* the default truncation error, so the step control is tightened as in the wake decks.
+.options rshunt=1e12 method=gear reltol=1e-4 noinit trtol=1
 .save v(bp) i(vdd)
 
 .control

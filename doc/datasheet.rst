@@ -311,7 +311,7 @@ A reset holds ``amp`` and the feedback node at ``in`` on every start of the stag
 - ``vcm`` rising through about 0.6 to 0.9 V,
 - ``blank`` high, and for about 15 us after it falls.
 
-The reset lasts about 15 us after the bias and ``vcm`` are up (tt). After a supply ramp or a late ``vcm`` the stage also precharges ``in`` to ``vcm`` through a weak switch for about 100 us, so that the stage starts with ``in`` at ``vcm`` instead of amplifying its slow settling through Rin. ``vcm`` must deliver that charge, about the transducer's capacitance times ``vcm`` (4.3 nC for 2.6 nF at 1.65 V). Drive ``blank`` high over the transmit burst: the stage then passes the burst as in bypass and resumes, and an echo 0.2 ms after the burst is within 0.2 dB of its normal gain. Without ``blank`` the stage recovers from an input of 1.4 Vpp at 24 dB within 1 ms (``overload`` bench). You can change the gain pins while the chip is powered, and the gain at ``bp`` is within 0.5 dB of its steady value 1 ms after each edge (``gainstep`` bench). In power-down the stage is bypassed and off, and its release runs the reset.
+The reset lasts about 15 us after the bias and ``vcm`` are up (tt). After a supply ramp or a late ``vcm`` the stage also precharges ``in`` to ``vcm`` through a weak switch for about 100 us, so that the stage starts with ``in`` at ``vcm`` instead of amplifying its slow settling through Rin. ``vcm`` must deliver that charge, about the transducer's capacitance times ``vcm`` (4.3 nC for 2.6 nF at 1.65 V). Drive ``blank`` high over the transmit burst: the stage then passes the burst as in bypass and resumes, and an echo 0.2 ms after the burst is within 0.2 dB of its normal gain. Without ``blank`` the stage recovers from an input of 1.4 Vpp at 24 dB within 0.3 ms (``overload`` bench). You can change the gain pins while the chip is powered, and the gain at ``bp`` is within 0.5 dB of its steady value 0.3 ms after each edge (``gainstep`` bench). In power-down the stage is bypassed and off, and its release runs the reset.
 
 Your own deck needs nothing but the netlist files and your sources. ``.op`` finds the operating point by Newton with gmin and source stepping at every corner, at 24 dB with the notch on and bypassed (``op_unaided`` bench). A power-up of the whole IP can stop ngspice with "timestep too small" at ``vcm`` under its default step control; ``.options trtol=1`` cures it in every bench here.
 
@@ -361,7 +361,7 @@ The figures below come from the gain stage's schematic with the extracted unit O
    * - the same in the mismatch samples (``lna_offset_mismatch``)
      - +-7 mV
      -
-     - -6.26 to +9.70 mV: unmet, pending
+     - -3.76 to +11.92 mV: unmet, pending
    * - ``.op`` alone, ``amp``, ``bp`` and ``notch`` against ``vcm`` (``op_unaided``)
      - +-20 mV
      - -0.42 mV
@@ -382,14 +382,14 @@ The figures below come from the gain stage's schematic with the extracted unit O
      - +-1 dB
      - -0.14 dB
      - +0.19 dB (slow_cold)
-   * - gain at ``bp`` before and 1 ms after an unblanked 1.4 Vpp burst, 24 dB (``lna_overload``)
+   * - gain at ``bp`` before and 0.3 ms after an unblanked 1.4 Vpp burst, 24 dB (``lna_overload``)
      - +-1 dB
-     - -0.10 and -0.10 dB
-     - -0.29 dB (slow_cold)
-   * - gain at ``bp`` 1 ms after each gain edge, against its steady value (``lna_gain_change``)
-     - +-0.5 dB
-     - -0.11 dB
+     - -0.10 and -0.11 dB
      - -0.30 dB (slow_cold)
+   * - gain at ``bp`` 0.3 ms after each gain edge, against its steady value (``lna_gain_change``)
+     - +-0.5 dB
+     - -0.15 dB
+     - -0.36 dB (slow_cold)
    * - chain f0 at 24 dB against the bypassed filter (``chain_f0``)
      - +-1%
      - +0.05% and -0.19%
@@ -425,7 +425,7 @@ The figures below come from the gain stage's schematic with the extracted unit O
 
 After a supply ramp or a late ``vcm`` the gain is within 1 dB only 0.5 ms after the event. Over the 10 cycles that end 0.3 ms after it the gain reads -4.8 dB (supply) and -4.5 dB (``vcm``) at tt and down to -14.2 dB at ss_bcs_hot, because the precharge and the reset take 100 to 150 us (same run). After ``pd`` falls, where no precharge runs, the gain is within 0.8 dB 0.3 ms after the edge at every corner.
 
-The offset of ``amp`` in the mismatch samples reaches 9.7 mV against the project's row of 7 mV, while every corner reads 1.3 mV or less. An offset at ``amp`` turns the input transconductor's curvature into second harmonic at about 4.4e-4 per mV at slow_cold, so 10 mV costs about -47 dB of THD at 200 mVpp in the worst part.
+The offset of ``amp`` in the mismatch samples reaches 11.9 mV against the project's row of 7 mV (the gain stage's offset bench with its bias alone), while every corner reads 1.3 mV or less. An offset at ``amp`` turns the input transconductor's curvature into second harmonic at about 4.4e-4 per mV at slow_cold, so 10 mV costs about -47 dB of THD at 200 mVpp in the worst part.
 
 The input noise of the chain at 24 dB from f0/2 to 2 f0 in the 40 kHz range is 6.56 uVrms at 27 C and 7.96 uVrms at 125 C (tt, ``noise_chain`` bench), against 67.4 and 78.9 uVrms for the filter alone. At tt, 24 dB and code 8 the whole filter draws 105.3 uA in the 200 kHz range, of which 18.5 uA is the stage's own, and in bypass the stage draws 0.7 nA (``supply`` and ``lna_supply`` benches).
 
@@ -438,7 +438,7 @@ With ``notch_en`` high the notch summer gives at ``notch`` the filter's input le
 
    V_{notch} - V_{vcm} = \frac{G_{m,n1} (V_{amp} - V_{vcm}) - G_{m,n2} (V_{bp} - V_{vcm})}{G_{m,nl}}
 
-which is zero at f0, where ``bp`` equals ``amp``, and follows ``amp`` away from it. The three transconductors are summer units, each the unit OTA's slice 1 with small cascodes, so the notch has the same depth in both ranges, and together they draw 8.2 uA at tt (``notch_off`` bench, schematic summer). ``notch`` is unbuffered: load it with 1 pF or less. With that load it is 2.2 dB down at 4 f0 in the 200 kHz range (``notch`` bench, tt, ``signoff sim`` on the schematic summer). With ``notch_en`` low the summer draws under 10 nA and a switch holds ``notch`` at ``vcm``. The summer is switched in its drain paths and not at its bias lines, so you can change ``notch_en`` while the chip is powered: the supply current settles within 0.1% 20 us after each edge, and ``bp`` moves by about 5 mV at the edge with no tone (``notch_toggle`` bench, tt).
+which is zero at f0, where ``bp`` equals ``amp``, and follows ``amp`` away from it. The three transconductors are unit OTAs with slice 1 alone in both ranges, so the notch has the same depth in both, and together they draw 8.2 uA at tt (``notch_off`` bench). ``notch`` is unbuffered: load it with 1 pF or less. With that load it is 3.3 dB down at 4 f0 in the 200 kHz range (``notch`` bench, tt). With ``notch_en`` low the summer draws under 10 nA and a switch holds ``notch`` at ``vcm``. You can change ``notch_en`` while the chip is powered: the supply current settles within 0.1% 20 us after each edge, and ``bp`` moves by up to 6.4 mV at tt and 21 mV at slow_cold for a few microseconds at the edge (``notch_toggle`` bench, ``signoff sim`` at each corner, transistors with the extracted unit OTAs).
 
 The notch is as deep as the filter's peak gain is exact. The zero resistors behind C1 and C2 cancel the OTAs' excess phase in each range, and they are set so that the peak gain sits 0.05 dB above 0 dB at tt, which centres the notch's depth over the corners.
 

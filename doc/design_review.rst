@@ -132,7 +132,7 @@ These findings came from reading the plan for the gain stage, the notch output a
 Gain stage as built
 -------------------
 
-These findings came from reading the gain stage, the notch output and power-down as built and from simulating the cases that a user meets first with ``signoff sim`` on the transistors with the extracted unit OTA. DR18 to DR20, DR22 and DR23 concern the supply at the trimmed code, vcm noise and the notch summer, and are kept for that step.
+These findings came from reading the gain stage, the notch output and power-down as built and from simulating the cases that a user meets first with ``signoff sim`` on the transistors with the extracted unit OTA. DR18 to DR20 and DR23 concern the supply at the trimmed code, vcm noise, the notch summer and the lower gains, and are kept for that step. DR22 has its bench.
 
 .. list-table::
    :header-rows: 1
@@ -158,6 +158,11 @@ These findings came from reading the gain stage, the notch output and power-down
      - serious
      - The linear DC path of DR16 carries the tone without rectifying it. ``amp`` moves by less than 0.1 mV under the tone.
      - ``thd_chain_40k`` and ``thd_chain_200k`` at every corner, at -46 dB, printing ``amp_shift_mv``; ``lna_offset`` and ``lna_offset_mismatch`` for the static offset.
+   * - DR22
+     - ``notch_en`` switches the summer's own gate lines onto the live shared lines, so every line dips on turn-on and ``bp`` kicked by 10.9 mV in the 200 kHz range.
+     - minor
+     - None yet. Summer units switched in their drain paths were tried and withdrawn (``doc/failures.rst``), and the fix stays with the notch summer's cell.
+     - ``notch_toggle`` at every corner: the supply current 20 us after each ``notch_en`` edge within 5% of its settled value. The stretch row ``notch_toggle_glitch`` records ``bp``'s largest move within 20 us of an edge without a tone against a goal of 2 mV. The planted fault ``tests/faults/summer_inputs_swapped.patch`` swaps Gm_n2's inputs and is caught by ``notch_depth``.
 
 Crossings and layout
 --------------------

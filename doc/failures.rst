@@ -261,7 +261,7 @@ Idle slices parked at the rails
 
 Two switches that held the idle slices' pair sources at the rails in the 40 kHz range let ``echo_recovery`` run without ``trtol=1`` at tt and ss_bcs_hot, in half the time. They also moved the filter's state in power-down: with the tails off, an NMOS pair whose gate sat near vdd conducted from the parked source into its folding node, ``bp`` rested at 3.10 V instead of 2.98 V at fast_hot, and ``wake_pd`` read +1.32 dB against 1 dB. Switches holding ``bp`` and ``lp`` at vcm in power-down cured that (+0.26 dB), but made the release stop with "timestep too small" in ``pd_tone`` at tt, with gear and with trapezoidal integration alike. Without ``trtol=1`` the gain change, overload, echo at slow_cold and supply power-up runs still stopped. Both changes were withdrawn, and the drawn OTA is unchanged.
 
-Notch summer: parked sources and Newton at slow_cold
-----------------------------------------------------
+Notch summer units withdrawn
+----------------------------
 
-The first summer unit held its pair sources at the rails through two switches while off, as a guard against floating nodes. With the notch on at 24 dB, ngspice then found no operating point at slow_cold by gmin or source stepping (``op_unaided`` and the three wake benches in the sign-off run of the working copy). Without the two switches, or with the unit OTA's full-size cascodes, Newton converged there. The switches were removed, and the off summer's pair sources float as slice 1 of the old summer OTAs did.
+Summer units of their own, the unit OTA's slice 1 with cascodes a fifth as wide and switched in their drain paths, took the notch's THD at 4 f0 in the 200 kHz range to -41.9 dB at tt and -34.3 dB at slow_cold (attempt 4 in ``doc/attempts``), and the macro's transient runs to about three quarters of their time. They failed the wake from power-down at fast_hot, which reads +1.09 dB against 1 dB with the notch on at 24 dB. With the units' pair sources held at the rails while off, Newton found no operating point at slow_cold with the notch on; without those switches the ``wake_pd`` run at fast_hot stopped with "timestep too small" 40 us after the release (``.ci/run`` on revision 6d88cfd); with the unit OTA's full-size cascodes it read +1.09 to +1.12 dB. The three whole unit OTAs are back, and the cell stays with the notch summer's own step.

@@ -74,14 +74,14 @@ The gain stage's rows are the project's own, held by `signoff/thawband.toml` on 
 | feedback node's parasitic in units of Cf (`lna_fb_parasitic`) | 0.25 or less | 0.21 | 0.21 (tt) |
 | phase margin at 12, 18 and 24 dB (`lna_phase_margin`) | 60 deg or more | 66.0 deg | 65.0 deg (ss_bcs_hot) |
 | `amp` against `vcm` 0.8 ms after the supply ramp, 24 dB (`lna_offset`) | +-7 mV | -0.26 mV | -1.29 mV (ss_bcs_hot) |
-| the same in the mismatch samples (`lna_offset_mismatch`) | +-7 mV | | -6.26 to +9.70 mV: unmet, pending |
+| the same in the mismatch samples (`lna_offset_mismatch`) | +-7 mV | | -3.76 to +11.92 mV: unmet, pending |
 | `.op` alone, `amp`, `bp` and `notch` against `vcm` (`op_unaided`) | +-20 mV | -0.42 mV | -1.38 mV (ss_bcs_hot) |
 | gain at `bp` over the 10 cycles ending 0.3 ms after `pd` falls, 24 dB, notch on (`wake_pd`) | +-1 dB | -0.01 dB | -0.77 dB (slow_cold) |
 | the same ending 0.5 ms after a supply ramp with the pins tied (`wake_supply`) | +-1 dB | +0.22 dB | -0.32 dB (ss_bcs_hot) |
 | the same ending 0.5 ms after a late `vcm` arrives (`wake_vcm`) | +-1 dB | -0.15 dB | -0.64 dB (slow_cold) |
 | a 1 mVpp echo over the 4 cycles ending 0.2 ms after a blanked 1.4 Vpp burst (`echo_recovery`) | +-1 dB | -0.14 dB | +0.19 dB (slow_cold) |
-| gain at `bp` before and 1 ms after an unblanked 1.4 Vpp burst, 24 dB (`lna_overload`) | +-1 dB | -0.10 and -0.10 dB | -0.29 dB (slow_cold) |
-| gain at `bp` 1 ms after each gain edge, against its steady value (`lna_gain_change`) | +-0.5 dB | -0.11 dB | -0.30 dB (slow_cold) |
+| gain at `bp` before and 0.3 ms after an unblanked 1.4 Vpp burst, 24 dB (`lna_overload`) | +-1 dB | -0.10 and -0.11 dB | -0.30 dB (slow_cold) |
+| gain at `bp` 0.3 ms after each gain edge, against its steady value (`lna_gain_change`) | +-0.5 dB | -0.15 dB | -0.36 dB (slow_cold) |
 | chain f0 at 24 dB against the bypassed filter (`chain_f0`) | +-1% | +0.05% and -0.19% | -0.26% (fast_hot) |
 | chain Q at 24 dB against the bypassed filter (`chain_q`) | +-0.05 | +0.003 and -0.004 | -0.008 (fast_hot) |
 | chain input noise at 24 dB, f0/2 to 2 f0, 40 kHz range (`chain_noise`) | 10 uVrms or less | 6.56 uVrms (27 C), 7.96 uVrms (125 C) | tt only |
@@ -90,6 +90,8 @@ The gain stage's rows are the project's own, held by `signoff/thawband.toml` on 
 | stage supply current at 24 dB (`lna_current`) | 22 uA or less | 18.5 uA | tt only |
 | stage supply current in bypass (`lna_bypass_current`) | 50 nA or less | 0.70 nA | tt only |
 | filter supply, 200 kHz range, code 8, 24 dB (`supply_gain24`) | 120 uA or less | 105.3 uA | tt only |
+
+The offset bench now runs the gain stage with its bias, Rin and the transducer alone. It reads the same offsets at the corners to 0.01 mV, but its mismatch samples draw other device values than the whole IP's, so the mismatch figures above come from the sign-off run of a working copy after revision dd4fe9d that became 6d88cfd with its summer units (the offset bench does not hold the notch). The overload and gain-change rows now read 0.3 ms after their events, and their figures come from `signoff sim` at each corner on the files of the commit that withdrew those units.
 
 The wake rows' goal of 0.3 ms after a supply ramp or a late `vcm` is not met: over the 10 cycles that end 0.3 ms after the event the gain at `bp` reads -4.8 dB and -4.5 dB at tt and down to -14.2 dB at ss_bcs_hot, because the precharge and the reset take about 100 to 150 us of that window (same run). Under the tone `amp`'s average moves by 0.08 mV or less at every corner in both ranges (`amp_shift_mv` of the chain's THD benches). At the start of the echo's window `amp` sits within 1.2 mV of `vcm` at every corner.
 
@@ -112,7 +114,7 @@ Both columns come from `signoff run signoff/thawband.toml` in a clean clone of t
 
 ## Notch output and power-down
 
-The notch summer, `netlist/thawband_notch.sp`, is three summer units, `netlist/thawband_summer.sp`: Gm_n1 takes `amp` to `notch`, Gm_n2 takes `bp` to `notch` inverted, and Gm_nl, with its output on its own inverting input, loads `notch` with 1/gm to `vcm`. So `notch` - `vcm` = (Gm_n1 (`amp` - `vcm`) - Gm_n2 (`bp` - `vcm`)) / Gm_nl, which is zero at f0, where `bp` equals `amp`, and equal to `amp` far from it. A summer unit is the unit OTA's slice 1 with cascodes a fifth as wide, so it has the same gm in both ranges and the notch has the same depth in both, and neither `amp`, `bp` nor `notch` carries the four idle slices that whole unit OTAs would add. The units sit on the bias generator's gate lines and are switched in their drain paths by `notch_en` (gated by `pd`), as slices 2 to 5 of the unit OTA are by `range`, so changing `notch_en` moves no bias line. While the summer is off a switch holds `notch` at `vcm`. The notch is as deep as the filter's peak gain is exact, which the zero resistors set; a lag common to Gm_n1 and Gm_n2 cancels in their difference.
+The notch summer, `netlist/thawband_notch.sp`, is three unit OTAs on slice 1 alone in both ranges: Gm_n1 takes `amp` to `notch`, Gm_n2 takes `bp` to `notch` inverted, and Gm_nl, with its output on its own inverting input, loads `notch` with 1/gm to `vcm`. So `notch` - `vcm` = (Gm_n1 (`amp` - `vcm`) - Gm_n2 (`bp` - `vcm`)) / Gm_nl, which is zero at f0, where `bp` equals `amp`, and equal to `amp` far from it. Slice 1 has the same gm in both ranges, so the notch has the same depth and load pole in both. The summer takes its five gate lines from the bias generator through switches of its own, which `notch_en` (gated by `pd`) opens while it is off. The tail and folding lines then go to their off rails, so no current flows, and the cascode lines to the opposite rails, so that the cascodes tie each OTA's inner nodes to defined voltages; a switch holds `notch` at `vcm`. The notch is as deep as the filter's peak gain is exact, which the zero resistors set; a lag common to Gm_n1 and Gm_n2 cancels in their difference.
 
 `pd` high stops the reference (its diode node is pulled to vss), pulls every gate line to its off rail, puts the gain stage in bypass, turns the notch summer off and holds the start-up circuit disarmed: its sense node is held at vss and its pull-up's branch is opened, so the start-up does not fight the dead tail line (DR12 in `doc/design_review.rst`). Releasing `pd` re-arms the start-up, which restarts the reference as a supply ramp does.
 
@@ -131,8 +133,12 @@ The rows are the project's own, held by `signoff/thawband.toml` with the summer'
 | the same at fast_hot (`pd_current_hot`) | 1 uA or less | | 21.2 nA |
 | bias 20 us after `pd` falls, codes 0, 8 and 15 (`pd_restart`) | 5% or less | 0.0002% | 0.0002% (slow_cold) |
 | gain of a 40 kHz tone 0.5 ms after `pd` falls (`pd_tone`) | within 1 dB | -0.23 dB | tt only |
+| supply current 20 us after a `notch_en` edge against its settled value (`notch_toggle`) | 5% or less | 0.07% | 0.10% (fast_hot) |
+| `bp`'s largest move within 20 us of a `notch_en` edge, no tone (`notch_toggle_glitch`, stretch) | goal 2 mV | 6.4 mV | 20.9 mV (slow_cold): goal missed |
 
-The notch's THD at 4 f0 in the 200 kHz range misses its row. At 0.75 MHz the slice-1 units carry too little current: the notch is 3.3 dB down there, so Gm_n1 swings about 147 mV at its input for 100 mV at `notch`, and Gm_nl no longer cancels its curve. Three attempts are recorded in `doc/attempts/notch_thd_1.txt` to `notch_thd_3.txt`, which the row's `out_of_reach` names; all five slices would meet the row but would take the supply in every mode to about 146 uA. The row is listed in `signoff/pending`. In the 40 kHz range the row is met at every corner (-44.4 dB at slow_cold).
+The `notch_toggle` figures come from `signoff sim signoff/thawband.toml notch_toggle` at each corner on the files of this bench's commit. Because `notch_en` switches the summer's own gate lines onto the live shared lines (DR22), each line dips at turn-on and `bp` moves by up to 21 mV at slow_cold for a few microseconds, while the supply current settles within 0.1% in 20 us.
+
+The notch's THD at 4 f0 in the 200 kHz range misses its row. At 0.75 MHz the slice-1 units carry too little current: the notch is 3.3 dB down there, so Gm_n1 swings about 147 mV at its input for 100 mV at `notch`, and Gm_nl no longer cancels its curve. Four attempts are recorded in `doc/attempts/notch_thd_1.txt` to `notch_thd_4.txt`, which the row's `out_of_reach` names; all five slices would meet the row but would take the supply in every mode to about 146 uA, and summer units of their own reached -34.3 dB at slow_cold but failed the wake from power-down at fast_hot (`doc/failures.rst`). The row is listed in `signoff/pending`. In the 40 kHz range the row is met at every corner (-44.4 dB at slow_cold).
 
 The supply current in each mode, 200 kHz range at code 8, comes from `make supply-modes` (the supply bench's cases and three more, after a 10 us supply ramp) and, for power-down, from the `pd` bench (`signoff sim signoff/thawband.toml pd` at each corner), both on the files of revision f7f5350 with every unit OTA extracted. In the 40 kHz range the filter alone draws about a quarter as much (21.3 uA at tt, toggle bench), while the gain stage and the notch summer draw the same in both ranges.
 
@@ -225,7 +231,7 @@ The figures below come from `signoff run signoff/thawband.toml` on revision 68ee
 | supply current, 200 kHz range, code 8 | 120 uA or less | 86.9 uA | tt only | met, extracted OTA |
 | model f0 against the transistors | 3% or less | 0.20% (40 kHz), 0.40% (200 kHz) | tt only | met, model against extracted OTA |
 
-At code 15 the supply current in the 200 kHz range is 137.7 uA (supply bench of the same run, tt). In the 40 kHz range at code 8 the settled supply current is 21.3 uA (toggle bench of the same run, tt). The project's own rows (operating-point margins, the range change, the slow, hot, low-supply case, the gain stage, the notch output, power-down and the model at the ends of the code) are met too, except the notch's THD at 4 f0 in the 200 kHz range, which is listed in `signoff/pending` with its three attempts. On revision 5c98258, `signoff run signoff/thawband.toml` met 79 of its 81 rows and caught all five planted faults. The two rows it missed are the notch's THD and the gain stage's offset in the mismatch samples (9.7 mV against 7 mV, see the gain stage section); both are listed in `signoff/pending` with their three attempts, so the run reads SIGNOFF OPEN once the pending list is in place. That run took 48 minutes on 8 cores (36 for the rows and 12 for the faults). On revision 379bb79, `.ci/run` in a clean clone with an empty HOME passed the unit tests, read SIGNOFF OPEN for `signoff/thawband.toml` (79 of 81 rows met, the two misses listed in `signoff/pending`, five of five planted faults caught) and SIGNOFF PASS for `signoff/thawband_ota.toml`, and took 43.7 minutes (35 for the rows, 8 for the faults), against the 30 minutes that CI aims at. Most of that time goes to the transient benches of the whole filter: the THD benches with their mismatch samples, the overload and gain-change runs, the offset's power-up runs and the wake and echo benches. The parts that are not built yet are listed in `signoff/pending` too. The full list is in `build/signoff/thawband/spec/table.md` after a run, and the crossings of the corners that CI does not run are recorded in `doc/crossings.rst`.
+At code 15 the supply current in the 200 kHz range is 137.7 uA (supply bench of the same run, tt). In the 40 kHz range at code 8 the settled supply current is 21.3 uA (toggle bench of the same run, tt). The project's own rows (operating-point margins, the range change, the slow, hot, low-supply case, the gain stage, the notch output, power-down and the model at the ends of the code) are met too, except the notch's THD at 4 f0 in the 200 kHz range, which is listed in `signoff/pending` with its three attempts. On revision 5c98258, `signoff run signoff/thawband.toml` met 79 of its 81 rows and caught all five planted faults. The two rows it missed are the notch's THD and the gain stage's offset in the mismatch samples (9.7 mV against 7 mV, see the gain stage section); both are listed in `signoff/pending` with their three attempts, so the run reads SIGNOFF OPEN once the pending list is in place. That run took 48 minutes on 8 cores (36 for the rows and 12 for the faults). On revision 379bb79, `.ci/run` in a clean clone with an empty HOME passed the unit tests, read SIGNOFF OPEN for `signoff/thawband.toml` (79 of 81 rows met, the two misses listed in `signoff/pending`, five of five planted faults caught) and SIGNOFF PASS for `signoff/thawband_ota.toml`, and took 43.7 minutes (35 for the rows, 8 for the faults), against the 30 minutes that CI aims at. Most of that time goes to the transient benches of the whole filter: the THD benches with their mismatch samples, the overload and gain-change runs, the offset's power-up runs and the wake and echo benches. The offset bench now runs on the gain stage alone, the overload and gain-change rows read 0.3 ms after their events instead of 1 ms, the notch bench's fine sweep spans only the band around the notch, and the rows with the longest runs come first in `signoff/thawband.toml`, so that short runs fill the cores at the end. On revision 6d88cfd `.ci/run` in a clean clone took 35.7 minutes, of which about 28 went to the rows and 4 to the faults, but read SIGNOFF FAIL because of the summer units that were then withdrawn (`doc/failures.rst`). Each operating point of the whole filter takes about 1,000 Newton iterations by gmin stepping, because plain Newton does not converge even for one unit OTA in unity feedback with ideal bias lines, and the thd, notch and wake benches each find two to four of them. The parts that are not built yet are listed in `signoff/pending` too. The full list is in `build/signoff/thawband/spec/table.md` after a run, and the crossings of the corners that CI does not run are recorded in `doc/crossings.rst`.
 
 ## Pins
 
@@ -266,14 +272,15 @@ Every filter bench drives `in` from a Butterworth-Van Dyke transducer model (40 
 | model | the Verilog-A model's f0, Q and gain against the transistors' in both ranges at codes 0, 8 and 15, with the unit OTA's parameters and the reference current at each code from the bench's own runs | 19 s | 60 s |
 | lna_gain | the gain stage alone: gain from `in` to `amp` at 40 and 200 kHz at every setting, the low corner, the bandwidth and the feedback node's parasitic | 2 s | |
 | lna_loop | phase margin of the stage's loop at 12, 18 and 24 dB, broken at the amplifier's inverting input | 2 s | |
-| lna_dc | `amp` against `vcm` 0.8 ms after a supply ramp, 24 dB, and its drift over the last 0.1 ms | 100 s | |
+| lna_dc | `amp` against `vcm` 0.8 ms after a supply ramp, 24 dB, and its drift over the last 0.1 ms, on the gain stage with its bias, Rin and the transducer alone, since the filter draws no DC current from `amp` | 5 s | |
 | lna_supply | the stage's own supply current at 24 dB and in bypass | 9 s | |
 | chain | f0 and Q at 24 dB against the bypassed filter, both ranges | 39 s | |
 | noise_chain | input noise of the chain at 24 dB, f0/2 to 2 f0, 40 kHz range | 28 s | |
 | thd_chain_40k, thd_chain_200k | THD at f0 and 200 mVpp at bp, 24 dB, and the shift of `amp`'s average under the tone | 153 s, 124 s | |
-| overload | gain from `in` to `bp` before and 1 ms after a 20-cycle 1.4 Vpp burst at 24 dB | 330 s | |
-| gainstep | gain from `in` to `bp` 1 ms after the gain pins step from 00 to 11 and back | 190 s | |
-| notch | the notch's depth (its deepest point against the lower of its levels at f0/4 and 4 f0) and its frequency against the bp f0, both ranges, from a wide sweep and a fine one of 0.07% steps | 43 s | |
+| overload | gain from `in` to `bp` before and 0.3 ms after a 20-cycle 1.4 Vpp burst at 24 dB | 310 s | |
+| gainstep | gain from `in` to `bp` 0.3 ms after the gain pins step from 00 to 11 and back | 75 s | |
+| notch | the notch's depth (its deepest point against the lower of its levels at f0/4 and 4 f0) and its frequency against the bp f0, both ranges, from a wide sweep and a fine one of 0.075% steps from 0.7 to 1.45 times the wide sweep's deepest point | 30 s | |
+| notch_toggle | the supply current 20 us after each `notch_en` edge against its settled value, with a 40 kHz tone running, and `bp`'s largest move within 20 us of an edge without a tone | 60 s | |
 | notch_thd | THD at `notch` for a 200 mVpp tone at 4 f0 on the input pin, both ranges | 150 s | |
 | notch_off | the summer alone: its supply current and `notch` against `vcm` with `notch_en` low, and its current and offset when on | 2 s | |
 | pd | supply current of the whole filter with `pd` high and every other mode on (200 kHz range, 24 dB, notch on) | 4 s | |
@@ -299,8 +306,7 @@ Design runs and records too long for CI sit in `design/thawband_design.toml`. `m
 | netlist/thawband_lna.sp | gain stage, built from the two cells below |
 | netlist/thawband_lna_amp.sp | gain stage amplifier |
 | netlist/thawband_lna_net.sp | gain stage capacitors, switches, gain decode, reset, precharge and DC path |
-| netlist/thawband_notch.sp | notch summer: its enable gate, its three summer units and the hold of `notch` |
-| netlist/thawband_summer.sp | summer unit: the unit OTA's slice 1 with drain-path switches and small cascodes |
+| netlist/thawband_notch.sp | notch summer: its three unit OTAs, their gate lines and switches, and the hold of `notch` |
 | layout/thawband_ota.py | the unit OTA's layout script |
 | layout/plot_layout.py | draws doc/thawband_ota_layout.png from the GDS |
 | benches/ | ngspice testbenches and their post scripts |
