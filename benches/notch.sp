@@ -48,7 +48,7 @@ set wr_vecnames
 
 * each range: a wide sweep for the levels at f0/4 and 4 f0, then a fine one for the
 * notch's minimum and the bp f0 with its half-power points, from 0.7 to 1.45 times
-* the wide sweep's deepest point in steps of 0.075% of that point
+* the wide sweep's bp peak in steps of 0.075% of that peak
 foreach band 40k 200k
   if $band eq 40k
     set wide = "5k 320k"
@@ -71,20 +71,20 @@ foreach band 40k 200k
   ac dec 100 $wide
   wrdata notch_{$band}_wide.txt v(bp) v(notch) v(in)
 
-  * deepest point of the wide sweep
-  let response = mag(v(notch) / v(in))
+  * bp's peak in the wide sweep, where the notch belongs
+  let response = mag(v(bp) / v(in))
   let points = length(response)
-  let deepest = 0
+  let top = 0
   let index = 1
   while index < points
-    if response[index] < response[deepest]
-      let deepest = index
+    if response[index] > response[top]
+      let top = index
     end
     let index = index + 1
   end
-  let centre = real(frequency[deepest])
+  let centre = real(frequency[top])
   if centre < $band_start or centre > $band_stop
-    echo "Error: the notch's deepest point in the wide sweep lies outside the $band range's band"
+    echo "Error: bp's peak in the wide sweep lies outside the $band range's band"
     quit 1
   end
   let fine_start = 0.7 * centre

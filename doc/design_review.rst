@@ -162,7 +162,7 @@ These findings came from reading the gain stage, the notch output and power-down
      - ``notch_en`` switches the summer's own gate lines onto the live shared lines, so every line dips on turn-on and ``bp`` kicked by 10.9 mV in the 200 kHz range.
      - minor
      - None yet. Summer units switched in their drain paths were tried and withdrawn (``doc/failures.rst``), and the fix stays with the notch summer's cell.
-     - ``notch_toggle`` at every corner: the supply current 20 us after each ``notch_en`` edge within 5% of its settled value. The stretch row ``notch_toggle_glitch`` records ``bp``'s largest move within 20 us of an edge without a tone against a goal of 2 mV. The planted fault ``tests/faults/summer_inputs_swapped.patch`` swaps Gm_n2's inputs and is caught by ``notch_depth``.
+     - ``notch_toggle`` at every corner: the supply current 20 us after each ``notch_en`` edge within 5% of its settled value. The stretch row ``notch_toggle_glitch`` records ``bp``'s largest move within 20 us of an edge without a tone against a goal of 2 mV. The planted fault ``tests/faults/summer_inputs_swapped.patch`` swaps Gm_n2's inputs; the notch bench then stops with a measurement error instead of a depth, which the sign-off does not count as a catch, so the fault is listed in ``signoff/pending``.
 
 Crossings and layout
 --------------------

@@ -254,7 +254,7 @@ The crossing runs at slow transistors, fast passives, 3.0 V and -40 C found no o
 Gain stage: timer sink nodes that wandered in a ramp
 ----------------------------------------------------
 
-Without the 40 ns breakpoint train in ``lna_supply``, its power-up stopped with "timestep too small" at 6.2 us at slow_cold. A dump of every node showed the node between the precharge timer's vcm switch and its ntail sink at 5.3 V, and the matching node of the reset timer at 2.4 V, halfway up a 3.0 V ramp. With both devices of a sink off, those nodes held only their junctions, and their voltage was free within Newton's current tolerance. Each now carries 10 fF, and the same run finishes with both nodes below 0.75 V. The breakpoint trains and ``trtol=1`` stay in the benches, because other power-up and event runs still stopped without them (below).
+Without the 40 ns breakpoint train in ``lna_supply``, its power-up stopped with "timestep too small" at 6.2 us at slow_cold. A dump of every node showed the node between the precharge timer's vcm switch and its ntail sink at 5.3 V, and the matching node of the reset timer at 2.4 V, halfway up a 3.0 V ramp. With both devices of a sink off, those nodes held only their junctions, and their voltage was free within Newton's current tolerance. 10 fF on each let that run finish with both nodes below 0.75 V, but it moved the reset's timing, and ``wake_pd`` at slow_cold read -1.06 dB against 1 dB (``.ci/run`` on revision cc2d82d; -0.94 dB without the capacitors, ``signoff sim``). The capacitors were withdrawn, and the breakpoint trains and ``trtol=1`` stay in the benches.
 
 Idle slices parked at the rails
 -------------------------------

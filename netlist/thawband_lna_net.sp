@@ -166,11 +166,4 @@ cwpm pm vss 10f
 cwdly dly vss 10f
 cwpdly pdly vss 10f
 
-* timer sink nodes
-* With both devices of a sink off these nodes held only their junctions, wandered by
-* volts within Newton's current tolerance during a ramp, and stopped transient runs
-* with 'timestep too small'. 10 fF each is a small MOS capacitor beside the sink.
-cwds ds vss 10f
-cwps ps vss 10f
-
 .ends

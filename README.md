@@ -231,7 +231,7 @@ The figures below come from `signoff run signoff/thawband.toml` on revision 68ee
 | supply current, 200 kHz range, code 8 | 120 uA or less | 86.9 uA | tt only | met, extracted OTA |
 | model f0 against the transistors | 3% or less | 0.20% (40 kHz), 0.40% (200 kHz) | tt only | met, model against extracted OTA |
 
-At code 15 the supply current in the 200 kHz range is 137.7 uA (supply bench of the same run, tt). In the 40 kHz range at code 8 the settled supply current is 21.3 uA (toggle bench of the same run, tt). The project's own rows (operating-point margins, the range change, the slow, hot, low-supply case, the gain stage, the notch output, power-down and the model at the ends of the code) are met too, except the notch's THD at 4 f0 in the 200 kHz range, which is listed in `signoff/pending` with its three attempts. On revision 5c98258, `signoff run signoff/thawband.toml` met 79 of its 81 rows and caught all five planted faults. The two rows it missed are the notch's THD and the gain stage's offset in the mismatch samples (9.7 mV against 7 mV, see the gain stage section); both are listed in `signoff/pending` with their three attempts, so the run reads SIGNOFF OPEN once the pending list is in place. That run took 48 minutes on 8 cores (36 for the rows and 12 for the faults). On revision 379bb79, `.ci/run` in a clean clone with an empty HOME passed the unit tests, read SIGNOFF OPEN for `signoff/thawband.toml` (79 of 81 rows met, the two misses listed in `signoff/pending`, five of five planted faults caught) and SIGNOFF PASS for `signoff/thawband_ota.toml`, and took 43.7 minutes (35 for the rows, 8 for the faults), against the 30 minutes that CI aims at. Most of that time goes to the transient benches of the whole filter: the THD benches with their mismatch samples, the overload and gain-change runs, the offset's power-up runs and the wake and echo benches. The offset bench now runs on the gain stage alone, the overload and gain-change rows read 0.3 ms after their events instead of 1 ms, the notch bench's fine sweep spans only the band around the notch, and the rows with the longest runs come first in `signoff/thawband.toml`, so that short runs fill the cores at the end. On revision 6d88cfd `.ci/run` in a clean clone took 35.7 minutes, of which about 28 went to the rows and 4 to the faults, but read SIGNOFF FAIL because of the summer units that were then withdrawn (`doc/failures.rst`). Each operating point of the whole filter takes about 1,000 Newton iterations by gmin stepping, because plain Newton does not converge even for one unit OTA in unity feedback with ideal bias lines, and the thd, notch and wake benches each find two to four of them. The parts that are not built yet are listed in `signoff/pending` too. The full list is in `build/signoff/thawband/spec/table.md` after a run, and the crossings of the corners that CI does not run are recorded in `doc/crossings.rst`.
+At code 15 the supply current in the 200 kHz range is 137.7 uA (supply bench of the same run, tt). In the 40 kHz range at code 8 the settled supply current is 21.3 uA (toggle bench of the same run, tt). The project's own rows (operating-point margins, the range change, the slow, hot, low-supply case, the gain stage, the notch output, power-down and the model at the ends of the code) are met too, except the notch's THD at 4 f0 in the 200 kHz range, which is listed in `signoff/pending` with its three attempts. On revision 5c98258, `signoff run signoff/thawband.toml` met 79 of its 81 rows and caught all five planted faults. The two rows it missed are the notch's THD and the gain stage's offset in the mismatch samples (9.7 mV against 7 mV, see the gain stage section); both are listed in `signoff/pending` with their three attempts, so the run reads SIGNOFF OPEN once the pending list is in place. That run took 48 minutes on 8 cores (36 for the rows and 12 for the faults). On revision 379bb79, `.ci/run` in a clean clone with an empty HOME passed the unit tests, read SIGNOFF OPEN for `signoff/thawband.toml` (79 of 81 rows met, the two misses listed in `signoff/pending`, five of five planted faults caught) and SIGNOFF PASS for `signoff/thawband_ota.toml`, and took 43.7 minutes (35 for the rows, 8 for the faults), against the 30 minutes that CI aims at. Most of that time goes to the transient benches of the whole filter: the THD benches with their mismatch samples, the overload and gain-change runs, the offset's power-up runs and the wake and echo benches. The offset bench now runs on the gain stage alone, the overload and gain-change rows read 0.3 ms after their events instead of 1 ms, the notch bench's fine sweep spans only the band around the notch, and the rows with the longest runs come first in `signoff/thawband.toml`, so that short runs fill the cores at the end. On revision 6d88cfd `.ci/run` in a clean clone took 35.7 minutes, of which about 28 went to the rows and 4 to the faults, but read SIGNOFF FAIL because of the summer units that were then withdrawn (`doc/failures.rst`). On revision cc2d82d, with the three unit OTAs back, it took 50.8 minutes and read SIGNOFF FAIL: `wake_pd` read -1.06 dB at slow_cold with capacitors on the gain stage's timer nodes, which were then withdrawn, and the planted fault in the notch summer stopped the notch bench with an error rather than a failing depth, which is now listed in `signoff/pending`. The revision after it was not run through `.ci/run`. Each operating point of the whole filter takes about 1,000 Newton iterations by gmin stepping, because plain Newton does not converge even for one unit OTA in unity feedback with ideal bias lines, and the thd, notch and wake benches each find two to four of them. The parts that are not built yet are listed in `signoff/pending` too. The full list is in `build/signoff/thawband/spec/table.md` after a run, and the crossings of the corners that CI does not run are recorded in `doc/crossings.rst`.
 
 ## Pins
 
@@ -279,7 +279,7 @@ Every filter bench drives `in` from a Butterworth-Van Dyke transducer model (40 
 | thd_chain_40k, thd_chain_200k | THD at f0 and 200 mVpp at bp, 24 dB, and the shift of `amp`'s average under the tone | 153 s, 124 s | |
 | overload | gain from `in` to `bp` before and 0.3 ms after a 20-cycle 1.4 Vpp burst at 24 dB | 310 s | |
 | gainstep | gain from `in` to `bp` 0.3 ms after the gain pins step from 00 to 11 and back | 75 s | |
-| notch | the notch's depth (its deepest point against the lower of its levels at f0/4 and 4 f0) and its frequency against the bp f0, both ranges, from a wide sweep and a fine one of 0.075% steps from 0.7 to 1.45 times the wide sweep's deepest point | 30 s | |
+| notch | the notch's depth (its deepest point against the lower of its levels at f0/4 and 4 f0) and its frequency against the bp f0, both ranges, from a wide sweep and a fine one of 0.075% steps from 0.7 to 1.45 times the wide sweep's bp peak | 30 s | |
 | notch_toggle | the supply current 20 us after each `notch_en` edge against its settled value, with a 40 kHz tone running, and `bp`'s largest move within 20 us of an edge without a tone | 60 s | |
 | notch_thd | THD at `notch` for a 200 mVpp tone at 4 f0 on the input pin, both ranges | 150 s | |
 | notch_off | the summer alone: its supply current and `notch` against `vcm` with `notch_en` low, and its current and offset when on | 2 s | |
