@@ -91,7 +91,7 @@ The gain stage's rows are the project's own, held by `signoff/thawband.toml` on 
 | stage supply current in bypass (`lna_bypass_current`) | 50 nA or less | 0.70 nA | tt only |
 | filter supply, 200 kHz range, code 8, 24 dB (`supply_gain24`) | 120 uA or less | 105.3 uA | tt only |
 
-The offset bench now runs the gain stage with its bias, Rin and the transducer alone. It reads the same offsets at the corners to 0.01 mV, but its mismatch samples draw other device values than the whole IP's, so the mismatch figures above come from the sign-off run of a working copy after revision dd4fe9d that became 6d88cfd with its summer units (the offset bench does not hold the notch). The overload and gain-change rows now read 0.3 ms after their events, and their figures come from `signoff sim` at each corner on the files of the commit that withdrew those units.
+The offset bench now runs the gain stage with its bias, Rin and the transducer alone. It reads the same offsets at the corners to 0.01 mV, but its mismatch samples draw other device values than the whole IP's, so the mismatch figures above come from the sign-off run of `.ci/run` on revision cc2d82d, whose gain stage still carried the timer capacitors that b76acfc withdrew. The overload and gain-change rows now read 0.3 ms after their events, and their figures come from `signoff sim` at each corner on the files of revision cc2d82d, which still carried the gain stage's timer capacitors that b76acfc withdrew.
 
 The wake rows' goal of 0.3 ms after a supply ramp or a late `vcm` is not met: over the 10 cycles that end 0.3 ms after the event the gain at `bp` reads -4.8 dB and -4.5 dB at tt and down to -14.2 dB at ss_bcs_hot, because the precharge and the reset take about 100 to 150 us of that window (same run). Under the tone `amp`'s average moves by 0.08 mV or less at every corner in both ranges (`amp_shift_mv` of the chain's THD benches). At the start of the echo's window `amp` sits within 1.2 mV of `vcm` at every corner.
 
@@ -133,10 +133,10 @@ The rows are the project's own, held by `signoff/thawband.toml` with the summer'
 | the same at fast_hot (`pd_current_hot`) | 1 uA or less | | 21.2 nA |
 | bias 20 us after `pd` falls, codes 0, 8 and 15 (`pd_restart`) | 5% or less | 0.0002% | 0.0002% (slow_cold) |
 | gain of a 40 kHz tone 0.5 ms after `pd` falls (`pd_tone`) | within 1 dB | -0.23 dB | tt only |
-| supply current 20 us after a `notch_en` edge against its settled value (`notch_toggle`) | 5% or less | 0.07% | 0.10% (fast_hot) |
-| `bp`'s largest move within 20 us of a `notch_en` edge, no tone (`notch_toggle_glitch`, stretch) | goal 2 mV | 6.4 mV | 20.9 mV (slow_cold): goal missed |
+| supply current 20 us after a `notch_en` edge against its settled value (`notch_toggle`) | 5% or less | 0.07% | 0.10% (ss_bcs_hot) |
+| `bp`'s largest move within 20 us of a `notch_en` edge, no tone (`notch_toggle_glitch`, stretch) | goal 2 mV | 6.5 mV | 20.9 mV (slow_cold): goal missed |
 
-The `notch_toggle` figures come from `signoff sim signoff/thawband.toml notch_toggle` at each corner on the files of this bench's commit. Because `notch_en` switches the summer's own gate lines onto the live shared lines (DR22), each line dips at turn-on and `bp` moves by up to 21 mV at slow_cold for a few microseconds, while the supply current settles within 0.1% in 20 us.
+The `notch_toggle` figures come from the sign-off run of `.ci/run` on revision cc2d82d, whose gain stage still carried the timer capacitors that b76acfc withdrew (`doc/failures.rst`). Because `notch_en` switches the summer's own gate lines onto the live shared lines (DR22), each line dips at turn-on and `bp` moves by up to 21 mV at slow_cold for a few microseconds, while the supply current settles within 0.1% in 20 us.
 
 The notch's THD at 4 f0 in the 200 kHz range misses its row. At 0.75 MHz the slice-1 units carry too little current: the notch is 3.3 dB down there, so Gm_n1 swings about 147 mV at its input for 100 mV at `notch`, and Gm_nl no longer cancels its curve. Four attempts are recorded in `doc/attempts/notch_thd_1.txt` to `notch_thd_4.txt`, which the row's `out_of_reach` names; all five slices would meet the row but would take the supply in every mode to about 146 uA, and summer units of their own reached -34.3 dB at slow_cold but failed the wake from power-down at fast_hot (`doc/failures.rst`). The row is listed in `signoff/pending`. In the 40 kHz range the row is met at every corner (-44.4 dB at slow_cold).
 
@@ -272,15 +272,15 @@ Every filter bench drives `in` from a Butterworth-Van Dyke transducer model (40 
 | model | the Verilog-A model's f0, Q and gain against the transistors' in both ranges at codes 0, 8 and 15, with the unit OTA's parameters and the reference current at each code from the bench's own runs | 19 s | 60 s |
 | lna_gain | the gain stage alone: gain from `in` to `amp` at 40 and 200 kHz at every setting, the low corner, the bandwidth and the feedback node's parasitic | 2 s | |
 | lna_loop | phase margin of the stage's loop at 12, 18 and 24 dB, broken at the amplifier's inverting input | 2 s | |
-| lna_dc | `amp` against `vcm` 0.8 ms after a supply ramp, 24 dB, and its drift over the last 0.1 ms, on the gain stage with its bias, Rin and the transducer alone, since the filter draws no DC current from `amp` | 5 s | |
+| lna_dc | `amp` against `vcm` 0.8 ms after a supply ramp, 24 dB, and its drift over the last 0.1 ms, on the gain stage with its bias, Rin and the transducer alone, since the filter draws no DC current from `amp` | 8 s | |
 | lna_supply | the stage's own supply current at 24 dB and in bypass | 9 s | |
 | chain | f0 and Q at 24 dB against the bypassed filter, both ranges | 39 s | |
 | noise_chain | input noise of the chain at 24 dB, f0/2 to 2 f0, 40 kHz range | 28 s | |
 | thd_chain_40k, thd_chain_200k | THD at f0 and 200 mVpp at bp, 24 dB, and the shift of `amp`'s average under the tone | 153 s, 124 s | |
-| overload | gain from `in` to `bp` before and 0.3 ms after a 20-cycle 1.4 Vpp burst at 24 dB | 310 s | |
-| gainstep | gain from `in` to `bp` 0.3 ms after the gain pins step from 00 to 11 and back | 75 s | |
-| notch | the notch's depth (its deepest point against the lower of its levels at f0/4 and 4 f0) and its frequency against the bp f0, both ranges, from a wide sweep and a fine one of 0.075% steps from 0.7 to 1.45 times the wide sweep's bp peak | 30 s | |
-| notch_toggle | the supply current 20 us after each `notch_en` edge against its settled value, with a 40 kHz tone running, and `bp`'s largest move within 20 us of an edge without a tone | 60 s | |
+| overload | gain from `in` to `bp` before and 0.3 ms after a 20-cycle 1.4 Vpp burst at 24 dB | 465 s | |
+| gainstep | gain from `in` to `bp` 0.3 ms after the gain pins step from 00 to 11 and back | 124 s | |
+| notch | the notch's depth (its deepest point against the lower of its levels at f0/4 and 4 f0) and its frequency against the bp f0, both ranges, from a wide sweep and a fine one of 0.075% steps from 0.7 to 1.45 times the wide sweep's bp peak | 59 s | |
+| notch_toggle | the supply current 20 us after each `notch_en` edge against its settled value, with a 40 kHz tone running, and `bp`'s largest move within 20 us of an edge without a tone | 132 s | |
 | notch_thd | THD at `notch` for a 200 mVpp tone at 4 f0 on the input pin, both ranges | 150 s | |
 | notch_off | the summer alone: its supply current and `notch` against `vcm` with `notch_en` low, and its current and offset when on | 2 s | |
 | pd | supply current of the whole filter with `pd` high and every other mode on (200 kHz range, 24 dB, notch on) | 4 s | |
@@ -291,7 +291,7 @@ Every filter bench drives `in` from a Butterworth-Van Dyke transducer model (40 
 | wake_vcm | the same with `vcm` held at 0 V for 0.5 ms after the supply ramp, 0.5 ms and 0.3 ms after `vcm` rises in 10 us | 232 s | |
 | echo_recovery | gain of a 1 mVpp echo from `in` to `bp` over the 4 cycles that end 0.2 ms after a 20-cycle 1.4 Vpp burst, with `blank` high over the burst, 24 dB, against the small-signal gain, and `amp` against `vcm` where those cycles start | 237 s | |
 
-The model bench's time was measured alone, on revision ebc2813. The times of the notch and power-down benches and of the four-case supply bench are wall times per run with one to three other runs beside them, from `signoff sim ... --corner tt --samples 0` on the files of revision f7f5350. The `overload`, `gainstep` and `echo_recovery` benches drive `in` straight from a source at mid-rail, so that the burst and the tone reach it whole. The times of op_unaided, the wake and echo benches, lna_dc and the chain's THD benches are wall times per run with one other run beside them, from `signoff sim ... --corner tt --samples 0` on the files of revision 98440ef. The times of the gain stage's benches and of the supply bench are wall times per run with four or more other runs beside them, taken from `signoff sim ... --samples 0` on the files of revision 9d566dd, and for lna_dc and overload from the sign-off run on that revision. The gain stage was added after the plan, which gives no times for its benches. The extracted OTA adds about 330 capacitors and 16 dummy devices to each of the six OTAs, so the transient benches supply, toggle and thd_200k now run past the plan's CPU figures. The toggle bench needs 50 points a cycle at 200 kHz for its gain, which sets its step. The opmargin bench reads device operating points by name, which extraction renumbers, so it runs on the OTA's schematic; a capacitance-only extraction moves no DC point.
+The model bench's time was measured alone, on revision ebc2813. The times of lna_dc, overload, gainstep, notch and notch_toggle are wall times of their tt runs in the sign-off run of `.ci/run` on revision cc2d82d, with seven other runs beside them. The times of the notch and power-down benches and of the four-case supply bench are wall times per run with one to three other runs beside them, from `signoff sim ... --corner tt --samples 0` on the files of revision f7f5350. The `overload`, `gainstep` and `echo_recovery` benches drive `in` straight from a source at mid-rail, so that the burst and the tone reach it whole. The times of op_unaided, the wake and echo benches, lna_dc and the chain's THD benches are wall times per run with one other run beside them, from `signoff sim ... --corner tt --samples 0` on the files of revision 98440ef. The times of the gain stage's benches and of the supply bench are wall times per run with four or more other runs beside them, taken from `signoff sim ... --samples 0` on the files of revision 9d566dd, and for lna_dc and overload from the sign-off run on that revision. The gain stage was added after the plan, which gives no times for its benches. The extracted OTA adds about 330 capacitors and 16 dummy devices to each of the six OTAs, so the transient benches supply, toggle and thd_200k now run past the plan's CPU figures. The toggle bench needs 50 points a cycle at 200 kHz for its gain, which sets its step. The opmargin bench reads device operating points by name, which extraction renumbers, so it runs on the OTA's schematic; a capacitance-only extraction moves no DC point.
 
 Design runs and records too long for CI sit in `design/thawband_design.toml`. `make crossings` runs each block's shortest bench at the crossings of the corners, and `make noise-groups` prints the noise contributors at f0. `make records` writes the trim sweep (f0 and supply current at every code, three corners), noise against temperature, supply and vcm rejection at f0, the response curves and the notch response to `doc/records/`, `make supply-modes` runs the supply bench's cases with gain 12 dB, gain 18 dB and the notch alone added, at three corners, `make record-thd` writes the model's THD against amplitude with two transistor checks, and `make datasheet-plots` draws the datasheet's curves from those files. Each record file names its target, revision, netlist view and any failed run.
 
