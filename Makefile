@@ -39,9 +39,15 @@ test:
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
 # the whole sign-off run
+# The unit OTA's configuration runs beside the filter's, whose faults leave most cores idle.
+# Its report is printed once both have ended, and either one failing fails the target.
 signoff: layout model
-	signoff run $(CONFIG)
-	signoff run $(OTA_CONFIG)
+	@mkdir -p build
+	@signoff run $(OTA_CONFIG) > build/signoff_ota.log 2>&1 & ota=$$!; \
+	signoff run $(CONFIG); filter=$$?; \
+	wait $$ota; unit=$$?; \
+	echo "signoff run $(OTA_CONFIG):"; cat build/signoff_ota.log; \
+	test $$filter -eq 0 && test $$unit -eq 0
 
 pending:
 	@echo "signoff/pending:"

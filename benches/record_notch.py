@@ -46,6 +46,9 @@ def main():
             failures.append(f"{label} range: {error}")
             continue
         print(f"depth_{label}_db = {found.depth_db:.6g}", flush=True)
+        if found.f_min is None:
+            failures.append(f"{label} range: the notch has no null inside the fine sweep")
+            continue
         print(f"shift_{label}_pct = {found.shift_pct:.6g}", flush=True)
         # The fine sweep's points within 3% of the notch join the wide sweep's, so that the
         # curve shows the notch's floor.

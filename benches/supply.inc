@@ -8,31 +8,31 @@
 .param gainbit1=0 gainbit0=0 notchbit=0
 .param c0value=1n r1value=400 l1value=3.183m
 
-* supply and common mode, ramped from zero in 10 us
-vdd vdd 0 pwl(0 0 10u {vdd})
-vmid mid 0 pwl(0 0 10u {vdd/2})
+* supply and common mode
+vdd vdd 0 {vdd}
+vmid mid 0 {vdd/2}
 rvcm mid vcm 200
 
 * range and trim pins
-vrange rangeset 0 pwl(0 0 10u {vdd*rangebit})
+vrange rangeset 0 {vdd*rangebit}
 rrange rangeset range 1k
-vtrim3 trimset3 0 pwl(0 0 10u {vdd*bit3})
+vtrim3 trimset3 0 {vdd*bit3}
 rtrim3 trimset3 trim3 1k
-vtrim2 trimset2 0 pwl(0 0 10u {vdd*bit2})
+vtrim2 trimset2 0 {vdd*bit2}
 rtrim2 trimset2 trim2 1k
-vtrim1 trimset1 0 pwl(0 0 10u {vdd*bit1})
+vtrim1 trimset1 0 {vdd*bit1}
 rtrim1 trimset1 trim1 1k
-vtrim0 trimset0 0 pwl(0 0 10u {vdd*bit0})
+vtrim0 trimset0 0 {vdd*bit0}
 rtrim0 trimset0 trim0 1k
 
 * gain pins
-vgain1 gainset1 0 pwl(0 0 10u {vdd*gainbit1})
+vgain1 gainset1 0 {vdd*gainbit1}
 rgain1 gainset1 gain1 1k
-vgain0 gainset0 0 pwl(0 0 10u {vdd*gainbit0})
+vgain0 gainset0 0 {vdd*gainbit0}
 rgain0 gainset0 gain0 1k
 
 * notch enable, power-down low
-vnotch notchset 0 pwl(0 0 10u {vdd*notchbit})
+vnotch notchset 0 {vdd*notchbit}
 rnotch notchset notch_en 1k
 
 * transducer with the source at rest
@@ -46,17 +46,17 @@ xdut vdd 0 in vcm bp notch range trim3 trim2 trim1 trim0 gain1 gain0 notch_en 0 
 cbp bp 0 1p
 cnotch notch 0 1p
 
-* step limit for the first 40 us
-* This pulse train on a node of its own sets a breakpoint every 40 ns. Without it
-* the power-up with the gain stage on stopped with 'timestep too small' at vcm.
-vsteps steps 0 pulse(0 1 0 40n 40n 40n 160n 250)
-
-.options rshunt=1e12 method=gear reltol=1e-4 noinit
-.save i(vdd)
+.options rshunt=1e12 method=gear reltol=1e-4
+.save i(vdd) v(vcm)
 
 .control
 set num_threads=1
 set failed = 0
+
+* Newton alone
+* ngspice otherwise falls back to a transient operating point when gmin and source
+* stepping fail, and says so only in its log.
+optran 1 1 1 0 0 0
 
 foreach case 1 2 3 4 5 6 7
   * run the deck's first cases, as many as its .csparam cases; each case sets every pin it uses
@@ -122,43 +122,19 @@ foreach case 1 2 3 4 5 6 7
   alterparam notchbit = $notch
   reset
 
-  * power up
-  * With the gain stage on, the run lasts until its precharge and reset have ended
-  * (about 150 us at tt) and averages the last 80 us.
-  let tend = 36u
-  if $gain > 0
-    let tend = 250u
-  end
-  let tmid = tend - 8u
-  let tfirst = tend - 16u
-  if $gain > 0
-    let tmid = tend - 40u
-    let tfirst = tend - 80u
-  end
-  echo "$figure: $&tend s from power-off"
-  tran 0.1u $&tend 0 120n
-  let last = length(time) - 1
-  let tlast = time[last]
-  if abs(tlast - tend) > 1n
-    echo "Error: $figure run stopped at $&tlast s"
+  * settled current from the operating point
+  * The operating point is the state that the gain stage's timers settle to after a
+  * power-up, and the op_unaided row shows that a plain deck finds it at every corner.
+  op
+  let found = length(v(vcm))
+  if found < 1
+    echo "Error: Newton found no operating point for $figure"
     set failed = 1
     continue
   end
-
-  * average the supply current and check that it has settled
-  let late = 0
-  let early = 0
-  meas tran late avg i(vdd) from=$&tmid to=$&tend
-  meas tran early avg i(vdd) from=$&tfirst to=$&tmid
-  let idd = -late
-  let drift = abs(late - early) / max(abs(late), 1p)
+  let idd = -i(vdd)
   if idd < 1u
-    echo "Error: $figure average $&idd A is below 1 uA"
-    set failed = 1
-    continue
-  end
-  if drift > 0.01
-    echo "Error: $figure moved by $&drift of itself over the last two windows"
+    echo "Error: $figure, $&idd A, is below 1 uA"
     set failed = 1
     continue
   end

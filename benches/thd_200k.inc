@@ -19,6 +19,7 @@ vtrim0 trimset0 0 0
 rtrim0 trimset0 trim0 1k
 
 * gain pins, 00 or 11 as the deck sets gainbit
+.csparam stage_on={gainbit}
 vgain1 gainset1 0 {vdd*gainbit}
 rgain1 gainset1 gain1 1k
 vgain0 gainset0 0 {vdd*gainbit}

@@ -23,12 +23,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* amp against vcm at rest, and whether the stage is on
-op
-let rest = v(xdut.amp) - v(vcm)
-let stage = v(gainset1)
-set rest = "$&rest"
-set stage = "$&stage"
+* whether the gain stage is on
+set stage = "$&stage_on"
 
 * find f0 from the in pin
 ac dec 200 $&sweep_start $&sweep_stop
@@ -72,27 +68,33 @@ if found > 0
   alter vtonefreq dc = $&fkhz
 
   * settle through the transducer, then keep the last 12 cycles
+  * With the stage on, the run is kept from its start, whose first point is the
+  * operating point with the tone still at zero.
   let tstep = 1 / $ftone / 100
   let tstart = settle_time
-  let tstop = tstart + 12 / $ftone
+  if $stage > 0
+    let tstart = 0
+  end
+  let tstop = settle_time + 12 / $ftone
   set tstop = "$&tstop"
   tran $&tstep $tstop $&tstart $&tstep
   wrdata tran.txt v(in) v(bp)
   echo "frequency" > tone.txt
   echo "$ftone" >> tone.txt
 
-  * shift of amp's average under the tone over the last 10 cycles, with the stage on
-  if $stage > 0.1
+  * shift of amp's average under the tone over the last 10 cycles from its rest, with the stage on
+  if $stage > 0
     * The tone's vectors belong to the ac plot, so the window is taken from strings.
     let tfrom = $tstop - 10 / $ftone
     let output = v(xdut.amp) - v(vcm)
+    let rest = output[0]
     let amp_average = 10
     meas tran amp_average avg output from=$&tfrom to=$tstop
     if amp_average > 5
       echo "Error: amp's average under the tone was not taken"
       quit 1
     end
-    let shift_mv = (amp_average - $rest) * 1e3
+    let shift_mv = (amp_average - rest) * 1e3
     echo "amp_shift_mv = $&shift_mv"
   end
 end

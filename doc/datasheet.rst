@@ -438,13 +438,13 @@ With ``notch_en`` high the notch summer gives at ``notch`` the filter's input le
 
    V_{notch} - V_{vcm} = \frac{G_{m,n1} (V_{amp} - V_{vcm}) - G_{m,n2} (V_{bp} - V_{vcm})}{G_{m,nl}}
 
-which is zero at f0, where ``bp`` equals ``amp``, and follows ``amp`` away from it. The three transconductors are unit OTAs with slice 1 alone in both ranges, so the notch has the same depth in both, and together they draw 8.2 uA at tt (``notch_off`` bench). ``notch`` is unbuffered: load it with 1 pF or less. With that load it is 3.3 dB down at 4 f0 in the 200 kHz range (``notch`` bench, tt). With ``notch_en`` low the summer draws under 10 nA and a switch holds ``notch`` at ``vcm``. You can change ``notch_en`` while the chip is powered: the supply current settles within 0.1% 20 us after each edge, and ``bp`` moves by up to 6.5 mV at tt and 21 mV at slow_cold for a few microseconds at the edge (``notch_toggle`` bench in the sign-off run of ``.ci/run`` on revision cc2d82d, transistors with the extracted unit OTAs).
+which is zero at f0, where ``bp`` equals ``amp``, and follows ``amp`` away from it. The three transconductors are summer units, each the unit OTA's slice 1, so the notch has the same depth in both, and together they draw 8.2 uA at tt (``notch_off`` bench). ``notch`` is unbuffered: load it with 1 pF or less. With that load it is 3.3 dB down at 4 f0 in the 200 kHz range (``notch`` bench, tt). With ``notch_en`` low the summer draws under 10 nA and a switch holds ``notch`` at ``vcm``. You can change ``notch_en`` while the chip is powered: the supply current settles within 0.1% 20 us after each edge, and ``bp`` moves by up to 6.5 mV at tt and 21 mV at slow_cold for a few microseconds at the edge (``notch_toggle`` bench in the sign-off run of ``.ci/run`` on revision cc2d82d, transistors with the extracted unit OTAs).
 
 The notch is as deep as the filter's peak gain is exact. The zero resistors behind C1 and C2 cancel the OTAs' excess phase in each range, and they are set so that the peak gain sits 0.05 dB above 0 dB at tt, which centres the notch's depth over the corners.
 
 .. image:: notch_response.png
 
-The figures below come from ``signoff run signoff/thawband.toml`` on revision 68eeba2, run by ``.ci/run`` in a clean clone, with the summer's switches on their schematic and its unit OTAs extracted, at the four corners and, for the depth, in 20 mismatch samples at tt. The curve comes from ``make record-notch`` (transistors, extracted OTAs, code 8).
+The figures below come from ``signoff run signoff/thawband.toml`` on revision 68eeba2, run by ``.ci/run`` in a clean clone, with the summer units and switches on their schematic and the filter's unit OTAs extracted, at the four corners and, for the depth, in 20 mismatch samples at tt. The curve comes from ``make record-notch`` (transistors, extracted OTAs, code 8).
 
 .. list-table::
    :header-rows: 1
@@ -483,7 +483,7 @@ The THD at 4 f0 in the 200 kHz range misses its row. At 0.75 MHz the slice-1 uni
 Power-down
 ----------
 
-``pd`` high stops the reference, pulls every gate line to its off rail, puts the gain stage in bypass, turns the notch summer off and holds the start-up circuit disarmed. Releasing ``pd`` restarts the reference as a supply ramp does, and every other pin keeps its meaning throughout. The figures come from the same run.
+``pd`` high stops the reference, pulls every gate line to its off rail, puts the gain stage in bypass, turns the notch summer off, holds ``bp`` and ``lp`` at ``vcm`` and holds the start-up circuit disarmed. Releasing ``pd`` restarts the reference as a supply ramp does, and every other pin keeps its meaning throughout. The figures come from the same run.
 
 .. list-table::
    :header-rows: 1

@@ -132,7 +132,7 @@ These findings came from reading the plan for the gain stage, the notch output a
 Gain stage as built
 -------------------
 
-These findings came from reading the gain stage, the notch output and power-down as built and from simulating the cases that a user meets first with ``signoff sim`` on the transistors with the extracted unit OTA. DR18 to DR20 and DR23 concern the supply at the trimmed code, vcm noise, the notch summer and the lower gains, and are kept for that step. DR22 has its bench.
+These findings came from reading the gain stage, the notch output and power-down as built and from simulating the cases that a user meets first with ``signoff sim`` on the transistors with the extracted unit OTA. DR18 to DR20 and DR23 concern the supply at the trimmed code, vcm noise, the notch summer and the lower gains, and are kept for that step. DR22 has its bench. DR24 came from the wake from power-down once the summer had units of its own.
 
 .. list-table::
    :header-rows: 1
@@ -163,6 +163,11 @@ These findings came from reading the gain stage, the notch output and power-down
      - minor
      - None yet. Summer units switched in their drain paths were tried and withdrawn (``doc/failures.rst``), and the fix stays with the notch summer's cell.
      - ``notch_toggle`` at every corner: the supply current 20 us after each ``notch_en`` edge within 5% of its settled value. The stretch row ``notch_toggle_glitch`` records ``bp``'s largest move within 20 us of an edge without a tone against a goal of 2 mV. The planted fault ``tests/faults/summer_inputs_swapped.patch`` swaps Gm_n2's inputs; the notch bench then stops with a measurement error instead of a depth, which the sign-off does not count as a catch, so the fault is listed in ``signoff/pending``.
+   * - DR24
+     - In power-down every OTA is off and ``bp`` rested on leakage near vdd (2.98 V at fast_hot, 3.06 V once the summer's idle slices were left out). After the release the OTAs slewed it back to vcm through C1, and ``wake_pd`` read +1.16 dB at fast_hot with the summer units.
+     - serious
+     - Long switches hold ``bp`` and ``lp`` at vcm while ``pd`` is high. ``wake_pd`` then reads -0.52 to +0.27 dB over the corners.
+     - ``wake_pd`` and ``pd_tone`` through the release, ``pd_current`` and ``pd_current_hot`` for the switches' leakage.
 
 Crossings and layout
 --------------------

@@ -264,4 +264,9 @@ Two switches that held the idle slices' pair sources at the rails in the 40 kHz 
 Notch summer units withdrawn
 ----------------------------
 
-Summer units of their own, the unit OTA's slice 1 with cascodes a fifth as wide and switched in their drain paths, took the notch's THD at 4 f0 in the 200 kHz range to -41.9 dB at tt and -34.3 dB at slow_cold (attempt 4 in ``doc/attempts``), and the macro's transient runs to about three quarters of their time. They failed the wake from power-down at fast_hot, which reads +1.09 dB against 1 dB with the notch on at 24 dB. With the units' pair sources held at the rails while off, Newton found no operating point at slow_cold with the notch on; without those switches the ``wake_pd`` run at fast_hot stopped with "timestep too small" 40 us after the release (``.ci/run`` on revision 6d88cfd); with the unit OTA's full-size cascodes it read +1.09 to +1.12 dB. The three whole unit OTAs are back, and the cell stays with the notch summer's own step.
+Summer units of their own, the unit OTA's slice 1 with cascodes a fifth as wide and switched in their drain paths, took the notch's THD at 4 f0 in the 200 kHz range to -41.9 dB at tt and -34.3 dB at slow_cold (attempt 4 in ``doc/attempts``), and the macro's transient runs to about three quarters of their time. They failed the wake from power-down at fast_hot, which reads +1.09 dB against 1 dB with the notch on at 24 dB. With the units' pair sources held at the rails while off, Newton found no operating point at slow_cold with the notch on; without those switches the ``wake_pd`` run at fast_hot stopped with "timestep too small" 40 us after the release (``.ci/run`` on revision 6d88cfd); with the unit OTA's full-size cascodes it read +1.09 to +1.12 dB. The three whole unit OTAs came back then. The wake's real cause, ``bp`` resting near vdd in power-down, was found later (Wake from power-down: bp left to leakage, below), and summer units on the notch's own gate lines are now in use.
+
+Wake from power-down: bp left to leakage
+----------------------------------------
+
+With the summer's three whole unit OTAs replaced by summer units (the unit OTA's slice 1 and its cascodes, on the notch's own gate lines as before), ``wake_pd`` read +1.16 dB at fast_hot against 1 dB. The cause was not in the summer. In power-down every OTA is off and ``bp`` rested on leakage at 3.06 V (2.98 V with the whole OTAs). After the release the OTAs slewed it back to vcm through C1, and ``bp`` still carried 229 mVpp of that recovery in the first cycle of the judged window, 50 us after the edge. The summer's four idle slices had only moved the rest point. Long switches from ``bp`` and ``lp`` to vcm, on while ``pd`` is high, now hold both nodes, and ``wake_pd`` reads -0.52 to +0.27 dB over the corners (it read -0.94 to +0.02 dB before). ``pd_tone`` runs through the release at tt (-0.20 dB), and the power-down current is 6.4 nA at tt and 18.2 nA at fast_hot (``signoff sim`` on the working copy after revision 965feab). An earlier hold with short switches, together with parked idle slices, had stopped ``pd_tone`` at the release with "timestep too small" (Idle slices parked at the rails, above).

@@ -74,6 +74,15 @@ xms2p lp range_lo z2 vdd sg13_hv_pmos w=40u l=0.4u ng=8
 * notch summer, (Gm_n1 amp - Gm_n2 bp) / Gm_nl, on while notch_en is high and pd low
 xnotch amp bp notch vcm notch_en pd_lo ntail ptail pfold ncas pcas vdd vss thawband_notch
 
+* bp and lp held at vcm in power-down
+* Left to leakage, bp rested near vdd and slewed back through C1 for about 50 us after
+* the release. The switches are long, so they hold against leakage (about 100 kOhm)
+* and let go softly.
+xmhbn bp pd_hi vcm vss sg13_hv_nmos w=0.5u l=10u ng=1
+xmhbp bp pd_lo vcm vdd sg13_hv_pmos w=1u l=10u ng=1
+xmhln lp pd_hi vcm vss sg13_hv_nmos w=0.5u l=10u ng=1
+xmhlp lp pd_lo vcm vdd sg13_hv_pmos w=1u l=10u ng=1
+
 * input bias, 30 kOhm to vcm
 xrin in vcm vss rppd w=1u l=116.3u b=0
 

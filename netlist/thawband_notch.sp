@@ -35,17 +35,16 @@ xmopc npcas noff vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 xmhn notch noff vcm vss sg13_hv_nmos w=2u l=0.45u ng=1
 xmhp notch non vcm vdd sg13_hv_pmos w=4u l=0.4u ng=1
 
-* summer: three unit OTAs on slice 1 alone in both ranges (range_hi at vss, range_lo at vdd)
+* summer: three summer units, each the unit OTA's slice 1
 * Slice 1 has the same gm in both ranges, so the notch keeps its depth and its load pole
-* in both: Gm_nl into notch's 1 pF load and its own capacitance puts the notch 3.3 dB
-* down at 4 f0 of the 200 kHz range (notch bench at tt). A lag common to Gm_n1 and
-* Gm_n2 cancels in their difference, so the summer need not copy Gm_in and Gm_Q.
+* in both. A lag common to Gm_n1 and Gm_n2 cancels in their difference, so the summer
+* need not copy Gm_in and Gm_Q.
 * Gm_n1, amp to notch
-xgn1 amp vcm notch nntail nptail npfold nncas npcas vss vdd vdd vss thawband_ota
+xgn1 amp vcm notch nntail nptail npfold nncas npcas vdd vss thawband_summer
 * Gm_n2, bp inverted to notch
-xgn2 vcm bp notch nntail nptail npfold nncas npcas vss vdd vdd vss thawband_ota
+xgn2 vcm bp notch nntail nptail npfold nncas npcas vdd vss thawband_summer
 * Gm_nl, the load, 1/gm from notch to vcm
-xgnl vcm notch notch nntail nptail npfold nncas npcas vss vdd vdd vss thawband_ota
+xgnl vcm notch notch nntail nptail npfold nncas npcas vdd vss thawband_summer
 
 * estimated wire loads
 cwntail nntail vss 30f

@@ -187,11 +187,17 @@ class NotchTest(unittest.TestCase):
         with self.assertRaises(MeasureError):
             measure.notch(wide, wide_notch, fine[::4], fine_bp[::4], fine_notch[::4])
 
-    def test_minimum_at_edge_fails(self):
-        wide, wide_notch, fine, fine_bp, fine_notch = notch_sweeps(40e3, 2, 0.98)
-        inside = fine < 40.5e3
-        with self.assertRaises(MeasureError):
-            measure.notch(wide, wide_notch, fine[inside], fine_bp[inside], fine_notch[inside] * fine[inside])
+    def test_response_without_null(self):
+        print("checking that 1 + H, with no null, gives its depth at the sweep's edge and no frequency")
+        wide, _, fine, fine_bp, _ = notch_sweeps(40e3, 2, 0.98)
+        added = 1 + biquad(fine, 40e3, 2, 1)
+        found = measure.notch(wide, 1 + biquad(wide, 40e3, 2, 1), fine, fine_bp, added)
+        sides = [abs(1 + biquad(f, 40e3, 2, 1)) for f in (10e3, 160e3)]
+        expected = 20 * math.log10(min(sides) / np.min(np.abs(added)))
+        self.assertAlmostEqual(found.depth_db, expected, delta=0.05)
+        self.assertLess(found.depth_db, 3)
+        self.assertIsNone(found.f_min)
+        self.assertIsNone(found.shift_pct)
 
     def test_sides_outside_wide_sweep_fail(self):
         wide, wide_notch, fine, fine_bp, fine_notch = notch_sweeps(40e3, 2, 0.98)
@@ -478,6 +484,17 @@ class CommandTest(unittest.TestCase):
         self.assertAlmostEqual(figures["floor_40k_db"], 20 * math.log10(0.02), delta=0.1)
         self.assertAlmostEqual(figures["floor_200k_db"], 20 * math.log10(0.005), delta=0.3)
         self.assertGreater(figures["depth_200k_db"], figures["depth_40k_db"] + 10)
+
+    def test_notch_without_null(self):
+        print("checking that a range with no null prints its depth and no notch frequency")
+        self.write_notch("40k", 38e3, 0.98)
+        self.write_notch("200k", 190e3, -1.0)
+        done, figures = run_cli("notch", folder=self.folder)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertLess(figures["depth_200k_db"], 3)
+        self.assertIn("notch_40k_khz", figures)
+        self.assertNotIn("notch_200k_khz", figures)
+        self.assertIn("no null", done.stdout)
 
     def test_notch_garbled_file_fails(self):
         self.write_notch("40k", 38e3, 0.98)

@@ -139,9 +139,9 @@ def peak(freq, h):
 @dataclass
 class Notch:
     f0: float
-    f_min: float
+    f_min: float | None
     depth_db: float
-    shift_pct: float
+    shift_pct: float | None
     floor_db: float
     low_db: float
     high_db: float
@@ -152,7 +152,8 @@ def notch(wide_freq, wide_notch, fine_freq, fine_bp, fine_notch):
 
     The fine sweep gives the bp f0 and the notch's deepest point. The wide sweep gives
     the notch's level at f0/4 and 4 f0, read between its points in log f and dB; the
-    depth is the lower of the two over the deepest point.
+    depth is the lower of the two over the deepest point. A deepest point at an edge of
+    the fine sweep is no null: the depth is still given, but f_min and shift_pct are None.
     """
     wide_freq = _real_vector("wide frequency", wide_freq)
     wide_notch = _complex_vector("wide notch response", wide_notch)
@@ -170,12 +171,14 @@ def notch(wide_freq, wide_notch, fine_freq, fine_bp, fine_notch):
     f0 = peak(fine_freq, fine_bp).f0
     magnitude = np.abs(fine_notch)
     deepest = int(np.argmin(magnitude))
-    if deepest == 0 or deepest == fine_freq.size - 1:
-        raise MeasureError(f"notch minimum at the edge of the fine sweep ({fine_freq[deepest]:.6g} Hz)")
-    step = float((fine_freq[deepest + 1] - fine_freq[deepest - 1]) / 2 / fine_freq[deepest])
-    if step > NOTCH_FINE_STEP:
-        raise MeasureError(f"fine sweep steps by {100 * step:.3g}% of the frequency at the notch, at most "
-                           f"{100 * NOTCH_FINE_STEP:.3g}% allowed")
+    f_min = shift_pct = None
+    if 0 < deepest < fine_freq.size - 1:
+        step = float((fine_freq[deepest + 1] - fine_freq[deepest - 1]) / 2 / fine_freq[deepest])
+        if step > NOTCH_FINE_STEP:
+            raise MeasureError(f"fine sweep steps by {100 * step:.3g}% of the frequency at the notch, at most "
+                               f"{100 * NOTCH_FINE_STEP:.3g}% allowed")
+        f_min = float(fine_freq[deepest])
+        shift_pct = 100 * (f_min / f0 - 1)
     floor_db = 20 * math.log10(magnitude[deepest])
 
     sides = []
@@ -186,8 +189,8 @@ def notch(wide_freq, wide_notch, fine_freq, fine_bp, fine_notch):
                                f"to {wide_freq[-1]:.6g} Hz")
         sides.append(float(np.interp(math.log10(at), np.log10(wide_freq), 20 * np.log10(np.abs(wide_notch)))))
     low_db, high_db = sides
-    return Notch(f0=f0, f_min=float(fine_freq[deepest]), depth_db=min(low_db, high_db) - floor_db,
-                 shift_pct=100 * (fine_freq[deepest] / f0 - 1), floor_db=floor_db, low_db=low_db, high_db=high_db)
+    return Notch(f0=f0, f_min=f_min, depth_db=min(low_db, high_db) - floor_db, shift_pct=shift_pct,
+                 floor_db=floor_db, low_db=low_db, high_db=high_db)
 
 
 # Measure harmonics of a tone
@@ -408,12 +411,18 @@ def report_notch(folder):
         fine_freq, fine_bp, fine_notch = read_notch(fine)
         found = notch(wide_freq, wide_notch, fine_freq, fine_bp, fine_notch)
         _show(f"f0_{label}_khz", found.f0 / 1e3)
-        _show(f"notch_{label}_khz", found.f_min / 1e3)
         _show(f"floor_{label}_db", found.floor_db)
         _show(f"quarter_{label}_db", found.low_db)
         _show(f"fourfold_{label}_db", found.high_db)
         _show(f"depth_{label}_db", found.depth_db)
         _show("depth_db", found.depth_db)
+
+        # A response without a null gives no notch frequency, and the frequency row then has no value.
+        if found.f_min is None:
+            print(f"notch_{label}: the deepest point lies at an edge of the fine sweep, so there is no null "
+                  "and no notch frequency", flush=True)
+            continue
+        _show(f"notch_{label}_khz", found.f_min / 1e3)
         _show("shift_pct", found.shift_pct)
 
 

@@ -114,11 +114,11 @@ Both columns come from `signoff run signoff/thawband.toml` in a clean clone of t
 
 ## Notch output and power-down
 
-The notch summer, `netlist/thawband_notch.sp`, is three unit OTAs on slice 1 alone in both ranges: Gm_n1 takes `amp` to `notch`, Gm_n2 takes `bp` to `notch` inverted, and Gm_nl, with its output on its own inverting input, loads `notch` with 1/gm to `vcm`. So `notch` - `vcm` = (Gm_n1 (`amp` - `vcm`) - Gm_n2 (`bp` - `vcm`)) / Gm_nl, which is zero at f0, where `bp` equals `amp`, and equal to `amp` far from it. Slice 1 has the same gm in both ranges, so the notch has the same depth and load pole in both. The summer takes its five gate lines from the bias generator through switches of its own, which `notch_en` (gated by `pd`) opens while it is off. The tail and folding lines then go to their off rails, so no current flows, and the cascode lines to the opposite rails, so that the cascodes tie each OTA's inner nodes to defined voltages; a switch holds `notch` at `vcm`. The notch is as deep as the filter's peak gain is exact, which the zero resistors set; a lag common to Gm_n1 and Gm_n2 cancels in their difference.
+The notch summer, `netlist/thawband_notch.sp`, is three summer units (`netlist/thawband_summer.sp`), each the unit OTA's slice 1 with its cascodes and without the four range slices: Gm_n1 takes `amp` to `notch`, Gm_n2 takes `bp` to `notch` inverted, and Gm_nl, with its output on its own inverting input, loads `notch` with 1/gm to `vcm`. So `notch` - `vcm` = (Gm_n1 (`amp` - `vcm`) - Gm_n2 (`bp` - `vcm`)) / Gm_nl, which is zero at f0, where `bp` equals `amp`, and equal to `amp` far from it. Slice 1 has the same gm in both ranges, so the notch has the same depth and load pole in both, and leaving out the idle slices takes their gates off `amp`, `bp` and `notch`. The summer takes its five gate lines from the bias generator through switches of its own, which `notch_en` (gated by `pd`) opens while it is off. The tail and folding lines then go to their off rails, so no current flows, and the cascode lines to the opposite rails, so that the cascodes tie each unit's inner nodes to defined voltages; a switch holds `notch` at `vcm`. The notch is as deep as the filter's peak gain is exact, which the zero resistors set; a lag common to Gm_n1 and Gm_n2 cancels in their difference.
 
-`pd` high stops the reference (its diode node is pulled to vss), pulls every gate line to its off rail, puts the gain stage in bypass, turns the notch summer off and holds the start-up circuit disarmed: its sense node is held at vss and its pull-up's branch is opened, so the start-up does not fight the dead tail line (DR12 in `doc/design_review.rst`). Releasing `pd` re-arms the start-up, which restarts the reference as a supply ramp does.
+`pd` high stops the reference (its diode node is pulled to vss), pulls every gate line to its off rail, puts the gain stage in bypass, turns the notch summer off, holds `bp` and `lp` at `vcm` through long switches and holds the start-up circuit disarmed: its sense node is held at vss and its pull-up's branch is opened, so the start-up does not fight the dead tail line (DR12 in `doc/design_review.rst`). Releasing `pd` re-arms the start-up, which restarts the reference as a supply ramp does. Without the hold, `bp` rested near vdd on leakage and the OTAs slewed it back through C1 for about 50 us after the release.
 
-The rows are the project's own, held by `signoff/thawband.toml` with the summer's switches and the power-down devices on their schematic and every unit OTA extracted. The figures come from `signoff run signoff/thawband.toml` on revision 68eeba2, run by `.ci/run` in a clean clone, at tt, slow_cold, fast_hot and ss_bcs_hot, and in 20 mismatch samples at tt for the depth.
+The rows are the project's own, held by `signoff/thawband.toml` with the summer units, the summer's switches and the power-down devices on their schematic and every unit OTA extracted. The figures come from `signoff run signoff/thawband.toml` on revision 68eeba2, run by `.ci/run` in a clean clone, at tt, slow_cold, fast_hot and ss_bcs_hot, and in 20 mismatch samples at tt for the depth.
 
 | row | limit | tt | worst over corners and samples |
 |---|---|---|---|
@@ -306,7 +306,8 @@ Design runs and records too long for CI sit in `design/thawband_design.toml`. `m
 | netlist/thawband_lna.sp | gain stage, built from the two cells below |
 | netlist/thawband_lna_amp.sp | gain stage amplifier |
 | netlist/thawband_lna_net.sp | gain stage capacitors, switches, gain decode, reset, precharge and DC path |
-| netlist/thawband_notch.sp | notch summer: its three unit OTAs, their gate lines and switches, and the hold of `notch` |
+| netlist/thawband_notch.sp | notch summer: its three summer units, their gate lines and switches, and the hold of `notch` |
+| netlist/thawband_summer.sp | notch summer unit, the unit OTA's slice 1 |
 | layout/thawband_ota.py | the unit OTA's layout script |
 | layout/plot_layout.py | draws doc/thawband_ota_layout.png from the GDS |
 | benches/ | ngspice testbenches and their post scripts |
