@@ -2,9 +2,13 @@
 .include netlist/thawband.sp
 
 * supply and common mode
+* vcm's source carries vcm_noise per root hertz, copied from a 1 kOhm resistor held at
+* 27 C, so that the deck's level holds at every temperature of the run.
 vdd vdd 0 {vdd}
 vmid mid 0 {vdd/2}
-rvcm mid vcm 200
+rnoise noisy 0 1k temp=27
+enoise midnoise mid noisy 0 {vcm_noise / 4.0714e-9}
+rvcm midnoise vcm 200
 
 * range and trim pins, 40 kHz range at code 8
 vrange rangeset 0 0
@@ -18,10 +22,10 @@ rtrim1 trimset1 trim1 1k
 vtrim0 trimset0 0 0
 rtrim0 trimset0 trim0 1k
 
-* gain pins, 00 or 11 as the deck sets gainbit
-vgain1 gainset1 0 {vdd*gainbit}
+* gain pins, as the deck sets gainbit1 and gainbit0
+vgain1 gainset1 0 {vdd*gainbit1}
 rgain1 gainset1 gain1 1k
-vgain0 gainset0 0 {vdd*gainbit}
+vgain0 gainset0 0 {vdd*gainbit0}
 rgain0 gainset0 gain0 1k
 
 * transducer, 40 kHz values, resistors noiseless

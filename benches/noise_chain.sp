@@ -1,6 +1,7 @@
 Thawband input-referred noise of the chain at 24 dB in the 40 kHz range
 
-* gain stage at 24 dB
-.param gainbit=1
+* gain stage at 24 dB, vcm quiet
+.param gainbit1=1 gainbit0=1
+.param vcm_noise=0
 .include benches/noise.inc
 .end

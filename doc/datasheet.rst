@@ -19,9 +19,9 @@ The filter is a Gm-C biquad of six identical transconductors and two 50 pF MIM c
         vcm                                   |   vcm --> [Gm_f 2 units]+         +--> [Gm2 2 units] --> lp --+
                                               |              ^                              C2              |
                                               |              +----------------------------------------------+
-                                              +--> [Gm_n1 slice 1] ------+
-                                      bp (inverted) --> [Gm_n2 slice 1] -+--> notch --> pin notch
-                                                        [Gm_nl slice 1] -+    (1/gm to vcm; held at vcm while off)
+                                              +--> [Gm_n1 summer unit] ------+
+                                      bp (inverted) --> [Gm_n2 summer unit] -+--> notch --> pin notch
+                                                        [Gm_nl summer unit] -+    (1/gm to vcm; held at vcm while off)
                                                              ^ notch_en, pd
 
 The band-pass response from ``amp`` to ``bp`` is
@@ -122,6 +122,16 @@ Operating conditions
      -
      - 200
      - Ohm
+   * - vcm noise density over the signal band, gain stage on (12, 18 or 24 dB)
+     -
+     -
+     - 25
+     - nV/sqrt(Hz)
+   * - vcm noise density over the signal band, gain stage bypassed
+     -
+     -
+     - 150
+     - nV/sqrt(Hz)
    * - load on bp, capacitive
      -
      - 1
@@ -143,7 +153,7 @@ The testbenches drive ``in`` from a Butterworth-Van Dyke model of the transducer
 Electrical characteristics
 --------------------------
 
-The corners are tt (3.3 V, 27 C), slow_cold (slow transistors, 3.0 V, -40 C, slow resistors and capacitors), fast_hot (fast transistors, 3.6 V, 125 C, fast resistors and capacitors) and ss_bcs_hot (slow transistors, 3.0 V, 125 C, fast resistors and capacitors). Mismatch figures come from 10 or 20 fixed-seed samples at tt. Min and max are taken over the corners and the samples, and every figure is from the transistors with the extracted OTA (``signoff run signoff/thawband.toml``, revision 68eeba2, gain pins at 00) unless the source column names another run.
+The corners are tt (3.3 V, 27 C), slow_cold (slow transistors, 3.0 V, -40 C, slow resistors and capacitors), fast_hot (fast transistors, 3.6 V, 125 C, fast resistors and capacitors) and ss_bcs_hot (slow transistors, 3.0 V, 125 C, fast resistors and capacitors). Mismatch figures come from 10 or 20 fixed-seed samples at tt. Min and max are taken over the corners and the samples, and every figure is from the transistors with the extracted OTA (``signoff run signoff/thawband.toml`` on the files of revision 5bb7b41, gain pins at 00) unless the source column names another run.
 
 .. list-table::
    :header-rows: 1
@@ -156,33 +166,33 @@ The corners are tt (3.3 V, 27 C), slow_cold (slow transistors, 3.0 V, -40 C, slo
      - unit
      - limit, source
    * - f0, 40 kHz range, code 8
-     - 32.8
-     - 38.2
-     - 45.3
+     - 32.9
+     - 38.3
+     - 45.4
      - kHz
      - 26 to 54
    * - f0, 200 kHz range, code 8
-     - 162.2
-     - 188.9
-     - 222.6
+     - 162.6
+     - 189.5
+     - 223.3
      - kHz
      - 130 to 270
    * - f0 at the best code, 40 kHz range
-     - 39.42
-     - 39.56
-     - 39.92
+     - 39.54
+     - 39.67
+     - 40.04
      - kHz
      - 38.4 to 41.6, trim bench
    * - f0 at the best code, 200 kHz range
-     - 196.0
-     - 202.7
-     - 202.7
+     - 196.5
+     - 203.2
+     - 203.2
      - kHz
      - 192 to 208, trim bench
    * - Q, 40 kHz range
-     - 2.00
-     - 2.02
-     - 2.06
+     - 1.95
+     - 2.01
+     - 2.07
      -
      - 1.6 to 2.5
    * - Q, 200 kHz range
@@ -192,9 +202,9 @@ The corners are tt (3.3 V, 27 C), slow_cold (slow transistors, 3.0 V, -40 C, slo
      -
      - 1.6 to 2.5
    * - gain at f0, 200 mVpp, 40 kHz range
-     - -0.35
+     - -0.13
      - +0.01
-     - +0.19
+     - +0.32
      - dB
      - -1 to +1
    * - gain at f0, 200 mVpp, 200 kHz range
@@ -204,15 +214,15 @@ The corners are tt (3.3 V, 27 C), slow_cold (slow transistors, 3.0 V, -40 C, slo
      - dB
      - -1 to +1
    * - THD at f0, 200 mVpp, 40 kHz range
-     - -62.7
-     - -57.0
-     - -49.0
+     - -62.6
+     - -57.2
+     - -50.4
      - dB
      - -40 or better
    * - THD at f0, 200 mVpp, 200 kHz range
-     - -59.6
+     - -59.7
      - -56.1
-     - -54.4
+     - -53.5
      - dB
      - -40 or better
    * - input noise, f0/2 to 2 f0, 40 kHz range, 27 C
@@ -260,7 +270,7 @@ The corners are tt (3.3 V, 27 C), slow_cold (slow transistors, 3.0 V, -40 C, slo
    * - bias error 20 us after the supply ramp
      -
      - 0.0002
-     - 0.0004
+     - 0.0003
      - %
      - 5 or less
    * - input offset from vcm 0.5 ms after the ramp
@@ -313,11 +323,11 @@ A reset holds ``amp`` and the feedback node at ``in`` on every start of the stag
 
 The reset lasts about 15 us after the bias and ``vcm`` are up (tt). After a supply ramp or a late ``vcm`` the stage also precharges ``in`` to ``vcm`` through a weak switch for about 100 us, so that the stage starts with ``in`` at ``vcm`` instead of amplifying its slow settling through Rin. ``vcm`` must deliver that charge, about the transducer's capacitance times ``vcm`` (4.3 nC for 2.6 nF at 1.65 V). Drive ``blank`` high over the transmit burst: the stage then passes the burst as in bypass and resumes, and an echo 0.2 ms after the burst is within 0.2 dB of its normal gain. Without ``blank`` the stage recovers from an input of 1.4 Vpp at 24 dB within 0.3 ms (``overload`` bench). You can change the gain pins while the chip is powered, and the gain at ``bp`` is within 0.5 dB of its steady value 0.3 ms after each edge (``gainstep`` bench). In power-down the stage is bypassed and off, and its release runs the reset.
 
-Your own deck needs nothing but the netlist files and your sources. ``.op`` finds the operating point by Newton with gmin and source stepping at every corner, at 24 dB with the notch on and bypassed (``op_unaided`` bench). A power-up of the whole IP can stop ngspice with "timestep too small" at ``vcm`` under its default step control; ``.options trtol=1`` cures it in every bench here.
+Your own deck needs ``netlist/thawband.sp``, which includes every block's file, the kit's models and your sources. Set ``.options rshunt=1e12``, as every bench here does: without it a plain deck at tt, 24 dB with the notch on, found no operating point by gmin stepping, source stepping or the transient fallback. ``.op`` then finds the operating point by Newton with gmin stepping at every corner, at 24 dB with the notch on and bypassed (``op_unaided`` bench). A power-up of the whole IP can stop ngspice with "timestep too small" at ``vcm`` under its default step control; ``.options trtol=1`` cures it in every bench here.
 
 The Verilog-A model does not yet know the gain stage. It models the filter alone, as it is with the gain pins at 00.
 
-The figures below come from the gain stage's schematic with the extracted unit OTA in the filter, from ``signoff run signoff/thawband.toml`` on revision 5c98258, at tt, slow_cold, fast_hot and ss_bcs_hot and in 10 mismatch samples at tt where a row names them.
+The figures below come from the gain stage's schematic with the extracted unit OTA in the filter, from ``signoff run signoff/thawband.toml`` on the files of revision 5bb7b41, at tt, slow_cold, fast_hot and ss_bcs_hot and in 10 mismatch samples at tt where a row names them.
 
 .. list-table::
    :header-rows: 1
@@ -368,48 +378,48 @@ The figures below come from the gain stage's schematic with the extracted unit O
      - -1.38 mV (ss_bcs_hot)
    * - gain at ``bp`` over the 10 cycles ending 0.3 ms after ``pd`` falls, 24 dB, notch on (``wake_pd``)
      - +-1 dB
-     - -0.01 dB
-     - -0.77 dB (slow_cold)
+     - -0.23 dB
+     - -0.52 dB (slow_cold)
    * - the same ending 0.5 ms after a supply ramp with the pins tied (``wake_supply``)
      - +-1 dB
-     - +0.22 dB
-     - -0.32 dB (ss_bcs_hot)
+     - +0.17 dB
+     - -0.22 dB (ss_bcs_hot)
    * - the same ending 0.5 ms after a late ``vcm`` arrives (``wake_vcm``)
      - +-1 dB
-     - -0.15 dB
-     - -0.64 dB (slow_cold)
+     - -0.22 dB
+     - -0.77 dB (slow_cold)
    * - a 1 mVpp echo over the 4 cycles ending 0.2 ms after a blanked 1.4 Vpp burst (``echo_recovery``)
      - +-1 dB
-     - -0.14 dB
-     - +0.19 dB (slow_cold)
+     - -0.19 dB
+     - -0.19 dB (tt)
    * - gain at ``bp`` before and 0.3 ms after an unblanked 1.4 Vpp burst, 24 dB (``lna_overload``)
      - +-1 dB
-     - -0.10 and -0.11 dB
+     - -0.09 and -0.10 dB
      - -0.30 dB (slow_cold)
    * - gain at ``bp`` 0.3 ms after each gain edge, against its steady value (``lna_gain_change``)
      - +-0.5 dB
-     - -0.15 dB
+     - -0.14 dB
      - -0.36 dB (slow_cold)
    * - chain f0 at 24 dB against the bypassed filter (``chain_f0``)
      - +-1%
-     - +0.05% and -0.19%
-     - -0.26% (fast_hot)
+     - +0.05% and -0.20%
+     - -0.27% (fast_hot)
    * - chain Q at 24 dB against the bypassed filter (``chain_q``)
      - +-0.05
-     - +0.003 and -0.004
-     - -0.008 (fast_hot)
+     - +0.004 and -0.003
+     - -0.007 (fast_hot)
    * - chain input noise at 24 dB, f0/2 to 2 f0, 40 kHz range (``chain_noise``)
      - 10 uVrms or less
      - 6.56 uVrms (27 C), 7.96 uVrms (125 C)
      - tt only
    * - chain THD at 200 mVpp, 24 dB, 40 kHz range (``chain_thd_40k``)
      - -46 dB or better
-     - -55.8 dB
-     - -55.0 dB (slow_cold)
+     - -56.0 dB
+     - -55.1 dB (slow_cold)
    * - chain THD at 200 mVpp, 24 dB, 200 kHz range (``chain_thd_200k``)
      - -46 dB or better
-     - -55.6 dB
-     - -54.5 dB (slow_cold)
+     - -55.7 dB
+     - -54.7 dB (slow_cold)
    * - stage supply current at 24 dB (``lna_current``)
      - 22 uA or less
      - 18.5 uA
@@ -423,11 +433,11 @@ The figures below come from the gain stage's schematic with the extracted unit O
      - 105.3 uA
      - tt only
 
-After a supply ramp or a late ``vcm`` the gain is within 1 dB only 0.5 ms after the event. Over the 10 cycles that end 0.3 ms after it the gain reads -4.8 dB (supply) and -4.5 dB (``vcm``) at tt and down to -14.2 dB at ss_bcs_hot, because the precharge and the reset take 100 to 150 us (same run). After ``pd`` falls, where no precharge runs, the gain is within 0.8 dB 0.3 ms after the edge at every corner.
+After a supply ramp or a late ``vcm`` the gain is within 1 dB only 0.5 ms after the event. Over the 10 cycles that end 0.3 ms after it the gain reads -4.4 dB (supply) and -4.6 dB (``vcm``) at tt and down to -13.3 dB at ss_bcs_hot, because the precharge and the reset take 100 to 150 us (same run). After ``pd`` falls, where no precharge runs, the gain is within 0.8 dB 0.3 ms after the edge at every corner.
 
 The offset of ``amp`` in the mismatch samples reaches 11.9 mV against the project's row of 7 mV (the gain stage's offset bench with its bias alone), while every corner reads 1.3 mV or less. An offset at ``amp`` turns the input transconductor's curvature into second harmonic at about 4.4e-4 per mV at slow_cold, so 10 mV costs about -47 dB of THD at 200 mVpp in the worst part.
 
-The input noise of the chain at 24 dB from f0/2 to 2 f0 in the 40 kHz range is 6.56 uVrms at 27 C and 7.96 uVrms at 125 C (tt, ``noise_chain`` bench), against 67.4 and 78.9 uVrms for the filter alone. At tt, 24 dB and code 8 the whole filter draws 105.3 uA in the 200 kHz range, of which 18.5 uA is the stage's own, and in bypass the stage draws 0.7 nA (``supply`` and ``lna_supply`` benches).
+The input noise of the chain at 24 dB from f0/2 to 2 f0 in the 40 kHz range is 6.56 uVrms at 27 C and 7.96 uVrms at 125 C (tt, ``noise_chain`` bench), against 67.4 and 78.9 uVrms for the filter alone. At tt, 24 dB and code 8 the whole filter draws 105.3 uA in the 200 kHz range, of which 18.5 uA is the stage's own, and in bypass the stage draws 0.7 nA (``supply`` and ``lna_supply`` benches). At 12 and 18 dB the chain's input noise is 26.3 and 13.3 uVrms at 27 C (stretch rows ``chain_noise_12`` and ``chain_noise_18``, ``signoff sim`` at tt on the files of revision 5bb7b41), against goals of 17.6 and 9.8 uVrms, the stage's 24 dB input noise with the filter's divided by the gain. The idle gain units are parked on ``in``, so the noise gain stays 16 and the stage's own noise referred to ``in`` is four and two times its 24 dB value.
 
 Notch output
 ------------
@@ -438,13 +448,13 @@ With ``notch_en`` high the notch summer gives at ``notch`` the filter's input le
 
    V_{notch} - V_{vcm} = \frac{G_{m,n1} (V_{amp} - V_{vcm}) - G_{m,n2} (V_{bp} - V_{vcm})}{G_{m,nl}}
 
-which is zero at f0, where ``bp`` equals ``amp``, and follows ``amp`` away from it. The three transconductors are summer units, each the unit OTA's slice 1, so the notch has the same depth in both, and together they draw 8.2 uA at tt (``notch_off`` bench). ``notch`` is unbuffered: load it with 1 pF or less. With that load it is 3.3 dB down at 4 f0 in the 200 kHz range (``notch`` bench, tt). With ``notch_en`` low the summer draws under 10 nA and a switch holds ``notch`` at ``vcm``. You can change ``notch_en`` while the chip is powered: the supply current settles within 0.1% 20 us after each edge, and ``bp`` moves by up to 6.5 mV at tt and 21 mV at slow_cold for a few microseconds at the edge (``notch_toggle`` bench in the sign-off run of ``.ci/run`` on revision cc2d82d, transistors with the extracted unit OTAs).
+which is zero at f0, where ``bp`` equals ``amp``, and follows ``amp`` away from it. The three transconductors are summer units, each the unit OTA's slice 1, so the notch has the same depth in both, and together they draw 8.2 uA at tt (``notch_off`` bench). ``notch`` is unbuffered: load it with 1 pF or less. With that load it is 2.4 dB down at 4 f0 in the 200 kHz range (``notch`` bench, tt). With ``notch_en`` low the summer draws under 10 nA and a switch holds ``notch`` at ``vcm``. You can change ``notch_en`` while the chip is powered: the supply current settles within 0.1% 20 us after each edge, and ``bp`` moves by up to 4.1 mV at tt for a few microseconds at the edge (``notch_toggle`` bench in the sign-off run on the files of revision 5bb7b41, transistors with the filter's unit OTAs extracted).
 
 The notch is as deep as the filter's peak gain is exact. The zero resistors behind C1 and C2 cancel the OTAs' excess phase in each range, and they are set so that the peak gain sits 0.05 dB above 0 dB at tt, which centres the notch's depth over the corners.
 
 .. image:: notch_response.png
 
-The figures below come from ``signoff run signoff/thawband.toml`` on revision 68eeba2, run by ``.ci/run`` in a clean clone, with the summer units and switches on their schematic and the filter's unit OTAs extracted, at the four corners and, for the depth, in 20 mismatch samples at tt. The curve comes from ``make record-notch`` (transistors, extracted OTAs, code 8).
+The figures below come from ``signoff run signoff/thawband.toml`` on the files of revision 5bb7b41, with the summer units and switches on their schematic and the filter's unit OTAs extracted, at the four corners and, for the depth, in 20 mismatch samples at tt. The curve comes from ``make record-notch`` (transistors, extracted OTAs, code 8).
 
 .. list-table::
    :header-rows: 1
@@ -455,30 +465,30 @@ The figures below come from ``signoff run signoff/thawband.toml`` on revision 68
      - worst over corners and samples
    * - depth, the deepest point against the lower of the levels at f0/4 and 4 f0 (``notch_depth``)
      - 30 dB or more
-     - 58.2 dB (40 kHz), 57.4 dB (200 kHz)
-     - 32.5 dB (fast_hot, 200 kHz)
+     - 58.5 dB (40 kHz), 56.1 dB (200 kHz)
+     - 34.1 dB (fast_hot, 200 kHz)
    * - depth in the mismatch samples (``notch_depth_mismatch``)
      - 25 dB or more
      -
-     - 26.1 dB
+     - 26.8 dB
    * - frequency of the deepest point against the bp f0 (``notch_frequency``)
      - within 0.5%
-     - -0.27%, -0.31%
-     - -0.37% (fast_hot, 200 kHz)
+     - -0.29%, -0.30%
+     - -0.40% (fast_hot, 200 kHz)
    * - summer current with ``notch_en`` low (``notch_off_current``)
      - 50 nA or less
-     - 2.2 nA
-     - 6.8 nA (fast_hot)
+     - 0.6 nA
+     - 2.8 nA (fast_hot)
    * - ``notch`` against ``vcm`` with ``notch_en`` low (``notch_off_hold``)
      - within 5 mV
-     - 0.0002 mV
-     - 0.10 mV (fast_hot)
+     - 0.0001 mV
+     - 0.04 mV (fast_hot)
    * - THD at ``notch``, 200 mVpp tone at 4 f0 (``notch_thd``)
      - -40 dB or better
-     - -47.3 dB (40 kHz), -34.8 dB (200 kHz)
-     - -25.7 dB (slow_cold, 200 kHz): unmet
+     - -51.7 dB (40 kHz), -40.2 dB (200 kHz)
+     - -31.1 dB (slow_cold, 200 kHz): unmet
 
-The THD at 4 f0 in the 200 kHz range misses its row. At 0.75 MHz the slice-1 units carry too little current: Gm_n1 swings about 147 mV at its input for 100 mV at ``notch``, and the load Gm_nl no longer cancels its curve. All five slices would meet the row but would take the supply in every mode to about 146 uA. In the 40 kHz range the row is met at every corner (-44.4 dB at slow_cold). Keep tones far above f0 small at ``notch`` in the 200 kHz range. The three attempts are recorded in ``doc/attempts``.
+The THD at 4 f0 in the 200 kHz range misses its row at slow_cold. At 0.65 MHz there the slice-1 units carry too little current: Gm_n1 swings more at its input than ``notch`` does, and the load Gm_nl no longer cancels its curve. All five slices would meet the row but would take the supply in every mode to about 146 uA. In the 40 kHz range the row is met at every corner (-49.5 dB at slow_cold). Keep tones far above f0 small at ``notch`` in the 200 kHz range. The five attempts are recorded in ``doc/attempts``.
 
 Power-down
 ----------
@@ -494,25 +504,25 @@ Power-down
      - worst over corners
    * - supply current with ``pd`` high and every other mode on (``pd_current``)
      - 100 nA or less at tt
-     - 8.6 nA
+     - 6.4 nA
      - tt only
    * - the same at fast_hot (``pd_current_hot``)
      - 1 uA or less
      -
-     - 21.2 nA
+     - 18.2 nA
    * - bias 20 us after ``pd`` falls, codes 0, 8 and 15 (``pd_restart``)
      - 5% or less
      - 0.0002%
      - 0.0002% (slow_cold)
    * - gain of a 40 kHz tone over the 10 cycles ending 0.5 ms after ``pd`` falls (``pd_tone``)
      - within 1 dB
-     - -0.23 dB
+     - -0.20 dB
      - tt only
 
 Supply current in each mode
 ---------------------------
 
-The supply current in each mode, 200 kHz range at code 8, comes from ``make supply-modes`` (the supply bench's cases and three more, after a 10 us supply ramp) and, for power-down, from the ``pd`` bench at each corner, both on the files of revision f7f5350, transistors with every unit OTA extracted. The limit of 120 uA applies at tt.
+The supply current in each mode, 200 kHz range at code 8, comes from ``make supply-modes`` (the supply bench's cases and three more, each at its operating point) and, for power-down, from the ``pd`` bench at each corner, both on the files of revision 5bb7b41, transistors with every unit OTA extracted. The limit of 120 uA applies at tt.
 
 .. list-table::
    :header-rows: 1
@@ -522,32 +532,32 @@ The supply current in each mode, 200 kHz range at code 8, comes from ``make supp
      - slow_cold
      - fast_hot
    * - bypassed, notch off (``gain1 gain0`` 00)
-     - 86.9 uA
+     - 86.8 uA
      - 66.4 uA
      - 124.9 uA
    * - 12 dB
-     - 105.1 uA
-     - 80.3 uA
-     - 151.2 uA
+     - 105.3 uA
+     - 80.5 uA
+     - 151.6 uA
    * - 18 dB
-     - 105.1 uA
-     - 80.3 uA
-     - 151.2 uA
+     - 105.3 uA
+     - 80.5 uA
+     - 151.6 uA
    * - 24 dB
-     - 105.1 uA
-     - 80.3 uA
-     - 151.2 uA
+     - 105.3 uA
+     - 80.5 uA
+     - 151.6 uA
    * - bypassed, notch on
-     - 95.1 uA
+     - 95.0 uA
      - 72.6 uA
      - 136.8 uA
    * - 24 dB, notch on
-     - 113.4 uA
-     - 86.6 uA
-     - 163.1 uA
+     - 113.5 uA
+     - 86.7 uA
+     - 163.4 uA
    * - ``pd`` high, every other mode on
-     - 8.6 nA
-     - 7.8 nA
+     - 6.4 nA
+     - 5.8 nA
      - 18.2 nA
 
 Centre frequency and trim
@@ -596,7 +606,7 @@ The input-referred noise is set by the six unit OTAs. At f0 the NMOS mirror unit
 Rejection of supply and vcm disturbances
 ----------------------------------------
 
-A disturbance on vdd reaches ``bp`` about 25 to 28 dB below a signal of the same size at ``in``, at f0 in both ranges (``make record-rejection``, transistors, extracted OTA). A disturbance on the vcm source is not rejected in the signal band. At f0 it appears at ``bp`` about 9 dB larger than itself, in both ranges and at every corner, and still about 7 dB larger when ``bp`` is read against ``vcm``. The integrating capacitors return to vss while every transconductor is referenced to vcm, and the transducer holds ``in`` near ground at f0, so a vcm movement enters the filter as a signal. You must keep vcm free of disturbances in the signal band, for example with a low-pass filter in its source, to well below the noise floor of 280 nV/sqrt(Hz).
+A disturbance on vdd reaches ``bp`` about 25 to 28 dB below a signal of the same size at ``in``, at f0 in both ranges (``make record-rejection``, transistors, extracted OTA). A disturbance on the vcm source is not rejected in the signal band. At f0 it appears at ``bp`` about 9 dB larger than itself, in both ranges and at every corner, and still about 7 dB larger when ``bp`` is read against ``vcm``. The integrating capacitors return to vss while every transconductor is referenced to vcm, and the transducer holds ``in`` near ground at f0, so a vcm movement enters the filter as a signal. You must keep vcm free of disturbances in the signal band, for example with a low-pass filter in its source. With the gain stage on, Rin and the gain capacitors return to vcm too, so about 0.83 of vcm's noise reaches ``bp`` as input signal. Keep vcm's noise density below 25 nV/sqrt(Hz) with the gain stage on and below 150 nV/sqrt(Hz) in bypass. At 24 dB, 25 nV/sqrt(Hz) on vcm takes the chain's input noise to 8.39 uVrms at 27 C and 9.47 uVrms at 125 C against 10 uVrms (row ``chain_noise_vcm``, ``signoff sim`` of the ``noise_chain_vcm`` bench at tt on the files of revision 5bb7b41). The same density adds 4.1 uVrms at 12 dB and 4.5 uVrms at 18 dB to the chain's input noise. In bypass, 500 nV/sqrt(Hz) on vcm adds 354 uVrms to the filter's input noise, so 150 nV/sqrt(Hz) adds about 106 uVrms, which, added in power to the filter's 67.4 and 78.9 uVrms at 27 and 125 C, stays within the specification's 150 uVrms (the bench runs at 27 C with vcm's noise changed by hand).
 
 Start-up and range changes
 --------------------------
@@ -624,7 +634,7 @@ Behavioural model
 
 ``model/thawband.va`` is a Verilog-A model of the filter for system simulation. Each transconductor is a current source of gm vlin tanh(v/vlin) in its differential input v, lagged by one pole of time constant tau, with an output conductance go and its pins' capacitance. C1 and C2 sit behind their zero resistors, ``rz1`` and ``rz2`` in the 200 kHz range and ``rz1 + rzs1`` and ``rz2 + rzs2`` in the 40 kHz range, and Rin joins ``in`` to ``vcm``. The parameters ``range`` and ``trim`` select the range and the code. The trim scales gm by the reference current at the code, which the ``model`` bench takes from the bias generator's own simulation at its corner, through the input pairs' inversion level, which it fits from the unit OTA's gm at codes 0, 4, 12 and 15. Compile it with ``make model`` (OpenVAF) and load it in ngspice with ``pre_osdi build/osdi/thawband.osdi``. Its ports are ``in``, ``vcm``, ``bp`` and ``vss``.
 
-The ``model`` bench takes every parameter from runs of the unit OTA, of single kit devices, of the range switch and of the off notch summer at the corner it runs at, and compares the model's response with the transistors' with the extracted OTA. At tt and code 8, the sign-off run on revision 68eeba2 reads:
+The ``model`` bench takes every parameter from runs of the unit OTA, of single kit devices, of the range switch and of the off notch summer at the corner it runs at, and compares the model's response with the transistors' with the extracted OTA. At tt and code 8, the sign-off run on the files of revision 5bb7b41 reads:
 
 .. list-table::
    :header-rows: 1
@@ -635,20 +645,20 @@ The ``model`` bench takes every parameter from runs of the unit OTA, of single k
      - 200 kHz range, model
      - transistors
    * - f0 (kHz)
-     - 38.32
-     - 38.24
-     - 189.71
-     - 188.95
+     - 38.42
+     - 38.35
+     - 190.23
+     - 189.47
    * - Q
-     - 2.021
-     - 2.020
-     - 2.022
-     - 2.021
+     - 2.015
+     - 2.015
+     - 2.016
+     - 2.015
    * - peak gain (dB)
-     - 0.046
-     - 0.049
-     - 0.038
-     - 0.054
+     - 0.045
+     - 0.048
+     - 0.036
+     - 0.052
 
 The f0 error is 0.20% and 0.40% at tt (the specification asks 3% or less). The same bench compares the ends of the code, where the model's f0 lies within 0.16% of the transistors' at code 0 and within 0.49% at code 15 in the two ranges (rows ``model_f0_code0`` and ``model_f0_code15``, 1% or less at tt). Without the off notch summer's capacitance and the range switch's on-resistance, the model read 1.12% at code 15 in the 200 kHz range (sign-off run on revision f7f5350). The ideal resistor law, R_nom (1.30 - 0.0375 code), which the model used before, lies 2.4% off the transistors' f0 at code 0 and 3.0% off at code 15 at tt (``doc/records/trim_sweep.csv``). The large-signal curve is checked only at the two points above. The model has no supply, no start-up and no noise, and it does not know the gain stage, the notch output or power-down: it models the filter with the gain pins at 00, ``notch_en`` and ``pd`` low. It carries the off notch summer's input capacitance on ``in`` and ``bp`` (``cnotch_in``, ``cnotch_bp``, about 0.5 pF each at tt) and the range switch's on-resistance in the 200 kHz zero, which the ``model`` bench measures at its corner.
 

@@ -132,7 +132,7 @@ These findings came from reading the plan for the gain stage, the notch output a
 Gain stage as built
 -------------------
 
-These findings came from reading the gain stage, the notch output and power-down as built and from simulating the cases that a user meets first with ``signoff sim`` on the transistors with the extracted unit OTA. DR18 to DR20 and DR23 concern the supply at the trimmed code, vcm noise, the notch summer and the lower gains, and are kept for that step. DR22 has its bench. DR24 came from the wake from power-down once the summer had units of its own.
+These findings came from reading the gain stage, the notch output and power-down as built and from simulating the cases that a user meets first with ``signoff sim`` on the transistors with the extracted unit OTA. DR18 and DR20 concern the supply at the trimmed code and the notch summer's distortion, and are kept for that step. DR22 has its bench. DR24 came from the wake from power-down once the summer had units of its own.
 
 .. list-table::
    :header-rows: 1
@@ -161,8 +161,18 @@ These findings came from reading the gain stage, the notch output and power-down
    * - DR22
      - ``notch_en`` switches the summer's own gate lines onto the live shared lines, so every line dips on turn-on and ``bp`` kicked by 10.9 mV in the 200 kHz range.
      - minor
-     - None yet. Summer units switched in their drain paths were tried and withdrawn (``doc/failures.rst``), and the fix stays with the notch summer's cell.
-     - ``notch_toggle`` at every corner: the supply current 20 us after each ``notch_en`` edge within 5% of its settled value. The stretch row ``notch_toggle_glitch`` records ``bp``'s largest move within 20 us of an edge without a tone against a goal of 2 mV. The planted fault ``tests/faults/summer_inputs_swapped.patch`` swaps Gm_n2's inputs; the notch bench then stops with a measurement error instead of a depth, which the sign-off does not count as a catch, so the fault is listed in ``signoff/pending``.
+     - None yet. Summer units switched in their drain paths were tried and withdrawn (``doc/failures.rst``). The summer units now in use sit on the summer's own lines like the whole OTAs before them, but with their idle slices gone they load the lines less, and ``bp`` moves by 4.1 mV at most (20.9 mV before).
+     - ``notch_toggle`` at every corner: the supply current 20 us after each ``notch_en`` edge within 5% of its settled value. The stretch row ``notch_toggle_glitch`` records ``bp``'s largest move within 20 us of an edge without a tone against a goal of 2 mV. The planted fault ``tests/faults/summer_inputs_swapped.patch`` swaps Gm_n2's inputs; the notch then has no null, the notch bench prints a depth of -2.7 dB (40 kHz) and -4.5 dB (200 kHz) at tt from the deepest point at the fine sweep's edge, and ``notch_depth`` catches it (``.ci/run`` on revision 5bb7b41).
+   * - DR19
+     - Rin and the gain capacitors return to vcm, so about 0.83 of vcm's noise reaches ``bp`` as input signal at 24 dB, and the noise bench drove vcm from a quiet source.
+     - serious
+     - The datasheet states vcm's noise limit for each mode: 25 nV/sqrt(Hz) with the gain stage on and 150 nV/sqrt(Hz) in bypass.
+     - ``chain_noise_vcm``: the chain's noise bench at 24 dB with 25 nV/sqrt(Hz) on vcm, 10 uVrms or less at tt, 27 and 125 C.
+   * - DR23
+     - The idle gain units are parked on ``in``, so the noise gain stays 16 and the stage's own noise referred to ``in`` is four times its 24 dB value at 12 dB. ``netlist/thawband.sp`` did not include the leaf files, so a user's plain ``.include`` failed. A change between 01 and 10 with skewed pin edges passes through 00, and the gain stage's capacitors add about 11,500 um^2 of MIM.
+     - minor
+     - ``netlist/thawband.sp`` now includes every block's file. The noise gain, the pass through 00 and the MIM area are not changed yet.
+     - ``chain_noise_12`` and ``chain_noise_18`` (stretch) record the chain's noise at the lower gains; ``tests/test_netlist.py`` checks the include list against the sign-off's cells.
    * - DR24
      - In power-down every OTA is off and ``bp`` rested on leakage near vdd (2.98 V at fast_hot, 3.06 V once the summer's idle slices were left out). After the release the OTAs slewed it back to vcm through C1, and ``wake_pd`` read +1.16 dB at fast_hot with the summer units.
      - serious

@@ -1,6 +1,13 @@
 * thawband band-pass biquad
 
+* every block of the IP, so that a deck includes this file alone
+.include thawband_ota.sp
+.include thawband_bias.sp
+.include thawband_ctrl.sp
+.include thawband_lna_amp.sp
+.include thawband_lna_net.sp
 .include thawband_lna.sp
+.include thawband_summer.sp
 .include thawband_notch.sp
 
 .subckt thawband vdd vss in vcm bp notch range trim3 trim2 trim1 trim0 gain1 gain0 notch_en pd blank

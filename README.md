@@ -4,7 +4,7 @@ Thawband is a band-pass filter IP on IHP SG13G2 for the receive channel of an ul
 
 A low-noise gain stage ahead of the filter gives 12, 18 or 24 dB, chosen by the static pins `gain1 gain0`, or is bypassed and switched off. At 24 dB the input noise of the whole chain in the 40 kHz range is about 6.6 uVrms, against 67 uVrms for the filter alone (see the gain stage section). A `blank` pin holds the gain stage in reset over the transmit burst. A notch output, `notch`, gives the input less the band-pass signal while `notch_en` is high, and a power-down pin, `pd`, turns the whole IP off (see the section on the notch output and power-down).
 
-Every transconductor is built from one unit OTA: a folded cascode with complementary NMOS and PMOS input pairs, so that both pairs conduct across the signal swing, and an all-diode-connected summer, so that the output is the only high-impedance node. The pairs, tails, folding and mirror units come in five slices. The `range` pin switches slices 2 to 5 together in their drain paths, so the current density and overdrive of every device are the same in both ranges, and those four slices share their switched nodes. A constant-gm reference with a trimmed rppd resistor sets every current. The input pairs run near weak inversion (gm/ID about 9 at tt), so that the tail, folding and mirror currents, and with them most of the OTA's own noise, stay small for the gm that f0 needs.
+Every transconductor of the filter is built from one unit OTA: a folded cascode with complementary NMOS and PMOS input pairs, so that both pairs conduct across the signal swing, and an all-diode-connected summer, so that the output is the only high-impedance node. The pairs, tails, folding and mirror units come in five slices. The `range` pin switches slices 2 to 5 together in their drain paths, so the current density and overdrive of every device are the same in both ranges, and those four slices share their switched nodes. A constant-gm reference with a trimmed rppd resistor sets every current. The input pairs run near weak inversion (gm/ID about 9 at tt), so that the tail, folding and mirror currents, and with them most of the OTA's own noise, stay small for the gm that f0 needs. The notch summer's three transconductors are summer units, the unit OTA's slice 1 alone.
 
 The datasheet, `doc/datasheet.rst`, describes how you use the filter and gives its characteristics and curves. A Verilog-A model of the biquad, `model/thawband.va`, serves system simulation.
 
@@ -58,11 +58,11 @@ The DC path from `amp` to fb is a degenerated PMOS pair on two 0.15 uA tails fro
 
 A reset holds `amp` and fb at `in` (the bypass and hold switches) while a timer runs, and the output stage is held off meanwhile. The timer starts on every start: a supply ramp with any pin state (its capacitor to vdd carries it up), `pd` falling, the gain pins leaving 00, `vcm` rising above about an NMOS threshold, and the `blank` pin, which the transmit controller drives high over the burst. The reset ends about 15 us after the last of these (tt). After a supply ramp or a late `vcm`, a second timer of about 100 us also precharges `in` to `vcm` through a weak switch, because `in` would otherwise settle through Rin into the transducer's capacitance with about 78 us. The switch is weak on purpose (about 16 us with C0 at tt): a hard precharge rang the transducer's motional branch and the stage amplified the ringing. `vcm` delivers the transducer's charge during the precharge, about 2.6 nF times `vcm` (4.3 nC at 3.3 V) for the 40 kHz transducer of the benches. A wake from power-down or a gain change skips the precharge, since `in` then already sits at `vcm`.
 
-Your own deck needs nothing but the netlist files and your sources: `.op` finds the operating point by Newton with gmin and source stepping at every corner, at 24 dB with the notch on and bypassed (`op_unaided`). No bench carries a nodeset or a guide element. The power-up and event decks (`lna_dc`, `gainstep`, `echo_recovery`, the wake decks) set `trtol=1`, which tightens ngspice's step control; with the default the power-up stopped with 'timestep too small' at node `vcm` at some corners.
+Your own deck needs `netlist/thawband.sp`, which includes every block's file, the kit's models and your sources. Set `.options rshunt=1e12`, as every bench here does: without it a plain deck at tt, 24 dB with the notch on, found no operating point by gmin stepping, source stepping or the transient fallback. `.op` then finds the operating point by Newton with gmin stepping at every corner, at 24 dB with the notch on and bypassed (`op_unaided`). No bench carries a nodeset or a guide element. The power-up and event decks (`lna_dc`, `gainstep`, `echo_recovery`, the wake decks) set `trtol=1`, which tightens ngspice's step control; with the default the power-up stopped with 'timestep too small' at node `vcm` at some corners.
 
 The Verilog-A model does not yet know the gain stage. It models the filter alone, as it is with the gain pins at 00.
 
-The gain stage's rows are the project's own, held by `signoff/thawband.toml` on the stage's schematic with the extracted unit OTA in the filter. The figures below come from `signoff run signoff/thawband.toml` on revision 5c98258, at tt, slow_cold, fast_hot and ss_bcs_hot and in 10 mismatch samples at tt where a row names them.
+The gain stage's rows are the project's own, held by `signoff/thawband.toml` on the stage's schematic with the extracted unit OTA in the filter. The figures below come from `signoff run signoff/thawband.toml` on the files of revision 5bb7b41, at tt, slow_cold, fast_hot and ss_bcs_hot and in 10 mismatch samples at tt where a row names them.
 
 | row | limit | tt | worst over corners and samples |
 |---|---|---|---|
@@ -76,24 +76,24 @@ The gain stage's rows are the project's own, held by `signoff/thawband.toml` on 
 | `amp` against `vcm` 0.8 ms after the supply ramp, 24 dB (`lna_offset`) | +-7 mV | -0.26 mV | -1.29 mV (ss_bcs_hot) |
 | the same in the mismatch samples (`lna_offset_mismatch`) | +-7 mV | | -3.76 to +11.92 mV: unmet, pending |
 | `.op` alone, `amp`, `bp` and `notch` against `vcm` (`op_unaided`) | +-20 mV | -0.42 mV | -1.38 mV (ss_bcs_hot) |
-| gain at `bp` over the 10 cycles ending 0.3 ms after `pd` falls, 24 dB, notch on (`wake_pd`) | +-1 dB | -0.01 dB | -0.77 dB (slow_cold) |
-| the same ending 0.5 ms after a supply ramp with the pins tied (`wake_supply`) | +-1 dB | +0.22 dB | -0.32 dB (ss_bcs_hot) |
-| the same ending 0.5 ms after a late `vcm` arrives (`wake_vcm`) | +-1 dB | -0.15 dB | -0.64 dB (slow_cold) |
-| a 1 mVpp echo over the 4 cycles ending 0.2 ms after a blanked 1.4 Vpp burst (`echo_recovery`) | +-1 dB | -0.14 dB | +0.19 dB (slow_cold) |
-| gain at `bp` before and 0.3 ms after an unblanked 1.4 Vpp burst, 24 dB (`lna_overload`) | +-1 dB | -0.10 and -0.11 dB | -0.30 dB (slow_cold) |
-| gain at `bp` 0.3 ms after each gain edge, against its steady value (`lna_gain_change`) | +-0.5 dB | -0.15 dB | -0.36 dB (slow_cold) |
-| chain f0 at 24 dB against the bypassed filter (`chain_f0`) | +-1% | +0.05% and -0.19% | -0.26% (fast_hot) |
-| chain Q at 24 dB against the bypassed filter (`chain_q`) | +-0.05 | +0.003 and -0.004 | -0.008 (fast_hot) |
+| gain at `bp` over the 10 cycles ending 0.3 ms after `pd` falls, 24 dB, notch on (`wake_pd`) | +-1 dB | -0.23 dB | -0.52 dB (slow_cold) |
+| the same ending 0.5 ms after a supply ramp with the pins tied (`wake_supply`) | +-1 dB | +0.17 dB | -0.22 dB (ss_bcs_hot) |
+| the same ending 0.5 ms after a late `vcm` arrives (`wake_vcm`) | +-1 dB | -0.22 dB | -0.77 dB (slow_cold) |
+| a 1 mVpp echo over the 4 cycles ending 0.2 ms after a blanked 1.4 Vpp burst (`echo_recovery`) | +-1 dB | -0.19 dB | -0.19 dB (tt) |
+| gain at `bp` before and 0.3 ms after an unblanked 1.4 Vpp burst, 24 dB (`lna_overload`) | +-1 dB | -0.09 and -0.10 dB | -0.30 dB (slow_cold) |
+| gain at `bp` 0.3 ms after each gain edge, against its steady value (`lna_gain_change`) | +-0.5 dB | -0.14 dB | -0.36 dB (slow_cold) |
+| chain f0 at 24 dB against the bypassed filter (`chain_f0`) | +-1% | +0.05% and -0.20% | -0.27% (fast_hot) |
+| chain Q at 24 dB against the bypassed filter (`chain_q`) | +-0.05 | +0.004 and -0.003 | -0.007 (fast_hot) |
 | chain input noise at 24 dB, f0/2 to 2 f0, 40 kHz range (`chain_noise`) | 10 uVrms or less | 6.56 uVrms (27 C), 7.96 uVrms (125 C) | tt only |
-| chain THD at 200 mVpp, 24 dB, 40 kHz range (`chain_thd_40k`) | -46 dB or better | -55.8 dB | -55.0 dB (slow_cold) |
-| chain THD at 200 mVpp, 24 dB, 200 kHz range (`chain_thd_200k`) | -46 dB or better | -55.6 dB | -54.5 dB (slow_cold) |
+| chain THD at 200 mVpp, 24 dB, 40 kHz range (`chain_thd_40k`) | -46 dB or better | -56.0 dB | -55.1 dB (slow_cold) |
+| chain THD at 200 mVpp, 24 dB, 200 kHz range (`chain_thd_200k`) | -46 dB or better | -55.7 dB | -54.7 dB (slow_cold) |
 | stage supply current at 24 dB (`lna_current`) | 22 uA or less | 18.5 uA | tt only |
 | stage supply current in bypass (`lna_bypass_current`) | 50 nA or less | 0.70 nA | tt only |
 | filter supply, 200 kHz range, code 8, 24 dB (`supply_gain24`) | 120 uA or less | 105.3 uA | tt only |
 
-The offset bench now runs the gain stage with its bias, Rin and the transducer alone. It reads the same offsets at the corners to 0.01 mV, but its mismatch samples draw other device values than the whole IP's, so the mismatch figures above come from the sign-off run of `.ci/run` on revision cc2d82d, whose gain stage still carried the timer capacitors that b76acfc withdrew. The overload and gain-change rows now read 0.3 ms after their events, and their figures come from `signoff sim` at each corner on the files of revision cc2d82d, which still carried the gain stage's timer capacitors that b76acfc withdrew.
+The offset bench runs the gain stage with its bias, Rin and the transducer alone. It reads the same offsets at the corners as the whole IP to 0.01 mV, but its mismatch samples draw other device values than the whole IP's.
 
-The wake rows' goal of 0.3 ms after a supply ramp or a late `vcm` is not met: over the 10 cycles that end 0.3 ms after the event the gain at `bp` reads -4.8 dB and -4.5 dB at tt and down to -14.2 dB at ss_bcs_hot, because the precharge and the reset take about 100 to 150 us of that window (same run). Under the tone `amp`'s average moves by 0.08 mV or less at every corner in both ranges (`amp_shift_mv` of the chain's THD benches). At the start of the echo's window `amp` sits within 1.2 mV of `vcm` at every corner.
+The wake rows' goal of 0.3 ms after a supply ramp or a late `vcm` is not met: over the 10 cycles that end 0.3 ms after the event the gain at `bp` reads -4.4 dB and -4.6 dB at tt and down to -13.3 dB at ss_bcs_hot, because the precharge and the reset take about 100 to 150 us of that window (same run). Under the tone `amp`'s average moves by 0.08 mV or less at every corner in both ranges (`amp_shift_mv` of the chain's THD benches). At the start of the echo's window `amp` sits within 1.2 mV of `vcm` at every corner.
 
 The offset of `amp` in the mismatch samples misses its row. The DC path is class A, so its offset is about its linear range times the mismatch of the two divided standing currents (about 4.4 nA each), and devices large enough to match them to 1% are slow enough to lift the stage's gain. The three attempts are recorded in `doc/attempts/lna_offset_1.txt` to `lna_offset_3.txt`, which the row's `out_of_reach` names, and the row is listed in `signoff/pending`. At every corner the offset is under 1.3 mV.
 
@@ -118,43 +118,43 @@ The notch summer, `netlist/thawband_notch.sp`, is three summer units (`netlist/t
 
 `pd` high stops the reference (its diode node is pulled to vss), pulls every gate line to its off rail, puts the gain stage in bypass, turns the notch summer off, holds `bp` and `lp` at `vcm` through long switches and holds the start-up circuit disarmed: its sense node is held at vss and its pull-up's branch is opened, so the start-up does not fight the dead tail line (DR12 in `doc/design_review.rst`). Releasing `pd` re-arms the start-up, which restarts the reference as a supply ramp does. Without the hold, `bp` rested near vdd on leakage and the OTAs slewed it back through C1 for about 50 us after the release.
 
-The rows are the project's own, held by `signoff/thawband.toml` with the summer units, the summer's switches and the power-down devices on their schematic and every unit OTA extracted. The figures come from `signoff run signoff/thawband.toml` on revision 68eeba2, run by `.ci/run` in a clean clone, at tt, slow_cold, fast_hot and ss_bcs_hot, and in 20 mismatch samples at tt for the depth.
+The rows are the project's own, held by `signoff/thawband.toml` with the summer units, the summer's switches and the power-down devices on their schematic and every unit OTA extracted. The figures come from `signoff run signoff/thawband.toml` on the files of revision 5bb7b41, at tt, slow_cold, fast_hot and ss_bcs_hot, and in 20 mismatch samples at tt for the depth.
 
 | row | limit | tt | worst over corners and samples |
 |---|---|---|---|
-| notch depth, both ranges (`notch_depth`) | 30 dB or more | 58.2 and 57.4 dB | 32.5 dB (fast_hot, 200 kHz) |
-| notch depth in the mismatch samples (`notch_depth_mismatch`) | 25 dB or more | | 26.1 dB |
-| notch frequency against the bp f0 (`notch_frequency`) | within 0.5% | -0.27% and -0.31% | -0.37% (fast_hot, 200 kHz) |
-| summer current with `notch_en` low (`notch_off_current`) | 50 nA or less | 2.2 nA | 6.8 nA (fast_hot) |
-| `notch` against `vcm` with `notch_en` low (`notch_off_hold`) | within 5 mV | 0.0002 mV | 0.10 mV (fast_hot) |
-| THD at `notch`, 200 mVpp at 4 f0 (`notch_thd`) | -40 dB or better | -47.3 dB (40 kHz), -34.8 dB (200 kHz) | -25.7 dB (slow_cold, 200 kHz): unmet, pending |
-| supply, 200 kHz range, code 8, 24 dB, notch on (`supply_all_modes`) | 120 uA or less | 113.4 uA | tt only |
-| supply with `pd` high and every other mode on (`pd_current`) | 100 nA or less | 8.6 nA | tt only |
-| the same at fast_hot (`pd_current_hot`) | 1 uA or less | | 21.2 nA |
+| notch depth, both ranges (`notch_depth`) | 30 dB or more | 58.5 and 56.1 dB | 34.1 dB (fast_hot, 200 kHz) |
+| notch depth in the mismatch samples (`notch_depth_mismatch`) | 25 dB or more | | 26.8 dB |
+| notch frequency against the bp f0 (`notch_frequency`) | within 0.5% | -0.29% and -0.30% | -0.40% (fast_hot, 200 kHz) |
+| summer current with `notch_en` low (`notch_off_current`) | 50 nA or less | 0.6 nA | 2.8 nA (fast_hot) |
+| `notch` against `vcm` with `notch_en` low (`notch_off_hold`) | within 5 mV | 0.0001 mV | 0.04 mV (fast_hot) |
+| THD at `notch`, 200 mVpp at 4 f0 (`notch_thd`) | -40 dB or better | -51.7 dB (40 kHz), -40.2 dB (200 kHz) | -31.1 dB (slow_cold, 200 kHz): unmet, pending |
+| supply, 200 kHz range, code 8, 24 dB, notch on (`supply_all_modes`) | 120 uA or less | 113.5 uA | tt only |
+| supply with `pd` high and every other mode on (`pd_current`) | 100 nA or less | 6.4 nA | tt only |
+| the same at fast_hot (`pd_current_hot`) | 1 uA or less | | 18.2 nA |
 | bias 20 us after `pd` falls, codes 0, 8 and 15 (`pd_restart`) | 5% or less | 0.0002% | 0.0002% (slow_cold) |
-| gain of a 40 kHz tone 0.5 ms after `pd` falls (`pd_tone`) | within 1 dB | -0.23 dB | tt only |
-| supply current 20 us after a `notch_en` edge against its settled value (`notch_toggle`) | 5% or less | 0.07% | 0.10% (ss_bcs_hot) |
-| `bp`'s largest move within 20 us of a `notch_en` edge, no tone (`notch_toggle_glitch`, stretch) | goal 2 mV | 6.5 mV | 20.9 mV (slow_cold): goal missed |
+| gain of a 40 kHz tone 0.5 ms after `pd` falls (`pd_tone`) | within 1 dB | -0.20 dB | tt only |
+| supply current 20 us after a `notch_en` edge against its settled value (`notch_toggle`) | 5% or less | 0.05% | 0.05% (tt) |
+| `bp`'s largest move within 20 us of a `notch_en` edge, no tone (`notch_toggle_glitch`, stretch) | goal 2 mV | 4.1 mV | 4.1 mV (tt): goal missed |
 
-The `notch_toggle` figures come from the sign-off run of `.ci/run` on revision cc2d82d, whose gain stage still carried the timer capacitors that b76acfc withdrew (`doc/failures.rst`). Because `notch_en` switches the summer's own gate lines onto the live shared lines (DR22), each line dips at turn-on and `bp` moves by up to 21 mV at slow_cold for a few microseconds, while the supply current settles within 0.1% in 20 us.
+Because `notch_en` switches the summer's own gate lines onto the live shared lines (DR22), each line dips at turn-on and `bp` moves by up to 4.1 mV at tt for a few microseconds, while the supply current settles within 0.1% in 20 us. With the whole unit OTAs as the summer, whose idle slices loaded the lines too, `bp` moved by up to 20.9 mV at slow_cold (`.ci/run` on revision cc2d82d).
 
-The notch's THD at 4 f0 in the 200 kHz range misses its row. At 0.75 MHz the slice-1 units carry too little current: the notch is 3.3 dB down there, so Gm_n1 swings about 147 mV at its input for 100 mV at `notch`, and Gm_nl no longer cancels its curve. Four attempts are recorded in `doc/attempts/notch_thd_1.txt` to `notch_thd_4.txt`, which the row's `out_of_reach` names; all five slices would meet the row but would take the supply in every mode to about 146 uA, and summer units of their own reached -34.3 dB at slow_cold but failed the wake from power-down at fast_hot (`doc/failures.rst`). The row is listed in `signoff/pending`. In the 40 kHz range the row is met at every corner (-44.4 dB at slow_cold).
+The notch's THD at 4 f0 in the 200 kHz range misses its row at slow_cold. At 0.65 to 0.75 MHz the slice-1 units carry too little current: the notch is 2.4 dB down at 4 f0 at tt, so Gm_n1 swings more at its input than `notch` does, and Gm_nl no longer cancels its curve. Five attempts are recorded in `doc/attempts/notch_thd_1.txt` to `notch_thd_5.txt`, which the row's `out_of_reach` names. All five slices would meet the row but would take the supply in every mode to about 146 uA. The summer units of attempt 5, which are in use, took the row to -40.2 dB at tt and -31.1 dB at slow_cold (-34.8 and -25.7 dB with whole unit OTAs). The row is listed in `signoff/pending`. In the 40 kHz range it is met at every corner (-49.5 dB at slow_cold).
 
-The supply current in each mode, 200 kHz range at code 8, comes from `make supply-modes` (the supply bench's cases and three more, after a 10 us supply ramp) and, for power-down, from the `pd` bench (`signoff sim signoff/thawband.toml pd` at each corner), both on the files of revision f7f5350 with every unit OTA extracted. In the 40 kHz range the filter alone draws about a quarter as much (21.3 uA at tt, toggle bench), while the gain stage and the notch summer draw the same in both ranges.
+The supply current in each mode, 200 kHz range at code 8, comes from `make supply-modes` (the supply bench's cases and three more, each at its operating point) and, for power-down, from the `pd` bench (`signoff sim signoff/thawband.toml pd` at each corner), both on the files of revision 5bb7b41 with every unit OTA extracted. The operating point gives the settled current of a power-up run to within 0.06 uA at tt. In the 40 kHz range the filter alone draws about a quarter as much (21.3 uA at tt, toggle bench), while the gain stage and the notch summer draw the same in both ranges.
 
 | mode | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| bypassed, notch off (`gain1 gain0` 00) | 86.9 uA | 66.4 uA | 124.9 uA |
-| 12 dB | 105.1 uA | 80.3 uA | 151.2 uA |
-| 18 dB | 105.1 uA | 80.3 uA | 151.2 uA |
-| 24 dB | 105.1 uA | 80.3 uA | 151.2 uA |
-| bypassed, notch on | 95.1 uA | 72.6 uA | 136.8 uA |
-| 24 dB, notch on | 113.4 uA | 86.6 uA | 163.1 uA |
-| `pd` high, every other mode on | 8.6 nA | 7.8 nA | 18.2 nA |
+| bypassed, notch off (`gain1 gain0` 00) | 86.8 uA | 66.4 uA | 124.9 uA |
+| 12 dB | 105.3 uA | 80.5 uA | 151.6 uA |
+| 18 dB | 105.3 uA | 80.5 uA | 151.6 uA |
+| 24 dB | 105.3 uA | 80.5 uA | 151.6 uA |
+| bypassed, notch on | 95.0 uA | 72.6 uA | 136.8 uA |
+| 24 dB, notch on | 113.5 uA | 86.7 uA | 163.4 uA |
+| `pd` high, every other mode on | 6.4 nA | 5.8 nA | 18.2 nA |
 
 The gain settings draw the same, since the stage's bias does not depend on its gain. The limit of 120 uA applies at tt; at fast_hot the constant-gm reference raises every current as the resistor falls.
 
-The Verilog-A model does not know the notch output or power-down. It models the filter with the gain stage bypassed, the notch off and `pd` low, and it carries the off summer's input capacitance on `amp` and `bp` (about 0.5 pF each at tt), which lowers f0 by about 0.5%.
+The Verilog-A model does not know the notch output or power-down. It models the filter with the gain stage bypassed, the notch off and `pd` low, and it carries the off summer's input capacitance on `amp` and `bp` (0.08 pF each at tt, model bench of the sign-off run on the files of revision 5bb7b41).
 
 ## Noise
 
@@ -209,29 +209,31 @@ The wiring adds about 0.2 degrees of lag at 200 kHz against the schematic withou
 
 ## Results
 
-The figures below come from `signoff run signoff/thawband.toml` on revision 68eeba2, run by `.ci/run` in a clean clone, with the gain pins at 00, the notch off and `pd` low. Every filter bench ran with the drawn unit OTA extracted (capacitance only) and the bias generator, control buffers, gain stage and the notch summer's switches as schematics, which signoff prints as "met on the schematic" because those blocks are not drawn. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, slow passives), fast_hot (ff, 3.6 V, 125 C, fast passives) and the project's ss_bcs_hot (ss, 3.0 V, 125 C, fast passives). Mismatch rows use 10 or 20 fixed-seed samples at tt. The model row comes from the model bench of the same run, which compares the Verilog-A model with the transistors (extracted OTA) at code 8.
+The figures below come from `signoff run signoff/thawband.toml` on the files of revision 5bb7b41, with the gain pins at 00, the notch off and `pd` low. Every filter bench ran with the drawn unit OTA extracted (capacitance only) and the bias generator, control buffers, gain stage and the notch summer as schematics, which signoff prints as "met on the schematic" because those blocks are not drawn. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, slow passives), fast_hot (ff, 3.6 V, 125 C, fast passives) and the project's ss_bcs_hot (ss, 3.0 V, 125 C, fast passives). Mismatch rows use 10 or 20 fixed-seed samples at tt. The model row comes from the model bench of the same run, which compares the Verilog-A model with the transistors (extracted OTA) at code 8.
 
 | row | limit | tt | worst over corners and samples | status |
 |---|---|---|---|---|
-| f0, 40 kHz range, code 8 | 26 to 54 kHz | 38.24 kHz | 32.83 kHz (slow_cold) | met, extracted OTA |
-| f0, 200 kHz range, code 8 | 130 to 270 kHz | 188.9 kHz | 162.2 kHz (slow_cold) | met, extracted OTA |
-| f0 at the best code, 40 kHz range | 38.4 to 41.6 kHz | 39.56 kHz (code 9) | 39.42 kHz (ss_bcs_hot) | met, extracted OTA |
-| f0 at the best code, 200 kHz range | 192 to 208 kHz | 202.7 kHz (code 10) | 196.0 kHz (slow_cold) | met, extracted OTA |
-| Q, 40 kHz range | 1.6 to 2.5 | 2.02 | 2.00 to 2.06 (mismatch) | met, extracted OTA |
+| f0, 40 kHz range, code 8 | 26 to 54 kHz | 38.35 kHz | 32.91 kHz (slow_cold) | met, extracted OTA |
+| f0, 200 kHz range, code 8 | 130 to 270 kHz | 189.5 kHz | 162.6 kHz (slow_cold) | met, extracted OTA |
+| f0 at the best code, 40 kHz range | 38.4 to 41.6 kHz | 39.67 kHz (code 9) | 39.54 kHz (ss_bcs_hot) | met, extracted OTA |
+| f0 at the best code, 200 kHz range | 192 to 208 kHz | 203.2 kHz (code 10) | 196.5 kHz (slow_cold) | met, extracted OTA |
+| Q, 40 kHz range | 1.6 to 2.5 | 2.01 | 1.95 to 2.07 (mismatch) | met, extracted OTA |
 | Q, 200 kHz range | 1.6 to 2.5 | 2.02 | 1.99 (slow_cold) to 2.05 (fast_hot) | met, extracted OTA |
-| gain at f0, 200 mVpp, 40 kHz range | -1 to +1 dB | +0.01 dB | -0.35 dB (mismatch) | met, extracted OTA |
+| gain at f0, 200 mVpp, 40 kHz range | -1 to +1 dB | +0.01 dB | +0.32 dB (mismatch) | met, extracted OTA |
 | gain at f0, 200 mVpp, 200 kHz range | -1 to +1 dB | +0.01 dB | +0.18 dB (fast_hot) | met, extracted OTA |
-| gain of a 40 kHz burst after power-up | -1 to +1 dB | -0.27 dB | tt only | met, extracted OTA |
+| gain of a 40 kHz burst after power-up | -1 to +1 dB | -0.24 dB | tt only | met, extracted OTA |
 | input noise, 20 to 80 kHz, 40 kHz range | 150 uVrms (stretch 80) | 67.4 uVrms | 78.9 uVrms (tt, 125 C) | met, stretch met, extracted OTA |
-| THD at f0, 200 mVpp, 40 kHz range | -40 dB (stretch -50) | -57.0 dB | -49.0 dB (mismatch) | met, stretch met at every corner (the stretch row holds no samples), extracted OTA |
-| THD at f0, 200 mVpp, 200 kHz range | -40 dB (stretch -50) | -56.1 dB | -54.4 dB (mismatch) | met, stretch met, extracted OTA |
+| THD at f0, 200 mVpp, 40 kHz range | -40 dB (stretch -50) | -57.2 dB | -50.4 dB (mismatch) | met, stretch met, extracted OTA |
+| THD at f0, 200 mVpp, 200 kHz range | -40 dB (stretch -50) | -56.1 dB | -53.5 dB (mismatch) | met, stretch met, extracted OTA |
 | unit OTA DC gain, output at vcm +- 0.1 V | 60 dB or more | 79.7 dB | 75.6 dB (ss_bcs_hot) | met, extracted OTA |
 | unit OTA excess phase at 200 kHz, 25 pF | 2 deg or less | 1.21 deg | 1.24 deg (slow_cold) | met, extracted OTA |
 | bias error 20 us after the supply ramp | 5% or less | 0.0002% | 0.0003% (mismatch) | met, extracted OTA |
-| supply current, 200 kHz range, code 8 | 120 uA or less | 86.9 uA | tt only | met, extracted OTA |
+| supply current, 200 kHz range, code 8 | 120 uA or less | 86.8 uA | tt only | met, extracted OTA |
 | model f0 against the transistors | 3% or less | 0.20% (40 kHz), 0.40% (200 kHz) | tt only | met, model against extracted OTA |
 
-At code 15 the supply current in the 200 kHz range is 137.7 uA (supply bench of the same run, tt). In the 40 kHz range at code 8 the settled supply current is 21.3 uA (toggle bench of the same run, tt). The project's own rows (operating-point margins, the range change, the slow, hot, low-supply case, the gain stage, the notch output, power-down and the model at the ends of the code) are met too, except the notch's THD at 4 f0 in the 200 kHz range, which is listed in `signoff/pending` with its three attempts. On revision 5c98258, `signoff run signoff/thawband.toml` met 79 of its 81 rows and caught all five planted faults. The two rows it missed are the notch's THD and the gain stage's offset in the mismatch samples (9.7 mV against 7 mV, see the gain stage section); both are listed in `signoff/pending` with their three attempts, so the run reads SIGNOFF OPEN once the pending list is in place. That run took 48 minutes on 8 cores (36 for the rows and 12 for the faults). On revision 379bb79, `.ci/run` in a clean clone with an empty HOME passed the unit tests, read SIGNOFF OPEN for `signoff/thawband.toml` (79 of 81 rows met, the two misses listed in `signoff/pending`, five of five planted faults caught) and SIGNOFF PASS for `signoff/thawband_ota.toml`, and took 43.7 minutes (35 for the rows, 8 for the faults), against the 30 minutes that CI aims at. Most of that time goes to the transient benches of the whole filter: the THD benches with their mismatch samples, the overload and gain-change runs, the offset's power-up runs and the wake and echo benches. The offset bench now runs on the gain stage alone, the overload and gain-change rows read 0.3 ms after their events instead of 1 ms, the notch bench's fine sweep spans only the band around the notch, and the rows with the longest runs come first in `signoff/thawband.toml`, so that short runs fill the cores at the end. On revision 6d88cfd `.ci/run` in a clean clone took 35.7 minutes, of which about 28 went to the rows and 4 to the faults, but read SIGNOFF FAIL because of the summer units that were then withdrawn (`doc/failures.rst`). On revision cc2d82d, with the three unit OTAs back, it took 50.8 minutes and read SIGNOFF FAIL: `wake_pd` read -1.06 dB at slow_cold with capacitors on the gain stage's timer nodes, which were then withdrawn, and the planted fault in the notch summer stopped the notch bench with an error rather than a failing depth, which is now listed in `signoff/pending`. The revision after it was not run through `.ci/run`. Each operating point of the whole filter takes about 1,000 Newton iterations by gmin stepping, because plain Newton does not converge even for one unit OTA in unity feedback with ideal bias lines, and the thd, notch and wake benches each find two to four of them. The parts that are not built yet are listed in `signoff/pending` too. The full list is in `build/signoff/thawband/spec/table.md` after a run, and the crossings of the corners that CI does not run are recorded in `doc/crossings.rst`.
+At code 15 the supply current in the 200 kHz range is 137.7 uA (supply bench of the same run, tt). In the 40 kHz range at code 8 the settled supply current is 21.3 uA (toggle bench of the same run, tt). The project's own rows (operating-point margins, the range change, the slow, hot, low-supply case, the gain stage, the notch output, power-down and the model at the ends of the code) are met too, except the notch's THD at 4 f0 in the 200 kHz range at slow_cold and the gain stage's offset in the mismatch samples. Both are listed in `signoff/pending` with their recorded attempts, so the run reads SIGNOFF OPEN, and it catches all six of its planted faults.
+
+On revision 5bb7b41, `.ci/run` in a clean clone with an empty HOME passed the unit tests, read SIGNOFF OPEN for `signoff/thawband.toml` (80 of 82 rows met, the two misses listed in `signoff/pending`, six of six planted faults caught) and SIGNOFF PASS for `signoff/thawband_ota.toml`, and took 41.1 minutes on 8 cores (32.8 for the rows and 7.5 for the faults, with the unit OTA's configuration running beside them), against the 30 minutes that CI aims at. Three attempts to bring it down are recorded in `doc/attempts/ci_time_1.txt` to `ci_time_3.txt`, and the figure is listed in `signoff/pending`. Most of the time goes to the transient benches of the whole filter, which carries about 1,100 transistors: the THD benches with their mismatch samples, the overload and echo runs, start-up and the wake benches. Each operating point of the whole filter takes about 3,300 Newton iterations of gmin stepping at 24 dB and 1,500 bypassed, because plain Newton does not converge even for one unit OTA in unity feedback with ideal bias lines. Each planted fault runs its row's corners one after another, so the `wake_pd` fault takes 7.4 minutes. The parts that are not built yet are listed in `signoff/pending` too. The full list is in `build/signoff/thawband/spec/table.md` after a run, and the crossings of the corners that CI does not run are recorded in `doc/crossings.rst`.
 
 ## Pins
 
@@ -255,7 +257,7 @@ The bias resistor follows R_bias = R_nom (1.30 - 0.0375 code), so f0 moves from 
 
 ## Testbenches
 
-Every filter bench drives `in` from a Butterworth-Van Dyke transducer model (40 kHz range: C0 = 2.4 nF, R1 = 1 kOhm, Qm = 20; 200 kHz range: C0 = 1 nF, R1 = 400 Ohm, Qm = 10), feeds `vcm` from vdd/2 through 200 Ohm and every control pin through 1 kOhm, and loads `bp` and `notch` with 1 pF each. `notch_en` and `pd` are low unless a bench below says otherwise. Gains, f0 and Q are taken from the `in` pin to `bp`. The CPU times below are for one run at tt on one thread with the extracted OTA, measured with `signoff sim ... --corner tt --samples 0` on revision 9fa6f62 while the other benches ran beside it on the same machine.
+Every filter bench drives `in` from a Butterworth-Van Dyke transducer model (40 kHz range: C0 = 2.4 nF, R1 = 1 kOhm, Qm = 20; 200 kHz range: C0 = 1 nF, R1 = 400 Ohm, Qm = 10), feeds `vcm` from vdd/2 through 200 Ohm and every control pin through 1 kOhm, and loads `bp` and `notch` with 1 pF each. `notch_en` and `pd` are low unless a bench below says otherwise. Gains, f0 and Q are taken from the `in` pin to `bp`. The CPU times below are for one run at tt on one thread with the extracted OTA, measured with `signoff sim ... --corner tt --samples 0` on revision 9fa6f62 (the noise_chain_vcm, noise_chain_12 and noise_chain_18 benches on the files of revision 5bb7b41) while the other benches ran beside it on the same machine.
 
 | bench | prints | CPU | plan |
 |---|---|---|---|
@@ -276,6 +278,8 @@ Every filter bench drives `in` from a Butterworth-Van Dyke transducer model (40 
 | lna_supply | the stage's own supply current at 24 dB and in bypass | 9 s | |
 | chain | f0 and Q at 24 dB against the bypassed filter, both ranges | 39 s | |
 | noise_chain | input noise of the chain at 24 dB, f0/2 to 2 f0, 40 kHz range | 28 s | |
+| noise_chain_vcm | the same with 25 nV/sqrt(Hz) on vcm, the datasheet's limit | 48 s | |
+| noise_chain_12, noise_chain_18 | input noise of the chain at 12 and 18 dB | 48 s | |
 | thd_chain_40k, thd_chain_200k | THD at f0 and 200 mVpp at bp, 24 dB, and the shift of `amp`'s average under the tone | 153 s, 124 s | |
 | overload | gain from `in` to `bp` before and 0.3 ms after a 20-cycle 1.4 Vpp burst at 24 dB | 465 s | |
 | gainstep | gain from `in` to `bp` 0.3 ms after the gain pins step from 00 to 11 and back | 124 s | |
@@ -312,7 +316,8 @@ Design runs and records too long for CI sit in `design/thawband_design.toml`. `m
 | layout/plot_layout.py | draws doc/thawband_ota_layout.png from the GDS |
 | benches/ | ngspice testbenches and their post scripts |
 | benches/wake.inc | the wake-up tone at 24 dB with the notch on, shared by the wake_pd, wake_supply and wake_vcm benches |
-| benches/supply.inc | the supply current bench, shared by the supply bench (four cases) and the design run supply_modes (seven) |
+| benches/supply.inc | the supply current bench at the operating point, shared by the supply bench (four cases) and the design run supply_modes (seven) |
+| benches/noise.inc | the noise bench, shared by noise and the noise_chain benches, with the gain pins and vcm's noise set by each deck |
 | tools/measure.py | f0, Q, gain, THD, noise and notch measurements |
 | tools/noise_groups.py | noise contributors by device group |
 | tools/layout_rules.py | LU.b and wide-metal spacing measured on a GDS |
