@@ -437,7 +437,7 @@ After a supply ramp or a late ``vcm`` the gain is within 1 dB only 0.5 ms after 
 
 The offset of ``amp`` in the mismatch samples reaches 11.9 mV against the project's row of 7 mV (the gain stage's offset bench with its bias alone), while every corner reads 1.3 mV or less. An offset at ``amp`` turns the input transconductor's curvature into second harmonic at about 4.4e-4 per mV at slow_cold, so 10 mV costs about -47 dB of THD at 200 mVpp in the worst part.
 
-The input noise of the chain at 24 dB from f0/2 to 2 f0 in the 40 kHz range is 6.56 uVrms at 27 C and 7.96 uVrms at 125 C (tt, ``noise_chain`` bench), against 67.4 and 78.9 uVrms for the filter alone. At tt, 24 dB and code 8 the whole filter draws 105.3 uA in the 200 kHz range, of which 18.5 uA is the stage's own, and in bypass the stage draws 0.7 nA (``supply`` and ``lna_supply`` benches). At 12 and 18 dB the chain's input noise is 26.3 and 13.3 uVrms at 27 C (stretch rows ``chain_noise_12`` and ``chain_noise_18``, ``signoff sim`` at tt on the files of revision 5bb7b41), against goals of 17.6 and 9.8 uVrms, the stage's 24 dB input noise with the filter's divided by the gain. The idle gain units are parked on ``in``, so the noise gain stays 16 and the stage's own noise referred to ``in`` is four and two times its 24 dB value.
+The input noise of the chain at 24 dB from f0/2 to 2 f0 in the 40 kHz range is 6.56 uVrms at 27 C and 7.96 uVrms at 125 C (tt, ``noise_chain`` bench), against 67.4 and 78.9 uVrms for the filter alone. At tt, 24 dB and code 8 the whole filter draws 105.3 uA in the 200 kHz range, of which 18.5 uA is the stage's own, and in bypass the stage draws 0.7 nA (``supply`` and ``lna_supply`` benches). At 12 and 18 dB the chain's input noise is 26.3 and 13.3 uVrms at 27 C (stretch rows ``chain_noise_12`` and ``chain_noise_18``, ``signoff sim`` at tt on the files of revision 9bc72da), against goals of 17.6 and 9.8 uVrms, the stage's 24 dB input noise with the filter's divided by the gain. The idle gain units are parked on ``in``, so the noise gain stays 16 and the stage's own noise referred to ``in`` is four and two times its 24 dB value.
 
 Notch output
 ------------
@@ -606,7 +606,7 @@ The input-referred noise is set by the six unit OTAs. At f0 the NMOS mirror unit
 Rejection of supply and vcm disturbances
 ----------------------------------------
 
-A disturbance on vdd reaches ``bp`` about 25 to 28 dB below a signal of the same size at ``in``, at f0 in both ranges (``make record-rejection``, transistors, extracted OTA). A disturbance on the vcm source is not rejected in the signal band. At f0 it appears at ``bp`` about 9 dB larger than itself, in both ranges and at every corner, and still about 7 dB larger when ``bp`` is read against ``vcm``. The integrating capacitors return to vss while every transconductor is referenced to vcm, and the transducer holds ``in`` near ground at f0, so a vcm movement enters the filter as a signal. You must keep vcm free of disturbances in the signal band, for example with a low-pass filter in its source. With the gain stage on, Rin and the gain capacitors return to vcm too, so about 0.83 of vcm's noise reaches ``bp`` as input signal. Keep vcm's noise density below 25 nV/sqrt(Hz) with the gain stage on and below 150 nV/sqrt(Hz) in bypass. At 24 dB, 25 nV/sqrt(Hz) on vcm takes the chain's input noise to 8.39 uVrms at 27 C and 9.47 uVrms at 125 C against 10 uVrms (row ``chain_noise_vcm``, ``signoff sim`` of the ``noise_chain_vcm`` bench at tt on the files of revision 5bb7b41). The same density adds 4.1 uVrms at 12 dB and 4.5 uVrms at 18 dB to the chain's input noise. In bypass, 500 nV/sqrt(Hz) on vcm adds 354 uVrms to the filter's input noise, so 150 nV/sqrt(Hz) adds about 106 uVrms, which, added in power to the filter's 67.4 and 78.9 uVrms at 27 and 125 C, stays within the specification's 150 uVrms (the bench runs at 27 C with vcm's noise changed by hand).
+A disturbance on vdd reaches ``bp`` about 25 to 28 dB below a signal of the same size at ``in``, at f0 in both ranges (``make record-rejection``, transistors, extracted OTA). A disturbance on the vcm source is not rejected in the signal band. At f0 it appears at ``bp`` about 9 dB larger than itself, in both ranges and at every corner, and still about 7 dB larger when ``bp`` is read against ``vcm``. The integrating capacitors return to vss while every transconductor is referenced to vcm, and the transducer holds ``in`` near ground at f0, so a vcm movement enters the filter as a signal. You must keep vcm free of disturbances in the signal band, for example with a low-pass filter in its source. With the gain stage on, Rin and the gain capacitors return to vcm too, so about 0.83 of vcm's noise reaches ``bp`` as input signal. Keep vcm's noise density below 25 nV/sqrt(Hz) with the gain stage on and below 150 nV/sqrt(Hz) in bypass. At 24 dB, 25 nV/sqrt(Hz) on vcm takes the chain's input noise to 8.39 uVrms at 27 C and 9.47 uVrms at 125 C against 10 uVrms (row ``chain_noise_vcm``, ``signoff sim`` of the ``noise_chain_vcm`` bench at tt on the files of revision 9bc72da). The same density adds 4.1 uVrms at 12 dB and 4.5 uVrms at 18 dB to the chain's input noise. In bypass, 500 nV/sqrt(Hz) on vcm adds 354 uVrms to the filter's input noise, so 150 nV/sqrt(Hz) adds about 106 uVrms, which, added in power to the filter's 67.4 and 78.9 uVrms at 27 and 125 C, stays within the specification's 150 uVrms (the bench runs at 27 C on the files of revision 9bc72da with vcm's noise changed by hand).
 
 Start-up and range changes
 --------------------------

@@ -257,7 +257,7 @@ The bias resistor follows R_bias = R_nom (1.30 - 0.0375 code), so f0 moves from 
 
 ## Testbenches
 
-Every filter bench drives `in` from a Butterworth-Van Dyke transducer model (40 kHz range: C0 = 2.4 nF, R1 = 1 kOhm, Qm = 20; 200 kHz range: C0 = 1 nF, R1 = 400 Ohm, Qm = 10), feeds `vcm` from vdd/2 through 200 Ohm and every control pin through 1 kOhm, and loads `bp` and `notch` with 1 pF each. `notch_en` and `pd` are low unless a bench below says otherwise. Gains, f0 and Q are taken from the `in` pin to `bp`. The CPU times below are for one run at tt on one thread with the extracted OTA, measured with `signoff sim ... --corner tt --samples 0` on revision 9fa6f62 (the noise_chain_vcm, noise_chain_12 and noise_chain_18 benches on the files of revision 5bb7b41) while the other benches ran beside it on the same machine.
+Every filter bench drives `in` from a Butterworth-Van Dyke transducer model (40 kHz range: C0 = 2.4 nF, R1 = 1 kOhm, Qm = 20; 200 kHz range: C0 = 1 nF, R1 = 400 Ohm, Qm = 10), feeds `vcm` from vdd/2 through 200 Ohm and every control pin through 1 kOhm, and loads `bp` and `notch` with 1 pF each. `notch_en` and `pd` are low unless a bench below says otherwise. Gains, f0 and Q are taken from the `in` pin to `bp`. The CPU times below are for one run at tt on one thread with the extracted OTA, measured with `signoff sim ... --corner tt --samples 0` on revision 9fa6f62 (the noise_chain_vcm, noise_chain_12 and noise_chain_18 benches on the files of revision 9bc72da) while the other benches ran beside it on the same machine.
 
 | bench | prints | CPU | plan |
 |---|---|---|---|
