@@ -323,7 +323,7 @@ A reset holds ``amp`` and the feedback node at ``in`` on every start of the stag
 
 The reset lasts about 15 us after the bias and ``vcm`` are up (tt). After a supply ramp or a late ``vcm`` the stage also precharges ``in`` to ``vcm`` through a weak switch for about 100 us, so that the stage starts with ``in`` at ``vcm`` instead of amplifying its slow settling through Rin. ``vcm`` must deliver that charge, about the transducer's capacitance times ``vcm`` (4.3 nC for 2.6 nF at 1.65 V). Drive ``blank`` high over the transmit burst: the stage then passes the burst as in bypass and resumes, and an echo 0.2 ms after the burst is within 0.2 dB of its normal gain. Without ``blank`` the stage recovers from an input of 1.4 Vpp at 24 dB within 0.3 ms (``overload`` bench). You can change the gain pins while the chip is powered, and the gain at ``bp`` is within 0.5 dB of its steady value 0.3 ms after each edge (``gainstep`` bench). In power-down the stage is bypassed and off, and its release runs the reset.
 
-Your own deck needs ``netlist/thawband.sp``, which includes every block's file, the kit's models and your sources. Set ``.options rshunt=1e12``, as every bench here does: without it a plain deck at tt, 24 dB with the notch on, found no operating point by gmin stepping, source stepping or the transient fallback. ``.op`` then finds the operating point by Newton with gmin stepping at every corner, at 24 dB with the notch on and bypassed (``op_unaided`` bench). A power-up of the whole IP can stop ngspice with "timestep too small" at ``vcm`` under its default step control; ``.options trtol=1`` cures it in every bench here.
+Your own deck needs ``netlist/thawband.sp``, which includes every block's file, the kit's models and your sources. Set ``.options rshunt=1e12``, as every bench here does: without it a plain deck at tt, 24 dB with the notch on, found no operating point by gmin stepping, source stepping or the transient fallback (ngspice on the files of revision 9bc72da). ``.op`` then finds the operating point by Newton with gmin stepping at every corner, at 24 dB with the notch on and bypassed (``op_unaided`` bench). A power-up of the whole IP can stop ngspice with "timestep too small" at ``vcm`` under its default step control; ``.options trtol=1`` cures it in every bench here.
 
 The Verilog-A model does not yet know the gain stage. It models the filter alone, as it is with the gain pins at 00.
 
@@ -448,7 +448,7 @@ With ``notch_en`` high the notch summer gives at ``notch`` the filter's input le
 
    V_{notch} - V_{vcm} = \frac{G_{m,n1} (V_{amp} - V_{vcm}) - G_{m,n2} (V_{bp} - V_{vcm})}{G_{m,nl}}
 
-which is zero at f0, where ``bp`` equals ``amp``, and follows ``amp`` away from it. The three transconductors are summer units, each the unit OTA's slice 1, so the notch has the same depth in both, and together they draw 8.2 uA at tt (``notch_off`` bench). ``notch`` is unbuffered: load it with 1 pF or less. With that load it is 2.4 dB down at 4 f0 in the 200 kHz range (``notch`` bench, tt). With ``notch_en`` low the summer draws under 10 nA and a switch holds ``notch`` at ``vcm``. You can change ``notch_en`` while the chip is powered: the supply current settles within 0.1% 20 us after each edge, and ``bp`` moves by up to 4.1 mV at tt for a few microseconds at the edge (``notch_toggle`` bench in the sign-off run on the files of revision 5bb7b41, transistors with the filter's unit OTAs extracted).
+which is zero at f0, where ``bp`` equals ``amp``, and follows ``amp`` away from it. The three transconductors are summer units, each the unit OTA's slice 1, so the notch has the same depth in both, and together they draw 8.2 uA at tt (``notch_off`` bench, sign-off run on the files of revision 5bb7b41). ``notch`` is unbuffered: load it with 1 pF or less. With that load it is 2.4 dB down at 4 f0 in the 200 kHz range (``notch`` bench at tt, sign-off run on the files of revision 5bb7b41). With ``notch_en`` low the summer draws under 10 nA and a switch holds ``notch`` at ``vcm``. You can change ``notch_en`` while the chip is powered: the supply current settles within 0.1% 20 us after each edge, and ``bp`` moves by up to 4.1 mV at tt for a few microseconds at the edge (``notch_toggle`` bench in the sign-off run on the files of revision 5bb7b41, transistors with the filter's unit OTAs extracted).
 
 The notch is as deep as the filter's peak gain is exact. The zero resistors behind C1 and C2 cancel the OTAs' excess phase in each range, and they are set so that the peak gain sits 0.05 dB above 0 dB at tt, which centres the notch's depth over the corners.
 

@@ -58,7 +58,7 @@ The DC path from `amp` to fb is a degenerated PMOS pair on two 0.15 uA tails fro
 
 A reset holds `amp` and fb at `in` (the bypass and hold switches) while a timer runs, and the output stage is held off meanwhile. The timer starts on every start: a supply ramp with any pin state (its capacitor to vdd carries it up), `pd` falling, the gain pins leaving 00, `vcm` rising above about an NMOS threshold, and the `blank` pin, which the transmit controller drives high over the burst. The reset ends about 15 us after the last of these (tt). After a supply ramp or a late `vcm`, a second timer of about 100 us also precharges `in` to `vcm` through a weak switch, because `in` would otherwise settle through Rin into the transducer's capacitance with about 78 us. The switch is weak on purpose (about 16 us with C0 at tt): a hard precharge rang the transducer's motional branch and the stage amplified the ringing. `vcm` delivers the transducer's charge during the precharge, about 2.6 nF times `vcm` (4.3 nC at 3.3 V) for the 40 kHz transducer of the benches. A wake from power-down or a gain change skips the precharge, since `in` then already sits at `vcm`.
 
-Your own deck needs `netlist/thawband.sp`, which includes every block's file, the kit's models and your sources. Set `.options rshunt=1e12`, as every bench here does: without it a plain deck at tt, 24 dB with the notch on, found no operating point by gmin stepping, source stepping or the transient fallback. `.op` then finds the operating point by Newton with gmin stepping at every corner, at 24 dB with the notch on and bypassed (`op_unaided`). No bench carries a nodeset or a guide element. The power-up and event decks (`lna_dc`, `gainstep`, `echo_recovery`, the wake decks) set `trtol=1`, which tightens ngspice's step control; with the default the power-up stopped with 'timestep too small' at node `vcm` at some corners.
+Your own deck needs `netlist/thawband.sp`, which includes every block's file, the kit's models and your sources. Set `.options rshunt=1e12`, as every bench here does: without it a plain deck at tt, 24 dB with the notch on, found no operating point by gmin stepping, source stepping or the transient fallback (ngspice on the files of revision 9bc72da). `.op` then finds the operating point by Newton with gmin stepping at every corner, at 24 dB with the notch on and bypassed (`op_unaided`). No bench carries a nodeset or a guide element. The power-up and event decks (`lna_dc`, `gainstep`, `echo_recovery`, the wake decks) set `trtol=1`, which tightens ngspice's step control; with the default the power-up stopped with 'timestep too small' at node `vcm` at some corners.
 
 The Verilog-A model does not yet know the gain stage. It models the filter alone, as it is with the gain pins at 00.
 
@@ -138,9 +138,9 @@ The rows are the project's own, held by `signoff/thawband.toml` with the summer 
 
 Because `notch_en` switches the summer's own gate lines onto the live shared lines (DR22), each line dips at turn-on and `bp` moves by up to 4.1 mV at tt for a few microseconds, while the supply current settles within 0.1% in 20 us. With the whole unit OTAs as the summer, whose idle slices loaded the lines too, `bp` moved by up to 20.9 mV at slow_cold (`.ci/run` on revision cc2d82d).
 
-The notch's THD at 4 f0 in the 200 kHz range misses its row at slow_cold. At 0.65 to 0.75 MHz the slice-1 units carry too little current: the notch is 2.4 dB down at 4 f0 at tt, so Gm_n1 swings more at its input than `notch` does, and Gm_nl no longer cancels its curve. Five attempts are recorded in `doc/attempts/notch_thd_1.txt` to `notch_thd_5.txt`, which the row's `out_of_reach` names. All five slices would meet the row but would take the supply in every mode to about 146 uA. The summer units of attempt 5, which are in use, took the row to -40.2 dB at tt and -31.1 dB at slow_cold (-34.8 and -25.7 dB with whole unit OTAs). The row is listed in `signoff/pending`. In the 40 kHz range it is met at every corner (-49.5 dB at slow_cold).
+The notch's THD at 4 f0 in the 200 kHz range misses its row at slow_cold. At 0.65 to 0.75 MHz the slice-1 units carry too little current: the notch is 2.4 dB down at 4 f0 at tt (notch bench of the sign-off run on the files of revision 5bb7b41), so Gm_n1 swings more at its input than `notch` does, and Gm_nl no longer cancels its curve. Five attempts are recorded in `doc/attempts/notch_thd_1.txt` to `notch_thd_5.txt`, which the row's `out_of_reach` names. All five slices would meet the row but would take the supply in every mode to about 146 uA. The summer units of attempt 5, which are in use, took the row to -40.2 dB at tt and -31.1 dB at slow_cold (-34.8 and -25.7 dB with whole unit OTAs). The row is listed in `signoff/pending`. In the 40 kHz range it is met at every corner (-49.5 dB at slow_cold).
 
-The supply current in each mode, 200 kHz range at code 8, comes from `make supply-modes` (the supply bench's cases and three more, each at its operating point) and, for power-down, from the `pd` bench (`signoff sim signoff/thawband.toml pd` at each corner), both on the files of revision 5bb7b41 with every unit OTA extracted. The operating point gives the settled current of a power-up run to within 0.06 uA at tt. In the 40 kHz range the filter alone draws about a quarter as much (21.3 uA at tt, toggle bench), while the gain stage and the notch summer draw the same in both ranges.
+The supply current in each mode, 200 kHz range at code 8, comes from `make supply-modes` (the supply bench's cases and three more, each at its operating point) and, for power-down, from the `pd` bench (`signoff sim signoff/thawband.toml pd` at each corner), both on the files of revision 5bb7b41 with every unit OTA extracted. The operating point gives the settled current of a power-up run to within 0.06 uA at tt (the supply bench's four cases in the sign-off runs on the files of revisions 965feab and 5bb7b41). In the 40 kHz range the filter alone draws about a quarter as much (21.3 uA at tt, toggle bench), while the gain stage and the notch summer draw the same in both ranges.
 
 | mode | tt | slow_cold | fast_hot |
 |---|---|---|---|
