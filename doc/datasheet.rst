@@ -280,7 +280,7 @@ The corners are tt (3.3 V, 27 C), slow_cold (slow transistors, 3.0 V, -40 C, slo
      - mV
      - burst bench, tt
 
-The supply current at code 8 in the 200 kHz range exceeds 120 uA at the fast and hot corner (124.9 uA at fast_hot, ``make record-trim``), where the constant-gm reference raises every current as the resistor falls. The limit applies at typical process, where it is 86.9 uA. The supply current in every mode of the gain stage and the notch is in the section on the notch output.
+The supply current at code 8 in the 200 kHz range exceeds 120 uA at the fast and hot corner (124.9 uA at fast_hot, ``make record-trim``), where the constant-gm reference raises every current as the resistor falls. The limit applies at typical process, where it is 86.9 uA. The supply current in every mode of the gain stage and the notch is given under Supply current in each mode.
 
 Gain stage
 ----------
@@ -323,7 +323,7 @@ A reset holds ``amp`` and the feedback node at ``in`` on every start of the stag
 
 The reset lasts about 15 us after the bias and ``vcm`` are up (tt). After a supply ramp or a late ``vcm`` the stage also precharges ``in`` to ``vcm`` through a weak switch for about 100 us, so that the stage starts with ``in`` at ``vcm`` instead of amplifying its slow settling through Rin. ``vcm`` must deliver that charge, about the transducer's capacitance times ``vcm`` (4.3 nC for 2.6 nF at 1.65 V). Drive ``blank`` high over the transmit burst: the stage then passes the burst as in bypass and resumes, and an echo 0.2 ms after the burst is within 0.2 dB of its normal gain. Without ``blank`` the stage recovers from an input of 1.4 Vpp at 24 dB within 0.3 ms (``overload`` bench). You can change the gain pins while the chip is powered, and the gain at ``bp`` is within 0.5 dB of its steady value 0.3 ms after each edge (``gainstep`` bench). In power-down the stage is bypassed and off, and its release runs the reset.
 
-Your own deck needs ``netlist/thawband.sp``, which includes every block's file, the kit's models and your sources. Set ``.options rshunt=1e12``, as every bench here does: without it a plain deck at tt, 24 dB with the notch on, found no operating point by gmin stepping, source stepping or the transient fallback (ngspice on the files of revision 9bc72da). ``.op`` then finds the operating point by Newton with gmin stepping at every corner, at 24 dB with the notch on and bypassed (``op_unaided`` bench). A power-up of the whole IP can stop ngspice with "timestep too small" at ``vcm`` under its default step control; ``.options trtol=1`` cures it in every bench here.
+Your own deck needs ``netlist/thawband.sp``, which includes every block's file, the kit's models and your sources. Set ``.options rshunt=1e12``, as every bench here does: without it a plain deck at tt, 24 dB with the notch on, found no operating point by gmin stepping, source stepping or the transient fallback (ngspice on the files of revision 9bc72da). ``.op`` then finds the operating point by Newton with gmin stepping at every sign-off corner in the pin states that the ``op_unaided`` bench runs: the 40 kHz range at code 8 with the notch on, ``pd`` and ``blank`` low, and the gain pins at 11 (24 dB) or 00. In other pin states, such as ``blank`` high with the stage on, gmin and source stepping can fail, and ngspice's transient fallback can then stop while the gain stage's timer still runs, which leaves the stage in reset. In those states take the operating point from a power-up transient. A power-up of the whole IP can stop ngspice with "timestep too small" at ``vcm`` under its default step control; ``.options trtol=1`` cures it in every bench here.
 
 The Verilog-A model does not yet know the gain stage. It models the filter alone, as it is with the gain pins at 00.
 
@@ -560,10 +560,12 @@ The supply current in each mode, 200 kHz range at code 8, comes from ``make supp
      - 5.8 nA
      - 18.2 nA
 
+At code 10, the code a typical part is trimmed to in the 200 kHz range, every current is about 12% higher than at code 8 (the filter alone draws 97.6 uA at tt in the trim record), so the gain stage on with the notch on draws more than the specification's 120 uA at tt. This miss is listed in ``signoff/pending``.
+
 Centre frequency and trim
 -------------------------
 
-The untrimmed f0 follows the product of the kit's rppd resistance and cap_cmim capacitance, so it spreads from 19% below to 13% above nominal over the sign-off corners, and to 24% above at the fast and cold crossing of the corners (``make crossings`` on revision 9fa6f62, before the zero resistors, which move f0 by less than 1%). The trim code sets the bias resistor to R_nom (1.30 - 0.0375 code), so f0 moves from 0.79 times its code-8 value at code 0 to 1.32 times at code 15, about 4% a step. You find the best code at production test by measuring f0 at code 8 and choosing the code whose f0 lies nearest the target. Because the reference holds gm R constant, the supply current moves further than f0, from about 0.68 to 1.59 times its code-8 value.
+The untrimmed f0 follows the product of the kit's rppd resistance and cap_cmim capacitance, so it spreads from 19% below to 13% above nominal over the sign-off corners, and to 24% above at the fast and cold crossing of the corners (``make crossings`` on revision 9fa6f62, before the zero resistors, which move f0 by less than 1%). The trim code sets the bias resistor to R_nom (1.30 - 0.0375 code), so f0 moves from 0.79 times its code-8 value at code 0 to 1.32 times at code 15, about 4% a step. You find the best code at production test by measuring f0 at code 8 and choosing the code whose f0 lies nearest the target. The best codes below, like the rows for f0 at the best code, are found at each corner's own temperature. The code chosen at 27 C does not hold f0 within 4% from -40 to 125 C, and f0 leaves that window both hot and cold, which ``signoff/pending`` lists as a miss. Because the reference holds gm R constant, the supply current moves further than f0, from about 0.68 to 1.59 times its code-8 value.
 
 .. image:: f0_trim.png
 
@@ -665,4 +667,4 @@ The f0 error is 0.20% and 0.40% at tt (the specification asks 3% or less). The s
 Verification status
 -------------------
 
-Every binding row of the specification is met on the transistors with the extracted OTA at the sign-off corners and in the mismatch samples, with the gain pins at 00, the notch off and ``pd`` low, and so are the model rows and the project's own rows for the gain stage, the notch output and power-down, except the notch's THD at 4 f0 in the 200 kHz range, which is listed in ``signoff/pending`` with its three recorded attempts. On revision 51b0d42, ``.ci/run`` in a clean clone read SIGNOFF OPEN for ``signoff/thawband.toml`` (75 of 76 rows met, the four planted faults caught, the open row listed in ``signoff/pending``) and SIGNOFF PASS for ``signoff/thawband_ota.toml``, whose drawn OTA passes the kit's DRC with no error and matches its schematic in LVS. The LU.b distance and the wide-metal spacing slack of the drawn OTA are measured by the project's own script and held as rows of the same run. An f0 held over temperature after one trim and the layouts of every block other than the unit OTA are not built yet, and ``signoff/pending`` lists them. Only a ``signoff run`` whose last line reads SIGNOFF PASS is signed off.
+With the gain pins at 00, the notch off and ``pd`` low, every binding row of the specification is met on the transistors with the extracted OTA at the sign-off corners and in the mismatch samples, and so are the model rows. The project's own rows for the gain stage, the notch output and power-down are met too, except the notch's THD at 4 f0 in the 200 kHz range at slow_cold and the gain stage's offset in the mismatch samples. Two more misses are judged by no row of the sign-off run. At code 10 in the 200 kHz range the gain stage on with the notch on draws more than the specification's 120 uA at tt, and the code chosen at 27 C does not hold f0 within 4% from -40 to 125 C. ``signoff/pending`` lists all four, and the layouts of every block other than the unit OTA, which are not built yet. On revision 5bb7b41, ``.ci/run`` in a clean clone with an empty HOME read SIGNOFF OPEN for ``signoff/thawband.toml`` (80 of 82 rows met, the two misses listed in ``signoff/pending``, six of six planted faults caught) and SIGNOFF PASS for ``signoff/thawband_ota.toml``, whose drawn OTA passes the kit's DRC with no error and matches its schematic in LVS. The LU.b distance and the wide-metal spacing slack of the drawn OTA are measured by the project's own script and held as rows of the same run. Only a ``signoff run`` whose last line reads SIGNOFF PASS is signed off.

@@ -58,7 +58,7 @@ The DC path from `amp` to fb is a degenerated PMOS pair on two 0.15 uA tails fro
 
 A reset holds `amp` and fb at `in` (the bypass and hold switches) while a timer runs, and the output stage is held off meanwhile. The timer starts on every start: a supply ramp with any pin state (its capacitor to vdd carries it up), `pd` falling, the gain pins leaving 00, `vcm` rising above about an NMOS threshold, and the `blank` pin, which the transmit controller drives high over the burst. The reset ends about 15 us after the last of these (tt). After a supply ramp or a late `vcm`, a second timer of about 100 us also precharges `in` to `vcm` through a weak switch, because `in` would otherwise settle through Rin into the transducer's capacitance with about 78 us. The switch is weak on purpose (about 16 us with C0 at tt): a hard precharge rang the transducer's motional branch and the stage amplified the ringing. `vcm` delivers the transducer's charge during the precharge, about 2.6 nF times `vcm` (4.3 nC at 3.3 V) for the 40 kHz transducer of the benches. A wake from power-down or a gain change skips the precharge, since `in` then already sits at `vcm`.
 
-Your own deck needs `netlist/thawband.sp`, which includes every block's file, the kit's models and your sources. Set `.options rshunt=1e12`, as every bench here does: without it a plain deck at tt, 24 dB with the notch on, found no operating point by gmin stepping, source stepping or the transient fallback (ngspice on the files of revision 9bc72da). `.op` then finds the operating point by Newton with gmin stepping at every corner, at 24 dB with the notch on and bypassed (`op_unaided`). No bench carries a nodeset or a guide element. The power-up and event decks (`lna_dc`, `gainstep`, `echo_recovery`, the wake decks) set `trtol=1`, which tightens ngspice's step control; with the default the power-up stopped with 'timestep too small' at node `vcm` at some corners.
+Your own deck needs `netlist/thawband.sp`, which includes every block's file, the kit's models and your sources. Set `.options rshunt=1e12`, as every bench here does: without it a plain deck at tt, 24 dB with the notch on, found no operating point by gmin stepping, source stepping or the transient fallback (ngspice on the files of revision 9bc72da). `.op` then finds the operating point by Newton with gmin stepping at every sign-off corner in the pin states that the `op_unaided` bench runs: the 40 kHz range at code 8 with the notch on, `pd` and `blank` low, and the gain pins at 11 (24 dB) or 00. In other pin states, such as `blank` high with the stage on, gmin and source stepping can fail, and ngspice's transient fallback can then stop while the gain stage's timer still runs, which leaves the stage in reset. In those states take the operating point from a power-up transient. No bench carries a nodeset or a guide element. The power-up and event decks (`lna_dc`, `gainstep`, `echo_recovery`, the wake decks) set `trtol=1`, which tightens ngspice's step control; with the default the power-up stopped with 'timestep too small' at node `vcm` at some corners.
 
 The Verilog-A model does not yet know the gain stage. It models the filter alone, as it is with the gain pins at 00.
 
@@ -152,7 +152,7 @@ The supply current in each mode, 200 kHz range at code 8, comes from `make suppl
 | 24 dB, notch on | 113.5 uA | 86.7 uA | 163.4 uA |
 | `pd` high, every other mode on | 6.4 nA | 5.8 nA | 18.2 nA |
 
-The gain settings draw the same, since the stage's bias does not depend on its gain. The limit of 120 uA applies at tt; at fast_hot the constant-gm reference raises every current as the resistor falls.
+The gain settings draw the same, since the stage's bias does not depend on its gain. The limit of 120 uA applies at tt; at fast_hot the constant-gm reference raises every current as the resistor falls. At code 10, the code a typical part is trimmed to in the 200 kHz range, every current is about 12% higher than at code 8 (the filter alone draws 97.6 uA at tt in the trim record of `make record-trim` on revision c251caa), so the gain stage on with the notch on draws more than the specification's 120 uA at tt. This miss is listed in `signoff/pending`.
 
 The Verilog-A model does not know the notch output or power-down. It models the filter with the gain stage bypassed, the notch off and `pd` low, and it carries the off summer's input capacitance on `amp` and `bp` (0.08 pF each at tt, model bench of the sign-off run on the files of revision 5bb7b41).
 
@@ -231,7 +231,7 @@ The figures below come from `signoff run signoff/thawband.toml` on the files of 
 | supply current, 200 kHz range, code 8 | 120 uA or less | 86.8 uA | tt only | met, extracted OTA |
 | model f0 against the transistors | 3% or less | 0.20% (40 kHz), 0.40% (200 kHz) | tt only | met, model against extracted OTA |
 
-At code 15 the supply current in the 200 kHz range is 137.7 uA (supply bench of the same run, tt). In the 40 kHz range at code 8 the settled supply current is 21.3 uA (toggle bench of the same run, tt). The project's own rows (operating-point margins, the range change, the slow, hot, low-supply case, the gain stage, the notch output, power-down and the model at the ends of the code) are met too, except the notch's THD at 4 f0 in the 200 kHz range at slow_cold and the gain stage's offset in the mismatch samples. Both are listed in `signoff/pending` with their recorded attempts, so the run reads SIGNOFF OPEN, and it catches all six of its planted faults.
+At code 15 the supply current in the 200 kHz range is 137.7 uA (supply bench of the same run, tt). In the 40 kHz range at code 8 the settled supply current is 21.3 uA (toggle bench of the same run, tt). The project's own rows (operating-point margins, the range change, the slow, hot, low-supply case, the gain stage, the notch output, power-down and the model at the ends of the code) are met too, except the notch's THD at 4 f0 in the 200 kHz range at slow_cold and the gain stage's offset in the mismatch samples. Both are listed in `signoff/pending` with their recorded attempts, so the run reads SIGNOFF OPEN, and it catches all six of its planted faults. Two more misses are judged by no row of the run, and `signoff/pending` lists them too. At code 10 in the 200 kHz range the gain stage on with the notch on draws more than 120 uA at tt, and the code chosen at 27 C does not hold f0 within 4% from -40 to 125 C, and f0 leaves that window both hot and cold. The rows for f0 at the best code choose the code at each corner's own temperature.
 
 On revision 5bb7b41, `.ci/run` in a clean clone with an empty HOME passed the unit tests, read SIGNOFF OPEN for `signoff/thawband.toml` (80 of 82 rows met, the two misses listed in `signoff/pending`, six of six planted faults caught) and SIGNOFF PASS for `signoff/thawband_ota.toml`, and took 41.1 minutes on 8 cores (32.8 for the rows and 7.5 for the faults, with the unit OTA's configuration running beside them), against the 30 minutes that CI aims at. Three attempts to bring it down are recorded in `doc/attempts/ci_time_1.txt` to `ci_time_3.txt`, and the figure is listed in `signoff/pending`. Most of the time goes to the transient benches of the whole filter, which carries about 1,100 transistors: the THD benches with their mismatch samples, the overload and echo runs, start-up and the wake benches. Each operating point of the whole filter takes about 3,300 Newton iterations of gmin stepping at 24 dB and 1,500 bypassed, because plain Newton does not converge even for one unit OTA in unity feedback with ideal bias lines. Each planted fault runs its row's corners one after another, so the `wake_pd` fault takes 7.4 minutes. The parts that are not built yet are listed in `signoff/pending` too. The full list is in `build/signoff/thawband/spec/table.md` after a run, and the crossings of the corners that CI does not run are recorded in `doc/crossings.rst`.
 
