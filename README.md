@@ -231,7 +231,7 @@ The figures below come from `signoff run signoff/thawband.toml` on the files of 
 | supply current, 200 kHz range, code 8 | 120 uA or less | 86.8 uA | tt only | met, extracted OTA |
 | model f0 against the transistors | 3% or less | 0.20% (40 kHz), 0.40% (200 kHz) | tt only | met, model against extracted OTA |
 
-At code 15 the supply current in the 200 kHz range is 137.7 uA (supply bench of the same run, tt). In the 40 kHz range at code 8 the settled supply current is 21.3 uA (toggle bench of the same run, tt). The project's own rows (operating-point margins, the range change, the slow, hot, low-supply case, the gain stage, the notch output, power-down and the model at the ends of the code) are met too, except the notch's THD at 4 f0 in the 200 kHz range at slow_cold and the gain stage's offset in the mismatch samples. Both are listed in `signoff/pending` with their recorded attempts, so the run reads SIGNOFF OPEN, and it catches all six of its planted faults. Two more misses are judged by no row of the run, and `signoff/pending` lists them too. At code 10 in the 200 kHz range the gain stage on with the notch on draws more than 120 uA at tt, and the code chosen at 27 C does not hold f0 within 4% from -40 to 125 C, and f0 leaves that window both hot and cold. The rows for f0 at the best code choose the code at each corner's own temperature.
+At code 15 the supply current in the 200 kHz range is 137.7 uA (supply bench of the same run, tt). In the 40 kHz range at code 8 the settled supply current is 21.3 uA (toggle bench of the same run, tt). The project's own rows (operating-point margins, the range change, the slow, hot, low-supply case, the gain stage, the notch output, power-down and the model at the ends of the code) are met too, except the notch's THD at 4 f0 in the 200 kHz range at slow_cold and the gain stage's offset in the mismatch samples. Both are listed in `signoff/pending` with their recorded attempts, so the run reads SIGNOFF OPEN, and it catches all six of its planted faults. Two more misses are judged by no row of the run, and `signoff/pending` lists them too. At code 10 in the 200 kHz range the gain stage on with the notch on draws more than 120 uA at tt. The code chosen at 27 C does not hold f0 within 4% from -40 to 125 C, and f0 leaves that window both hot and cold. The rows for f0 at the best code choose the code at each corner's own temperature.
 
 On revision 5bb7b41, `.ci/run` in a clean clone with an empty HOME passed the unit tests, read SIGNOFF OPEN for `signoff/thawband.toml` (80 of 82 rows met, the two misses listed in `signoff/pending`, six of six planted faults caught) and SIGNOFF PASS for `signoff/thawband_ota.toml`, and took 41.1 minutes on 8 cores (32.8 for the rows and 7.5 for the faults, with the unit OTA's configuration running beside them), against the 30 minutes that CI aims at. Three attempts to bring it down are recorded in `doc/attempts/ci_time_1.txt` to `ci_time_3.txt`, and the figure is listed in `signoff/pending`. Most of the time goes to the transient benches of the whole filter, which carries about 1,100 transistors: the THD benches with their mismatch samples, the overload and echo runs, start-up and the wake benches. Each operating point of the whole filter takes about 3,300 Newton iterations of gmin stepping at 24 dB and 1,500 bypassed, because plain Newton does not converge even for one unit OTA in unity feedback with ideal bias lines. Each planted fault runs its row's corners one after another, so the `wake_pd` fault takes 7.4 minutes. The parts that are not built yet are listed in `signoff/pending` too. The full list is in `build/signoff/thawband/spec/table.md` after a run, and the crossings of the corners that CI does not run are recorded in `doc/crossings.rst`.
 
